@@ -1,0 +1,76 @@
+loifmixer common-mode loop bench, loop gain and LO start step
+* ------------------------------------------------------------------
+* cmfb.sp  IF common-mode loop stability and settling
+* ------------------------------------------------------------------
+* Two copies of the circuit. The first is the whole top level and takes the
+* LO start step. The second is the same blocks wired by hand with the loop
+* broken at the cm_loop sense inputs: 1 kH closes the loop at DC and opens
+* it at AC, and the common-mode test signal enters through 1 F. Both are
+* bench elements of the measurement only.
+
+.include spice/tank_coil.sp
+.include spice/loifmixer.sp
+.include benches/include/dut.inc
+
+.param lo_start=5n
+
+Vdd  vdd 0 {vdd}
+Iref vdd iref DC 50u
+Vclk clk 0 0
+Vstop stop 0 {vdd}
+Vsign sign 0 0
+Vhalf half 0 0
+Vm4   m4   0 0
+Vm3   m3   0 0
+Vm2   m2   0 0
+Vm1   m1   0 0
+Vm0   m0   0 0
+
+* ------------------------------------------------------------------
+* Broken loop copy
+* ------------------------------------------------------------------
+Xcomparator_a vdd 0 a_if_p a_if_n 0 vdd a_comp strongarm
+Xdac_a        vdd 0 a_if_p a_if_n 0 0 0 0 0 0 0 a_vbp a_vbc trim_dac
+Xbias_a       vdd 0 a_iref a_vb_gm a_vcm_ref a_vbn a_vbp a_vbc bias_gen
+Xcm_a         vdd 0 a_sense_p a_sense_n a_vcm_ref a_vbn a_vb_lo cm_loop
+Xcore_a       vdd 0 a_rf_p a_rf_n a_lo_p a_lo_n a_if_p a_if_n a_vb_gm a_vb_lo
++             a_d_p a_d_n a_s_p a_s_n mixer_core
+Xcoil_dp_a    vdd a_d_p tank_coil
+Xcoil_dn_a    vdd a_d_n tank_coil
+Xcoil_sp_a    a_s_p 0   tank_coil
+Xcoil_sn_a    a_s_n 0   tank_coil
+Xwire_ifp_a   a_if_p 0  cparasitic c=15f
+Xwire_ifn_a   a_if_n 0  cparasitic c=15f
+Xload_p_a     a_if_p 0  cap_cmim w=11.5u l=11.5u
+Xload_n_a     a_if_n 0  cap_cmim w=11.5u l=11.5u
+
+Iref_a  vdd a_iref DC 50u
+Rrf_p_a a_rf_p 0 50
+Rrf_n_a a_rf_n 0 50
+Rlo_p_a a_lo_p 0 50
+Rlo_n_a a_lo_n 0 50
+
+Lbreak_p a_if_p a_sense_p 1k
+Lbreak_n a_if_n a_sense_n 1k
+Cinj_p   a_sense_p inject 1
+Cinj_n   a_sense_n inject 1
+Vinject  inject 0 DC 0 AC 1
+
+.save v(if_p) v(if_n) v(a_if_p) v(a_if_n) v(inject)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+ac dec 40 10k 10g
+let loop_gain = -(v(a_if_p) + v(a_if_n)) / 2 / v(inject)
+let loop_re = real(loop_gain)
+let loop_im = imag(loop_gain)
+wrdata cmfb_ac.dat loop_re loop_im
+
+tran 10p 80n 0 10p
+let cm = (v(if_p) + v(if_n)) / 2
+wrdata cmfb_step.dat cm
+.endc
+.end

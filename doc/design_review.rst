@@ -1,0 +1,127 @@
+.. ------------------------------------------------------------------
+.. design_review.rst  plan review faults and their coverage
+.. ------------------------------------------------------------------
+
+=========================
+loifmixer design review
+=========================
+
+1. Result
+=========
+
+The plan was reviewed before design by reading and hand calculation against the
+specification and the locked limits. Each fault below was shown with a failing
+case, and the plan was changed for it. The table gives the covering test or run,
+and states plainly where that run does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The quad sources are grounded at IF through the coils, so each IF node
+       carries the on switch's output resistance. At L 0.13 um and 0.5 mA it is
+       about 2 kohm, the load falls to 594 ohm and gain falls by 2.6 dB.
+     - high
+     - Switches of L 0.2 um or more with output resistance of at least six
+       times the load. Every IF budget uses R_IF, the load in parallel with it.
+     - main (conversion_gain rows) and trim (span_mv) at every corner. The switch
+       output resistance is cited beside the devices in lo_quad.sp.
+   * - DR2
+     - The quad DC current follows mobility and LO swing, and rppd spreads, so
+       the IF drop spans 0.25 to 0.70 V. At ss_cold with code +31 the DAC stack
+       runs out of headroom, and at the other end the switches enter triode.
+     - high
+     - cm_loop drives vb_lo so that the IF drop equals a reference current
+       through an rppd matched to the load (0.42 V). The DAC stack needs about
+       0.2 V, and its headroom is budgeted at full code.
+     - cmfb (phase_margin_deg), trim (span_mv, headroom_mv at codes +31 and -31)
+       at every corner. The crossings are not run yet and are listed in
+       signoff/pending.
+   * - DR3
+     - Keeping a bit while the polarity holds truncates, so the residual lies
+       between 0 and 1 LSB and the budget reaches 10.7 mV at ss_cold.
+     - medium
+     - A half-unit cell on the sign side centres the levels on (k + 1/2) LSB.
+       The comparator input pair is at least 11 um2 a device.
+     - cal (residual_mv) at every corner with two samples. The logic's own
+       self-checking bench and the model's 1000-draw yield are not built yet
+       and are listed in signoff/pending.
+   * - DR4
+     - With the comparator enabled by busy, the first falling edge after reset
+       release registers whatever the latch held since the operating point, and
+       a wrong sign leaves the offset plus about 60 mV.
+     - high
+     - The comparator is clocked whenever done is low, through reset too, and
+       done stops its clock.
+     - cal (residual_mv, cycles) at every corner. Reset release at both clock
+       phases in the logic's own bench is not built yet and is listed.
+   * - DR5
+     - The kit draws mismatch in expansion order, so an extracted core in main
+       and a schematic in cal gave different samples to every later block.
+     - medium
+     - loifmixer.sp expands strongarm, trim_dac, bias_gen and cm_loop before
+       mixer_core. main trims its own sample, and both benches print
+       offset_before_mv.
+     - main and cal offset_before_mv at each corner and seed.
+   * - DR6
+     - With vbp bypassed to vss, a 10 mV supply tone moves the full-code DAC
+       current by 3.9 uA and supply rejection falls to 10 dB on a die with a
+       large code.
+     - medium
+     - vbp and vbc come from pMOS diodes on vdd and are bypassed to vdd.
+       Supply rejection is also measured at codes +31 and -31.
+     - trim (rejection_full_code_db, a project row) and main
+       (supply_rejection) at every corner.
+   * - DR7
+     - Coil loss, the transconductor's gds and the input divider take the
+       typical gain to 10.5 to 11.6 dB, and the lowest gain is at ss, 85 C with
+       bcs passives, outside the CI corners.
+     - medium
+     - Coils of 7 nH or more, transconductor L 0.2 um with 15 mS a side, input
+       blocks of 4 pF or more. Targets of 13.5 dB at tt and 9 dB at the ss,
+       85 C, bcs crossing.
+     - main at every corner. The crossing run is not made yet and is listed.
+
+2. Second review
+================
+
+A second reading of the plan against the specification found the cases below.
+Each was checked against the design as built, and the table says how it is
+covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Nothing bounds the time from valid supply, reference current and LO to
+       reset release. The LO raises the quad current until cm_loop recovers, so
+       a search started early compares compressed IF nodes and freezes a wrong
+       code.
+     - The datasheet states the minimum reset hold after supply, iref and LO
+       are valid. cal ramps the supply, starts the LO and holds reset for
+       exactly that time.
+     - cal (cycles, residual_mv) at every corner with two samples.
+   * - R2
+     - The common-mode loop had a phase-margin budget but no settling budget,
+       while main starts its analysis 20 ns after the LO starts.
+     - A settling budget: the IF common mode is within 3% of its step 20 ns
+       after the LO starts, with at least 45 degrees of margin.
+     - cmfb (cm_settle_pct, a project row) at every corner.
+   * - R3
+     - The model agreement row bounds cg_error_db only from above, so a model
+       that reads low would pass if the figure were signed.
+     - cg_error_db is defined as the magnitude of the model gain less the
+       extracted gain, and its measurement is tested with a model that reads
+       too low and one that reads too high.
+     - The model bench is not built yet. The rule stands in its pending row.

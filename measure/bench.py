@@ -1,0 +1,182 @@
+# ------------------------------------------------------------------
+# bench.py  figures from the bench waveform files
+# ------------------------------------------------------------------
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from measure import calibration, loop, mixer, noise, trim
+from measure.spectrum import amplitude
+from measure.spectrum import mean, window
+from measure.waveform import MeasureError, read_table
+
+CLOCK_PERIOD = 20e-9
+F_IF, F_RF, F_TONE = 20e6, 5.50e9, 30e6
+WINDOW = (20e-9, 120e-9)
+CMFB_LO_START, CMFB_STOP = 5e-9, 80e-9
+CAL_STOP = 270e-9
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def supply_level(table):
+    return float(np.median(table["v(vdd)"][-100:]))
+
+
+def check_stop(table, path, t_stop):
+    if table["time"][-1] < t_stop * (1 - 1e-6):
+        raise MeasureError(f"{path}: run ends at {table['time'][-1]:g} s, before {t_stop:g} s")
+
+
+# ------------------------------------------------------------------
+# Calibration
+# ------------------------------------------------------------------
+CAL_VECTORS = ("time", "v(if_p)", "v(if_n)", "v(clk)", "v(rst_n)", "v(stop)", "v(vdd)")
+CODE_PINS = ("v(sign)", "v(half)", "v(m4)", "v(m3)", "v(m2)", "v(m1)", "v(m0)")
+
+
+def calibration_figures(path, t_stop):
+    table = read_table(path, required=CAL_VECTORS)
+    check_stop(table, path, t_stop)
+    t, vdd = table["time"], supply_level(table)
+
+    release, done_time = calibration.search_times(t, table["v(rst_n)"], table["v(stop)"], vdd)
+    cycles = calibration.cycles(t, table["v(clk)"], release, done_time, vdd)
+    before = calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"],
+                                   release - CLOCK_PERIOD, release)
+
+    residual_start = t[-1] - 2 * CLOCK_PERIOD
+    if residual_start < done_time + CLOCK_PERIOD / 2:
+        raise MeasureError(f"{path}: too little time after done to read the residual")
+    residual = calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"], residual_start, t[-1])
+    return {"cycles": cycles, "residual_mv": abs(residual), "offset_before_mv": before}
+
+
+def trim_code(path):
+    """Signed trim code read from the DAC pins at the end of the calibration run.
+
+    A positive code injects into if_n, so it lowers if_p - if_n.
+    """
+    table = read_table(path, required=("time", "v(vdd)") + CODE_PINS)
+    vdd = supply_level(table)
+    bits = {name: table[name][-1] > vdd / 2 for name in CODE_PINS}
+    magnitude = sum(bits[f"v(m{k})"] << k for k in range(5))
+    return (1 if bits["v(sign)"] else -1) * magnitude, bits["v(sign)"], bits["v(half)"]
+
+
+# ------------------------------------------------------------------
+# Measured run
+# ------------------------------------------------------------------
+MAIN_VECTORS = ("time", "v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(vdd)", "i(vdd)")
+
+
+def main_figures(path):
+    table = read_table(path, required=MAIN_VECTORS)
+    check_stop(table, path, WINDOW[1])
+    t = table["time"]
+    gain = mixer.conversion_gain_db(t, table["v(if_p)"], table["v(if_n)"],
+                                    table["v(rf_p)"], table["v(rf_n)"], F_IF, F_RF, *WINDOW)
+    rejection = mixer.supply_rejection_db(t, table["v(vdd)"], table["v(if_p)"], table["v(if_n)"],
+                                          F_TONE, *WINDOW)
+    power = mixer.supply_power_mw(t, table["v(vdd)"], table["i(vdd)"], *WINDOW)
+    return {"cg_db": gain, "supply_rejection_db": rejection, "power_mw": power}
+
+
+# ------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------
+def run_cal(folder):
+    for name, value in calibration_figures(os.path.join(folder, "cal.dat"), CAL_STOP).items():
+        emit(name, value)
+
+
+def run_cmfb(folder):
+    ac_path = os.path.join(folder, "cmfb_ac.dat")
+    ac = read_table(ac_path, required=("frequency", "loop_re", "loop_im"))
+    emit("phase_margin_deg",
+         loop.phase_margin_deg(ac["frequency"], ac["loop_re"] + 1j * ac["loop_im"]))
+
+    step_path = os.path.join(folder, "cmfb_step.dat")
+    step = read_table(step_path, required=("time", "cm"))
+    check_stop(step, step_path, CMFB_STOP)
+    emit("cm_settle_pct", loop.settling_error_pct(step["time"], step["cm"], CMFB_LO_START,
+                                                  CMFB_LO_START + 20e-9, CMFB_STOP - 20e-9,
+                                                  CMFB_STOP))
+
+
+TRIM_VECTORS = ("time", "v(if_p)", "v(if_n)", "v(vdd)")
+
+
+def run_trim(folder):
+    runs = {}
+    for code in ("zero", "plus", "minus"):
+        path = os.path.join(folder, f"trim_{code}.dat")
+        table = read_table(path, required=TRIM_VECTORS)
+        check_stop(table, path, WINDOW[1])
+        runs[code] = table
+
+    offsets = {code: calibration.offset_mv(table["time"], table["v(if_p)"], table["v(if_n)"], *WINDOW)
+               for code, table in runs.items()}
+    emit("span_mv", min(trim.spans_mv(offsets["zero"], offsets["plus"], offsets["minus"])))
+
+    sweep = read_table(os.path.join(folder, "trim_compliance.dat"), required=("v-sweep", "i(vforce)"))
+    vdd = mean(runs["zero"]["time"], runs["zero"]["v(vdd)"], *WINDOW)
+    knee = trim.compliance_knee(sweep["v-sweep"], sweep["i(vforce)"], vdd - 0.42)
+    highest = max(np.max(window(runs["plus"]["time"], runs["plus"]["v(if_n)"], *WINDOW)[1]),
+                  np.max(window(runs["minus"]["time"], runs["minus"]["v(if_p)"], *WINDOW)[1]))
+    emit("headroom_mv", 1e3 * (knee - highest))
+
+    emit("rejection_full_code_db",
+         min(mixer.supply_rejection_db(table["time"], table["v(vdd)"], table["v(if_p)"],
+                                       table["v(if_n)"], F_TONE, *WINDOW)
+             for table in (runs["plus"], runs["minus"])))
+
+
+def column(table, path, suffix):
+    names = [name for name in table if name.endswith(suffix)]
+    if len(names) != 1:
+        raise MeasureError(f"{path}: expected one vector ending in {suffix}, found {names}")
+    return table[names[0]][0]
+
+
+def run_noise(folder):
+    gain_path = os.path.join(folder, "noise_gain.dat")
+    table = read_table(gain_path, required=("time", "v(if_p)", "v(if_n)", "v(rf_src_p)"))
+    check_stop(table, gain_path, WINDOW[1])
+    t = table["time"]
+    gain = (amplitude(t, table["v(if_p)"] - table["v(if_n)"], F_IF, *WINDOW)
+            / amplitude(t, table["v(rf_src_p)"], F_RF, *WINDOW))
+
+    rf, if_band = [], []
+    for state in ("a", "b"):
+        path = os.path.join(folder, f"noise_rf_{state}.dat")
+        rf.append(column(read_table(path), path, "inoise_spectrum"))
+        path = os.path.join(folder, f"noise_if_{state}.dat")
+        if_band.append(column(read_table(path), path, "onoise_spectrum"))
+    emit("nf_dsb_db", noise.dsb_noise_figure_db(gain, rf, if_band))
+
+
+COMMANDS = {"cal": run_cal, "cmfb": run_cmfb, "noise": run_noise, "trim": run_trim}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="loifmixer bench figures")
+    parser.add_argument("bench", choices=sorted(COMMANDS))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.folder:
+        parser.error("no run folder given and SIGNOFF_DIR is not set")
+    try:
+        COMMANDS[args.bench](args.folder)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------
+# calibration.py  offset search timing and residual
+# ------------------------------------------------------------------
+import numpy as np
+
+from measure.spectrum import mean
+from measure.waveform import MeasureError
+
+
+def crossings(t, x, level, rising=True):
+    """Times at which x crosses level in one direction, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float) - level
+    if rising:
+        index = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    else:
+        index = np.nonzero((x[:-1] > 0) & (x[1:] <= 0))[0]
+    share = x[index] / (x[index] - x[index + 1])
+    return t[index] + share * (t[index + 1] - t[index])
+
+
+def search_times(t, rst_n, done, vdd):
+    """Reset release and the first rise of done after it."""
+    releases = crossings(t, rst_n, vdd / 2, rising=True)
+    if len(releases) == 0:
+        raise MeasureError("reset is never released")
+    release = releases[0]
+
+    rises = crossings(t, done, vdd / 2, rising=True)
+    rises = rises[rises > release]
+    if len(rises) == 0:
+        raise MeasureError("done never rises after reset release")
+    return release, rises[0]
+
+
+def cycles(t, clk, release, done_time, vdd):
+    """Falling clock edges from reset release up to the rise of done, that edge included."""
+    falls = crossings(t, clk, vdd / 2, rising=False)
+    period = np.median(np.diff(falls)) if len(falls) > 1 else 0
+    counted = falls[(falls > release) & (falls <= done_time + 0.25 * period)]
+    return int(len(counted))
+
+
+def offset_mv(t, if_p, if_n, t_start, t_stop):
+    """Signed differential IF offset, averaged over the window."""
+    return 1e3 * mean(t, np.asarray(if_p) - np.asarray(if_n), t_start, t_stop)
