@@ -13,6 +13,7 @@ loifmixer trim bench, DAC span, headroom and full-code supply rejection
 
 .param rf_half=14.142m
 .param code_sign=0 code_half=0 code_mag=0
+.param if_drop=0.44
 
 * supply with a 10 mV, 30 MHz tone
 Vdd  vdd 0 SIN({vdd} 10m 30MEG)
@@ -35,8 +36,8 @@ Vm0   m0   0 {vdd * code_mag}
 Xbias_fix vdd 0 iref_fix vb_gm_fix vcm_ref_fix vbn_fix vbp_fix vbc_fix bias_gen
 Xdac_fix  vdd 0 fix_p fix_n sign half m0 m1 m2 m3 m4 vbp_fix vbc_fix trim_dac
 Iref_fix  vdd iref_fix DC 50u
-Vfix_p    fix_p 0 {vdd - 0.42}
-Vforce    fix_n 0 {vdd - 0.42}
+Vfix_p    fix_p 0 {vdd - if_drop}
+Vforce    fix_n 0 {vdd - if_drop}
 
 .save v(if_p) v(if_n) v(vdd) i(vforce)
 

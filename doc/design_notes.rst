@@ -83,6 +83,27 @@ took about 230 ns. In the cal bench at tt the search ran while the DAC was
 still weak, kept every bit and left 32 to 33 mV of residual in both samples.
 The bypasses are now 1 pF and the vbc sink 20 uA.
 
+1.10 The DAC ran short of headroom at ff_hot
+--------------------------------------------
+
+The trim bench at ff_hot gave 44.6 mV of headroom at full code, against the
+project row of 50 mV. The common-mode loop held the IF drop at 0.405 V there
+rather than 0.42 V, because the load and the reference resistors carry
+different fields and so follow the corner differently, and the IF swing at
+-30 dBm RF adds 87 mV of peak. Sweeps of the vbc diode width showed the DAC
+stack already at its least need (0.21 to 0.24 V). The reference current is
+now 55 uA, which sets the drop to 0.44 V, and the trim bench at ff_hot gives
+60.6 mV.
+
+1.11 The quad current is 5.6% high at ff_hot (open)
+---------------------------------------------------
+
+In the block bench at ff_hot the quad carried 1.109 mA against a budget of
+1.05 mA within 5%. About 2% is loop error, because vb_lo sits at 0.18 V and
+the OTA output device is near triode, and the rest is the resistor ratio of
+section 1.10. No figure of the specification depends on it, and it is
+recorded here as an open budget item.
+
 2. Logic
 ========
 

@@ -47,8 +47,11 @@ and states plainly where that run does not exist yet.
      - Keeping a bit while the polarity holds truncates, so the residual lies
        between 0 and 1 LSB and the budget reaches 10.7 mV at ss_cold.
      - medium
-     - A half-unit cell on the sign side centres the levels on (k + 1/2) LSB.
-       The comparator input pair is at least 11 um2 a device.
+     - A half-unit cell on the sign side centres the residual on zero. It
+       turns on with done, not with the sign, because during the search it
+       would shift every threshold by the same half LSB and leave the
+       residual between 0 and 1 LSB. The comparator input pair is 24 um2 a
+       device.
      - cal (residual_mv) at every corner with two samples. The logic's own
        self-checking bench and the model's 1000-draw yield are not built yet
        and are listed in signoff/pending.

@@ -17,6 +17,7 @@ F_IF, F_RF, F_TONE = 20e6, 5.50e9, 30e6
 WINDOW = (20e-9, 120e-9)
 CMFB_LO_START, CMFB_STOP = 5e-9, 80e-9
 CAL_STOP = 270e-9
+IF_DROP = 0.44
 
 
 def emit(name, value):
@@ -125,7 +126,7 @@ def run_trim(folder):
 
     sweep = read_table(os.path.join(folder, "trim_compliance.dat"), required=("v-sweep", "i(vforce)"))
     vdd = mean(runs["zero"]["time"], runs["zero"]["v(vdd)"], *WINDOW)
-    knee = trim.compliance_knee(sweep["v-sweep"], sweep["i(vforce)"], vdd - 0.42)
+    knee = trim.compliance_knee(sweep["v-sweep"], sweep["i(vforce)"], vdd - IF_DROP)
     highest = max(np.max(window(runs["plus"]["time"], runs["plus"]["v(if_n)"], *WINDOW)[1]),
                   np.max(window(runs["minus"]["time"], runs["minus"]["v(if_p)"], *WINDOW)[1]))
     emit("headroom_mv", 1e3 * (knee - highest))

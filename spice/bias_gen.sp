@@ -22,7 +22,7 @@ XMREF   nref iref vss vss sg13_lv_nmos w=15u l=1u ng=20
 * ------------------------------------------------------------------
 * IF common-mode reference
 * ------------------------------------------------------------------
-* 52.5 uA through ten load units (8 kohm) drops 0.42 V. Each unit is the
+* 55 uA through ten load units (8 kohm) drops 0.44 V. Each unit is the
 * load resistor of if_load, same width and orientation.
 XRU0    vdd    ru1     vss rppd w=4u l=12.1u b=0
 XRU1    ru1    ru2     vss rppd w=4u l=12.1u b=0
@@ -34,8 +34,8 @@ XRU6    ru6    ru7     vss rppd w=4u l=12.1u b=0
 XRU7    ru7    ru8     vss rppd w=4u l=12.1u b=0
 XRU8    ru8    ru9     vss rppd w=4u l=12.1u b=0
 XRU9    ru9    vcm_ref vss rppd w=4u l=12.1u b=0
-XMCMC   vcm_ref vcn ncm vss sg13_lv_nmos w=15.75u l=0.5u ng=21
-XMCM    ncm    iref    vss vss sg13_lv_nmos w=15.75u l=1u ng=21
+XMCMC   vcm_ref vcn ncm vss sg13_lv_nmos w=16.5u l=0.5u ng=22
+XMCM    ncm    iref    vss vss sg13_lv_nmos w=16.5u l=1u ng=22
 XCCM    vcm_ref vdd cap_cmim w=26u l=26u
 
 * ------------------------------------------------------------------

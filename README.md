@@ -39,7 +39,23 @@ RESULTS_TABLE
 Rows that are not met, and every part of the specification that is not
 built yet, are listed with their reasons in `signoff/pending`.
 
-## 3. Commands
+## 3. Start-up
+
+The offset search runs once after reset. The table below gives the start-up
+timing that the cal and main benches apply.
+
+| Requirement | Value |
+|---|---|
+| rst_n held low after VDD, iref and LO are valid | at least 100 ns |
+| clk (50 MHz) running while rst_n is low | yes, the comparator fires through reset |
+| rst_n rising edge away from a falling clk edge | at least 1 ns, because offset_sar has no reset synchroniser |
+| Search length after reset release | 6 falling clk edges, done then stops the comparator clock |
+
+The hold covers the DAC bias nets, which start at VDD and are pulled down
+by their 10 uA and 20 uA sinks, and the common-mode loop, which recovers
+from the LO start within 20 ns. The code is held until the next reset.
+
+## 4. Commands
 
 Run the main bench (trim search, then the measured run) at the typical
 corner:
@@ -53,7 +69,7 @@ Run the tests of the measurement code:
 `make signoff` runs the whole sign-off, which CI runs on every landing
 through `.ci/run`.
 
-## 4. Tools
+## 5. Tools
 
 The project needs `signoff`, the project's sign-off command. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -66,7 +82,7 @@ everything that failed is on the pending list.
 | Python 3 with numpy, scipy, scikit-rf and pytest (`requirements.txt`) | measurements and their tests |
 | signoff | sign-off of every row of the specification |
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Folder | Contents |
 |---|---|
