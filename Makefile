@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/loifmixer.toml
 CORNER  ?= tt
 
-.PHONY: all tables cosim test main bench signoff clean
+.PHONY: all tables cosim test main bench signoff results clean
 
 all: cosim
 
@@ -60,3 +60,7 @@ signoff: cosim
 
 clean:
 	rm -rf build
+
+# README table from the last sign-off run
+results:
+	$(PYTHON) doc/results.py

@@ -30,11 +30,41 @@ quad and the load. The four coils are lumped models of off-core parts.
 ## 2. Results
 
 The table below gives the figures of the signoff benches on schematic
-transistors. Each names the bench and corner that made it. No layout has
-been drawn yet, so no figure is from an extracted netlist, and the model is
-not built, so none is from the model.
+transistors, with the corner and mismatch sample of the worst value. The
+rows come from these benches: main (gain, supply rejection, power), cal
+(cycles, offsets before and after trim), trim (span, headroom, full-code
+rejection), cmfb (phase margin, settling) and noise (noise figure, an
+estimate from .noise at frozen LO states). No layout has been drawn yet, so
+no figure is from an extracted netlist, and the model, sar_bench and
+sar_flow benches are not built, so their rows are not measured.
 
-RESULTS_TABLE
+<!-- results begin: written by doc/results.py -->
+Table of `signoff run signoff/loifmixer.toml` at commit 7ba5c91, copied from build/signoff/loifmixer/spec/table.md.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain at typical, extracted core | at least 10 | 15.468 | dB | tt sample 1 | 15.468 | 15.559 | met on the schematic |
+| Conversion gain at every corner, extracted core | at least 6 | 14.215 | dB | ff_hot sample 1 | 14.215 | 16.81 | met on the schematic |
+| Differential IF at 30 MHz below the VDD tone | at least 30 | 63.187 | dB | ss_cold sample 1 | 63.187 | 76.152 | met on the schematic |
+| Supply power after calibration | at most 9 | 5.5198 | mW | tt sample 2 | 5.4072 | 5.5198 | met on the schematic |
+| Clock cycles from reset release to done | at most 8 | 6 | cycles | tt sample 1 | 6 | 6 | met on the schematic |
+| Magnitude of the IF offset after trim | at most 10 | 2.6802 | mV | tt sample 1 | 0.83357 | 2.6802 | met on the schematic |
+| IF offset before trim (printed) | no limit | 1.7344 | mV | tt sample 1 | 0.85672 | 1.8417 | measured on the schematic (stretch) |
+| Smaller of the two IF offset spans of the DAC | at least 40 | 56.082 | mV | ff_hot | 56.082 | 64.374 | met on the schematic |
+| Phase margin of the IF common-mode loop | at least 45 | 57.983 | deg | ss_cold | 57.983 | 65.678 | met on the schematic |
+| IIP3 from block coefficients | at least -8 |  | dBm |  |  |  | not measured |
+| Model conversion gain against the extracted core | at most 1 |  | dB |  |  |  | not measured |
+| Residual within 10 mV over 1000 model draws | at least 99 |  | % |  |  |  | not measured (stretch) |
+| Double-sideband noise figure, estimate from frozen LO states | at most 12 | 5.8198 | dB | tt | 5.8198 | 5.8198 | met on the schematic (stretch) |
+| Self-checking bench failures | at most 0 |  | checks |  |  |  | not measured |
+| Unknown outputs after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| Violations after detailed routing | at most 0 |  | violations |  |  |  | not measured |
+| Worst slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Supply rejection at trim codes +31 and -31 | at least 30 | 40.856 | dB | ss_cold | 40.856 | 44.791 | met on the schematic |
+| DAC stack margin at full code over its compliance | at least 50 | 60.563 | mV | ff_hot | 60.563 | 120.17 | met on the schematic |
+| IF common-mode error 20 ns after LO start, share of the step | at most 3 | 0.56596 | % | ss_cold | 0.045813 | 0.56596 | met on the schematic |
+<!-- results end -->
 
 Rows that are not met, and every part of the specification that is not
 built yet, are listed with their reasons in `signoff/pending`.
