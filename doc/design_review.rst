@@ -111,15 +111,16 @@ covered.
        reset release. The LO raises the quad current until cm_loop recovers, so
        a search started early compares compressed IF nodes and freezes a wrong
        code.
-     - The datasheet states the minimum reset hold after supply, iref and LO
-       are valid. cal ramps the supply, starts the LO and holds reset for
-       exactly that time.
+     - README.md (section 3) states the minimum reset hold of 100 ns after
+       supply, iref and LO are valid. cal ramps the supply and iref, starts
+       the LO and holds reset for exactly that time.
      - cal (cycles, residual_mv) at every corner with two samples.
    * - R2
      - The common-mode loop had a phase-margin budget but no settling budget,
        while main starts its analysis 20 ns after the LO starts.
-     - A settling budget: the IF common mode is within 3% of its step 20 ns
-       after the LO starts, with at least 45 degrees of margin.
+     - A settling budget: 20 ns after the LO starts, the IF common mode is
+       within 3% of its largest excursion from the final value, with at
+       least 45 degrees of margin.
      - cmfb (cm_settle_pct, a project row) at every corner.
    * - R3
      - The model agreement row bounds cg_error_db only from above, so a model

@@ -24,8 +24,8 @@ def test_amplitude_of_known_tones():
 
 def test_phase_sign():
     t = np.linspace(0, 100e-9, 20001)
-    lead = phasor(t, np.cos(2 * np.pi * 20e6 * t + 0.5), 20e6, 0, 100e-9)
-    assert np.angle(lead) == pytest.approx(0.5, abs=1e-3)
+    shifted = phasor(t, np.cos(2 * np.pi * 20e6 * t + 0.5), 20e6, 0, 100e-9)
+    assert np.angle(shifted) == pytest.approx(0.5, abs=1e-3)
 
 
 def test_mean_of_offset_sine():
