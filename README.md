@@ -39,7 +39,7 @@ no figure is from an extracted netlist, and the model, sar_bench and
 sar_flow benches are not built, so their rows are not measured.
 
 <!-- results begin: written by doc/results.py -->
-Table of `signoff run signoff/loifmixer.toml` at commit 7ba5c91, copied from build/signoff/loifmixer/spec/table.md.
+Table of `signoff run signoff/loifmixer.toml` at commit b1a067a, copied from build/signoff/loifmixer/spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ Table of `signoff run signoff/loifmixer.toml` at commit 7ba5c91, copied from bui
 | Worst slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Supply rejection at trim codes +31 and -31 | at least 30 | 40.856 | dB | ss_cold | 40.856 | 44.791 | met on the schematic |
 | DAC stack margin at full code over its compliance | at least 50 | 60.563 | mV | ff_hot | 60.563 | 120.17 | met on the schematic |
-| IF common-mode error 20 ns after LO start, share of the step | at most 3 | 0.56596 | % | ss_cold | 0.045813 | 0.56596 | met on the schematic |
+| IF common-mode error 20 ns after LO start, share of the excursion | at most 3 | 0.56596 | % | ss_cold | 0.045813 | 0.56596 | met on the schematic |
 <!-- results end -->
 
 Rows that are not met, and every part of the specification that is not
