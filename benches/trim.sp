@@ -39,7 +39,7 @@ Iref_fix  vdd iref_fix DC 50u
 Vfix_p    fix_p 0 {vdd - if_drop}
 Vforce    fix_n 0 {vdd - if_drop}
 
-.save v(if_p) v(if_n) v(vdd) i(vforce)
+.save v(if_p) v(if_n) v(vdd) v(fix_p) i(vforce)
 
 .control
 set wr_singlescale
@@ -51,7 +51,7 @@ alterparam code_half=1
 alterparam code_mag=1
 reset
 dc Vforce 0.3 1.32 2m
-wrdata trim_compliance.dat i(vforce)
+wrdata trim_compliance.dat i(vforce) v(fix_p)
 
 tran 10p 120n 0 10p
 wrdata trim_plus.dat v(if_p) v(if_n) v(vdd)

@@ -8,8 +8,7 @@ import sys
 import numpy as np
 
 from measure import calibration, loop, mixer, noise, trim
-from measure.spectrum import amplitude
-from measure.spectrum import mean, window
+from measure.spectrum import amplitude, window
 from measure.waveform import MeasureError, read_table
 
 CLOCK_PERIOD = 20e-9
@@ -17,7 +16,6 @@ F_IF, F_RF, F_TONE = 20e6, 5.50e9, 30e6
 WINDOW = (20e-9, 120e-9)
 CMFB_LO_START, CMFB_STOP = 5e-9, 80e-9
 CAL_STOP = 270e-9
-IF_DROP = 0.44
 
 
 def emit(name, value):
@@ -124,9 +122,10 @@ def run_trim(folder):
                for code, table in runs.items()}
     emit("span_mv", min(trim.spans_mv(offsets["zero"], offsets["plus"], offsets["minus"])))
 
-    sweep = read_table(os.path.join(folder, "trim_compliance.dat"), required=("v-sweep", "i(vforce)"))
-    vdd = mean(runs["zero"]["time"], runs["zero"]["v(vdd)"], *WINDOW)
-    knee = trim.compliance_knee(sweep["v-sweep"], sweep["i(vforce)"], vdd - IF_DROP)
+    # the fixture's other output sits at the nominal IF level that the deck sets
+    sweep = read_table(os.path.join(folder, "trim_compliance.dat"),
+                       required=("v-sweep", "i(vforce)", "v(fix_p)"))
+    knee = trim.compliance_knee(sweep["v-sweep"], sweep["i(vforce)"], sweep["v(fix_p)"][0])
     highest = max(np.max(window(runs["plus"]["time"], runs["plus"]["v(if_n)"], *WINDOW)[1]),
                   np.max(window(runs["minus"]["time"], runs["minus"]["v(if_p)"], *WINDOW)[1]))
     emit("headroom_mv", 1e3 * (knee - highest))
