@@ -6,8 +6,14 @@
 loifmixer design notes
 =======================
 
-Each failure below was met in simulation while the first cut was built. The
-run that showed it is named, and every figure is from schematic transistors.
+Each failure below was met in simulation while the first cut was built, and
+every figure is from schematic transistors at tt unless a corner is named.
+Sections 1.1 to 1.8 and 1.11 come from block testbenches (core with bias and
+common-mode loop, DAC into rppd loads, comparator with rppd sources) that
+were run during design and are not part of the repository, as is the
+Icarus smoke bench of section 2.1. Sections 1.9 and 1.10 name the project
+bench that showed them, and section 3.1 a 20 ns transient of the whole
+circuit.
 
 1. Analog blocks
 ================

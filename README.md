@@ -39,7 +39,7 @@ no figure is from an extracted netlist, and the model, sar_bench and
 sar_flow benches are not built, so their rows are not measured.
 
 <!-- results begin: written by doc/results.py -->
-Table of `signoff run signoff/loifmixer.toml` at commit b1a067a, copied from build/signoff/loifmixer/spec/table.md.
+Table of `signoff run signoff/loifmixer.toml` at commit cb3f36e, copied from build/signoff/loifmixer/spec/table.md.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
