@@ -70,15 +70,20 @@ def trim_code(path):
 # ------------------------------------------------------------------
 # Measured run
 # ------------------------------------------------------------------
-MAIN_VECTORS = ("time", "v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)", "v(vdd)", "i(vdd)")
+GAIN_VECTORS = ("time", "v(if_p)", "v(if_n)", "v(rf_p)", "v(rf_n)")
+MAIN_VECTORS = GAIN_VECTORS + ("v(vdd)", "i(vdd)")
+
+
+def gain_db(table):
+    return mixer.conversion_gain_db(table["time"], table["v(if_p)"], table["v(if_n)"],
+                                    table["v(rf_p)"], table["v(rf_n)"], F_IF, F_RF, *WINDOW)
 
 
 def main_figures(path):
     table = read_table(path, required=MAIN_VECTORS)
     check_stop(table, path, WINDOW[1])
     t = table["time"]
-    gain = mixer.conversion_gain_db(t, table["v(if_p)"], table["v(if_n)"],
-                                    table["v(rf_p)"], table["v(rf_n)"], F_IF, F_RF, *WINDOW)
+    gain = gain_db(table)
     rejection = mixer.supply_rejection_db(t, table["v(vdd)"], table["v(if_p)"], table["v(if_n)"],
                                           F_TONE, *WINDOW)
     power = mixer.supply_power_mw(t, table["v(vdd)"], table["i(vdd)"], *WINDOW)
@@ -91,6 +96,13 @@ def main_figures(path):
 def run_cal(folder):
     for name, value in calibration_figures(os.path.join(folder, "cal.dat"), CAL_STOP).items():
         emit(name, value)
+
+
+def run_core(folder):
+    path = os.path.join(folder, "core.dat")
+    table = read_table(path, required=GAIN_VECTORS)
+    check_stop(table, path, WINDOW[1])
+    emit("cg_db", gain_db(table))
 
 
 def run_cmfb(folder):
@@ -160,7 +172,7 @@ def run_noise(folder):
     emit("nf_dsb_db", noise.dsb_noise_figure_db(gain, rf, if_band))
 
 
-COMMANDS = {"cal": run_cal, "cmfb": run_cmfb, "noise": run_noise, "trim": run_trim}
+COMMANDS = {"cal": run_cal, "cmfb": run_cmfb, "core": run_core, "noise": run_noise, "trim": run_trim}
 
 
 def main(argv=None):
