@@ -1,14 +1,30 @@
 # ------------------------------------------------------------------
 # Makefile  loifmixer build, benches and tests
 # ------------------------------------------------------------------
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/loifmixer.toml
-CORNER  ?= tt
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+SIGNOFF    ?= signoff
+CONFIG     := signoff/loifmixer.toml
+CORNER     ?= tt
 
-.PHONY: all tables cosim test main bench signoff results clean
+.PHONY: all deps tables cosim layout test main bench signoff results clean
 
-all: cosim
+all: deps cosim layout
+
+# ------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------
+# The layout script runs under the kit tools' Python, which has the
+# klayout module, so it gets the packages too.
+DEPS_STAMP := build/deps.stamp
+
+deps: $(DEPS_STAMP)
+
+$(DEPS_STAMP): requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	$(PYTHON_EXE) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p $(@D)
+	touch $@
 
 # ------------------------------------------------------------------
 # Sizing tables
@@ -46,17 +62,33 @@ $(COSIM_LIB): $(SAR_RTL)
 # ------------------------------------------------------------------
 # Tests and benches
 # ------------------------------------------------------------------
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-main: cosim
+main: deps cosim layout
 	$(SIGNOFF) sim $(CONFIG) main --corner $(CORNER)
 
-bench: cosim
+bench: deps cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration runs side by side, each in its own build/signoff
+# folder, because one after the other they exceed the CI time.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: deps cosim layout
+	mkdir -p build/ci
+	pids=""; \
+	for config in $(CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/ci/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "==> signoff run $$config"; \
+	    cat build/ci/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
