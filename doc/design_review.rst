@@ -129,3 +129,88 @@ covered.
        extracted gain, and its measurement is tested with a model that reads
        too low and one that reads too high.
      - The model bench is not built yet. The rule stands in its pending row.
+
+3. Corners, layout, model and flow
+==================================
+
+The first cut was simulated at the three corners, and the plan's sections on
+the drawn core, the two sign-off configurations, the model, the logic's own
+bench and flow and the run time were read and recomputed by hand. Seven more
+faults were shown, and the plan was fixed for each. The table gives the run
+that covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR8
+     - The two mismatch samples give 0.9 to 1.8 mV of offset before trim, so
+       every calibration in CI ends at code 0 or 1. No upper bit, large DAC
+       step or full-swing sign path is exercised at a corner.
+     - high
+     - A cal_offset bench plants +38 mV and then -38 mV with a bench current
+       into one IF node, both signs in one ngspice session, with project rows
+       for cycles (at most 8) and residual (at most 10 mV) at every corner.
+     - cal_offset in signoff/loifmixer.toml at every corner. `make mismatch`
+       adds 20 seeds of cal at tt and ss_cold, recorded in
+       runs/mismatch_cal.csv.
+   * - DR9
+     - The loop's phase margin was taken at the LO-off operating point, while
+       with the LO running vb_lo sits at 0.18 to 0.33 V and the OTA output
+       device nears triode at ff_hot.
+     - medium
+     - cmfb adds the loop gain at the two frozen LO states and prints the
+       worst of the three margins.
+     - cmfb (phase_margin_deg, cm_settle_pct) at every corner.
+   * - DR10
+     - The merged drain and source node has a loaded Q near 0.5, so a gain
+       peak within 2% of 5.5 GHz is a 0.002 dB feature that solver scatter
+       decides.
+     - low
+     - The coils are checked by the zero crossing of the imaginary part of
+       the node admittance in an AC run (within 5% of 5.5 GHz, L at least
+       7 nH), and gain against RF frequency is recorded with its 1 dB
+       bandwidth.
+     - `make tank`, recorded in runs/tank.csv.
+   * - DR11
+     - A quad driven by an ideal current sees no transconductor gds, drain
+       coil or node capacitance, so the model's gain would read 1 to 1.6 dB
+       high and its IIP3 about 0 dBm where the circuit sits near -4 to
+       -6 dBm.
+     - high
+     - The commutation factor and its compression come from a test current at
+       d_p and d_n of the core with the coils and transconductor in place, at
+       three amplitudes. gds is a parameter, gain uses gate over pin, IIP3
+       gate over source, and the yield's sigmas come from several seeds.
+     - The model bench is not built yet and is listed in signoff/pending.
+   * - DR12
+     - A literal mirror of the quad maps each switch onto a device that
+       lo_quad.sp does not have, and the single 0.58 pF shunt puts its bottom
+       plate (about 5 fF) on if_n alone.
+     - medium
+     - The LO pair crosses the axis through a balanced crossover, the
+       transconductor and quad are matched by their centroids, and the shunt
+       is two 0.29 pF cmim in antiparallel in if_load.sp and in the layout.
+     - lvs of signoff/mixer_core.toml, and the twin capacitances in
+       runs/layout.csv from `make layout-report`.
+   * - DR13
+     - The extracted core, the new benches, four faults and the drawn checks
+       add about 125 thread-minutes, and the two configurations run one after
+       the other would take 33 to 37 minutes.
+     - medium
+     - .ci/run builds first and runs the two configurations side by side.
+       cal_offset runs both signs in one session and faults aim at short
+       benches.
+     - The clean-clone CI time, recorded at the end of each piece of work.
+   * - DR14
+     - mixer_core.toml lists mixer_core alone, so the core bench would stop on
+       four unknown subcircuits.
+     - medium
+     - The core deck includes strongarm, trim_dac, bias_gen and cm_loop
+       itself.
+     - core in signoff/mixer_core.toml at every corner.
