@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+# the kit's PCells need the klayout module, which this interpreter has
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG  := signoff/loifmixer.toml
 CORNER  ?= tt
 
-.PHONY: all tables cosim test main bench signoff results clean
+.PHONY: all tables cosim layout test main bench signoff results clean
 
-all: cosim
+all: cosim layout
 
 # ------------------------------------------------------------------
 # Sizing tables
@@ -42,6 +44,19 @@ $(COSIM_LIB): $(SAR_RTL)
 	    $(abspath $(SAR_RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	test -f $(COSIM_DIR)/.so || (cat $(COSIM_DIR)/vlnggen.log; false)
 	mv $(COSIM_DIR)/.so $@
+
+# ------------------------------------------------------------------
+# Drawn mixer core
+# ------------------------------------------------------------------
+CORE_GDS := build/layout/mixer_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/mixer_core.py
+	mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) -c 'import gdstk' 2>/dev/null || \
+	    $(LAYOUT_PYTHON) -m pip install -q --disable-pip-version-check gdstk
+	$(LAYOUT_PYTHON) layout/mixer_core.py $@
 
 # ------------------------------------------------------------------
 # Tests and benches
