@@ -65,7 +65,6 @@ QUAD_MOS = {"width": 4.38, "height": 3.25,  "pitch": 0.68, "length": 0.3, "finge
 # ------------------------------------------------------------------
 EDGE_TOP    = 60.0
 EDGE_BOTTOM = -60.0
-EDGE_RIGHT  = 219.0
 
 INPUT_CAP_X   = 4.0       # lower left corner of the p input MIM
 INPUT_CAP_Y   = 3.0
@@ -84,11 +83,11 @@ COUPLER_X     = 97.0
 COUPLER_Y     = 8.0
 COUPLER       = 36.5
 
-QUAD_X        = 147.0
+QUAD_X        = 153.0
 QUAD_GAP      = 1.0
 QUAD_EDGE_Y   = 3.0
-QUAD_RING_INNER = (QUAD_X - 6.5, QUAD_X + 27.0, 10.0)
-QUAD_LINE_SPAN  = (QUAD_X - 5.5, QUAD_X + 26.0)
+QUAD_RING_INNER = (QUAD_X - 8.0, QUAD_X + 28.5, 10.0)
+QUAD_LINE_SPAN  = (QUAD_X - 7.0, QUAD_X + 27.6)
 VERTICAL_WIDTH  = 1.2
 
 LO_CAP_Y      = -40.0
@@ -96,13 +95,14 @@ LO_CAP        = 18.0
 LO_FEED_Y     = -27.7
 LO_FEED_L     = 3.7
 
-LOAD_X        = 180.0
+LOAD_X        = QUAD_X + 34.0
 LOAD_Y        = 3.0       # inner edge of the p load body
 LOAD_W        = 4.0
 LOAD_L        = 12.1
-SHUNT_X       = 201.5
+SHUNT_X       = LOAD_X + 21.5
 SHUNT_Y       = 2.0
 SHUNT         = 13.9
+EDGE_RIGHT    = SHUNT_X + SHUNT + 3.6
 
 
 def snap(value):
@@ -448,8 +448,10 @@ def draw_quad(top, cells):
             box(top, METAL2, left, bottom, right, upper)
 
     # vertical connectors between the rows
-    vertical_x = {"s_n": QUAD_X - 5.0, "s_p": QUAD_X - 3.5, "g_p": QUAD_X - 2.0,
-                  "g_n": QUAD_X + 22.5, "if_p": QUAD_X + 24.0, "if_n": QUAD_X + 25.5}
+    # The gate connectors keep 1.8 um from the others so that neither twin
+    # of s or if couples more to one LO phase.
+    vertical_x = {"s_n": QUAD_X - 6.5, "s_p": QUAD_X - 5.0, "g_p": QUAD_X - 2.0,
+                  "g_n": QUAD_X + 22.5, "if_p": QUAD_X + 25.5, "if_n": QUAD_X + 27.0}
     half = VERTICAL_WIDTH / 2
     spans = {"s_p": (-1.0, 14.0), "s_n": (-14.0, 1.0),
              "g_p": (-21.0, gate_outer[1]), "g_n": (-21.0, gate_inner[1]),
