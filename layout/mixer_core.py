@@ -12,7 +12,6 @@ import gdstk
 # ------------------------------------------------------------------
 # Layers (layer, datatype)
 # ------------------------------------------------------------------
-ACTIV     = (1, 0)
 GATPOLY   = (5, 0)
 CONT      = (6, 0)
 METAL1    = (8, 0)
@@ -28,6 +27,7 @@ TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
 
 METALS = (METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1)
+M1, M2, M3, M4, M5, TM1 = range(len(METALS))
 TEXTS  = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25),
           METAL4: (50, 25), METAL5: (67, 25), TOPMETAL1: (126, 25)}
 
@@ -157,9 +157,6 @@ def place(top, device, x, y, rotation=0.0, mirror=False):
                             rotation=rotation, x_reflection=mirror))
 
 
-M1, M2, M3, M4, M5, TM1 = range(6)
-
-
 # ------------------------------------------------------------------
 # Kit PCells through KLayout
 # ------------------------------------------------------------------
@@ -223,7 +220,8 @@ def draw_ring(top, taps, inner):
     place(top, vertical, left - RING_WIDTH, -half_height)
     place(top, vertical, right, -half_height)
 
-    # Metal1 over the whole ring, the tap strips leave gaps at the corners
+    # Metal1 is drawn over the whole ring because the tap strips leave
+    # Metal1 gaps at the corners.
     inset = 0.08
     outer_left, outer_right = left - RING_WIDTH + inset, right + RING_WIDTH - inset
     for sign in (1, -1):
@@ -239,8 +237,9 @@ def draw_ring(top, taps, inner):
 # ------------------------------------------------------------------
 def draw_half(top, device, mos, x0, edge_y, flip, drain_lines, gate_line, source_end,
               source_lines=()):
-    """Wire one nMOS PCell placed with its Activ from edge_y away from the axis
-    side given by flip. Local y runs from the source side (0) to the gate side."""
+    """Place one nMOS PCell and wire its drains, sources and gates. Local y
+    starts at the Activ edge edge_y on the source side and grows towards the
+    gate bar, upwards or, with flip, downwards."""
     sign = -1 if flip else 1
     width, height, pitch = mos["width"], mos["height"], mos["pitch"]
 
@@ -292,8 +291,8 @@ def draw_half(top, device, mos, x0, edge_y, flip, drain_lines, gate_line, source
 # ------------------------------------------------------------------
 # Input blocks and gate feeds
 # ------------------------------------------------------------------
-def draw_input(top, devices, gate_lines):
-    cap = devices["cap_input"]
+def draw_input(top, cells, gate_lines):
+    cap = cells["cap_input"]
     plate = INPUT_CAP_Y - 0.6
     for sign, rf, gate_line in ((1, "rf_p", gate_lines[0]), (-1, "rf_n", gate_lines[1])):
         bottom = INPUT_CAP_Y if sign > 0 else -INPUT_CAP_Y - INPUT_CAP
@@ -310,7 +309,7 @@ def draw_input(top, devices, gate_lines):
         box(top, METAL5, edge - 0.6, sign * (plate + 1.2), edge, sign * (plate + 3.0))
 
         # gate feed, far end to the gate line
-        feed = devices["res_gm"]
+        feed = cells["res_gm"]
         place(top, feed, GM_FEED_X, sign * GM_FEED_Y, mirror=sign < 0)
         far_pad = GM_FEED_Y + GM_FEED_L
         box(top, METAL1, GM_FEED_X, sign * far_pad, GM_FEED_X + 0.5, sign * (far_pad + 0.9))
@@ -318,8 +317,6 @@ def draw_input(top, devices, gate_lines):
         line_bottom, line_top = gate_line
         box(top, METAL2, GM_FEED_X - 0.05, sign * far_pad + sign * 0.9,
             GM_FEED_X + 0.55, line_top if sign > 0 else line_bottom)
-        box(top, METAL2, edge - 0.2, line_bottom, GM_ROW_X + 4 * GM_MOS["width"] + 3 * GM_ROW_GAP + 0.6,
-            line_top)
 
     # vb_gm between the near ends of the feeds
     box(top, METAL1, GM_FEED_X, -GM_FEED_Y, GM_FEED_X + 0.5, GM_FEED_Y)
@@ -337,9 +334,9 @@ def draw_gm(top, cells):
     d_p_bus = (0.3, 2.2)
     d_n_bus = (-2.2, -0.3)
     gate_local = (height + 1.9, height + 2.5)
-    gate_p = (GM_EDGE_Y * -1 + gate_local[0], -GM_EDGE_Y + gate_local[1])
+    gate_p = (gate_local[0] - GM_EDGE_Y, gate_local[1] - GM_EDGE_Y)
     gate_n = (GM_EDGE_Y - gate_local[1], GM_EDGE_Y - gate_local[0])
-    ring_left, ring_right, ring_y = GM_RING_INNER
+    ring_left, _, ring_y = GM_RING_INNER
     source_end = -(ring_y + 0.4 - GM_EDGE_Y)
 
     pitch = mos["width"] + GM_ROW_GAP
@@ -357,6 +354,10 @@ def draw_gm(top, cells):
     for x in (GM_ROW_X - 0.34 - mos["length"], row_right + 0.34):
         box(top, GATPOLY, x, -GM_EDGE_Y - 0.18, x + mos["length"], GM_EDGE_Y + 0.18)
 
+    # gate lines from the input blocks
+    for bottom, upper in (gate_p, gate_n):
+        box(top, METAL2, INPUT_CAP_X + INPUT_CAP + 0.4, bottom, row_right + 0.6, upper)
+
     draw_ring(top, cells, GM_RING_INNER)
     label(top, METAL1, "vss", ring_left - 1.0, 0.0)
 
@@ -371,8 +372,8 @@ def draw_gm(top, cells):
 # ------------------------------------------------------------------
 # Couplers with the d and s pins
 # ------------------------------------------------------------------
-def draw_couplers(top, devices, vertical_x):
-    cap = devices["cap_couple"]
+def draw_couplers(top, cells, vertical_x):
+    cap = cells["cap_couple"]
     riser = (COUPLER_X + 2.5, COUPLER_X + 5.5)
     plate_top = COUPLER_Y + COUPLER + 0.6
     for sign, d_name, s_name, s_x in ((1, "d_p", "s_p", vertical_x["s_p"]),
@@ -448,8 +449,8 @@ def draw_quad(top, cells):
             box(top, METAL2, left, bottom, right, upper)
 
     # vertical connectors between the rows
-    # The gate connectors keep 1.8 um from the others so that neither twin
-    # of s or if couples more to one LO phase.
+    # The gate connectors stay 1.8 um from the others, so that neither twin of
+    # s or if couples more to one LO phase.
     vertical_x = {"s_n": QUAD_X - 6.5, "s_p": QUAD_X - 5.0, "g_p": QUAD_X - 2.0,
                   "g_n": QUAD_X + 22.5, "if_p": QUAD_X + 25.5, "if_n": QUAD_X + 27.0}
     half = VERTICAL_WIDTH / 2
@@ -471,9 +472,9 @@ def draw_quad(top, cells):
 # ------------------------------------------------------------------
 # LO blocks and feeds below the quad
 # ------------------------------------------------------------------
-def draw_lo(top, devices, vertical_x):
-    cap = devices["cap_lo"]
-    feed = devices["res_lo"]
+def draw_lo(top, cells, vertical_x):
+    cap = cells["cap_lo"]
+    feed = cells["res_lo"]
     center = (vertical_x["g_p"] + vertical_x["g_n"]) / 2
     feed_offset = 1.4
     half = VERTICAL_WIDTH / 2
@@ -512,9 +513,9 @@ def draw_lo(top, devices, vertical_x):
 # ------------------------------------------------------------------
 # IF load, shunt and pins
 # ------------------------------------------------------------------
-def draw_load(top, devices, vertical_x):
-    load = devices["res_load"]
-    shunt = devices["cap_shunt"]
+def draw_load(top, cells, vertical_x):
+    load = cells["res_load"]
+    shunt = cells["cap_shunt"]
     half = VERTICAL_WIDTH / 2
     exit_y = 5.0
     near_x = LOAD_X - 1.6
