@@ -60,6 +60,17 @@ $(COSIM_LIB): $(SAR_RTL)
 	mv $(COSIM_DIR)/.so $@
 
 # ------------------------------------------------------------------
+# Drawn mixer core
+# ------------------------------------------------------------------
+CORE_GDS := build/layout/mixer_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/mixer_core.py $(DEPS_STAMP)
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/mixer_core.py $@
+
+# ------------------------------------------------------------------
 # Tests and benches
 # ------------------------------------------------------------------
 test: deps
