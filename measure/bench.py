@@ -164,7 +164,9 @@ def run_noise(folder):
             / amplitude(t, table["v(rf_src_p)"], F_RF, *WINDOW))
 
     rf, if_band = [], []
-    for state in ("a", "b"):
+    for state, sign in (("a", 1), ("b", -1)):
+        path = os.path.join(folder, f"noise_split_{state}.dat")
+        noise.check_frozen(read_table(path, required=("gate_split",))["gate_split"][0], sign)
         path = os.path.join(folder, f"noise_rf_{state}.dat")
         rf.append(column(read_table(path), path, "inoise_spectrum"))
         path = os.path.join(folder, f"noise_if_{state}.dat")

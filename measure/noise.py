@@ -36,3 +36,16 @@ def dsb_noise_figure_db(conversion_gain, rf_input_noise, if_output_noise):
     source_out = 2 * conversion_gain**2 * source_density()
     total_out = 2 * conversion_gain**2 * rf + if_band
     return float(10 * np.log10(np.mean(total_out) / source_out))
+
+
+def check_frozen(gate_split, sign, least=0.35):
+    """Refuse a frozen LO state whose quad gate split is too small or of the wrong sign.
+
+    The freeze moves each gate 0.25 V from vb_lo, so a working state splits the
+    gates by about 0.5 V with the sign of the freeze current.
+    """
+    if sign not in (1, -1):
+        raise MeasureError(f"freeze sign must be +1 or -1, not {sign}")
+    if not np.isfinite(gate_split) or sign * gate_split < least:
+        raise MeasureError(f"LO state {sign:+d} did not freeze: gate split {gate_split:.3g} V")
+    return float(gate_split)

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from measure.noise import dsb_noise_figure_db, source_density
+from measure.noise import check_frozen, dsb_noise_figure_db, source_density
 from measure.waveform import MeasureError
 
 
@@ -43,3 +43,24 @@ def test_noise_below_source_fails():
         dsb_noise_figure_db(2.0, [1e-12], [0])
     with pytest.raises(MeasureError):
         dsb_noise_figure_db(2.0, [1e-9, 1e-9], [0])
+
+
+def test_frozen_states_pass_with_their_own_sign():
+    assert check_frozen(0.5, 1) == pytest.approx(0.5)
+    assert check_frozen(-0.48, -1) == pytest.approx(-0.48)
+
+
+def test_state_of_the_wrong_sign_fails():
+    with pytest.raises(MeasureError, match="did not freeze"):
+        check_frozen(0.5, -1)
+    with pytest.raises(MeasureError, match="did not freeze"):
+        check_frozen(-0.5, 1)
+
+
+def test_unfrozen_or_unread_state_fails():
+    with pytest.raises(MeasureError, match="did not freeze"):
+        check_frozen(0.01, 1)
+    with pytest.raises(MeasureError, match="did not freeze"):
+        check_frozen(float("nan"), 1)
+    with pytest.raises(MeasureError, match="sign"):
+        check_frozen(0.5, 0)
