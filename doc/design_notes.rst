@@ -6,8 +6,9 @@
 loifmixer design notes
 =======================
 
-Each failure below was met in simulation while the first cut was built, and
-every figure is from schematic transistors at tt unless a corner is named.
+Each failure below was met in simulation while the first cut was built, or
+while the core was drawn and extracted. Every figure is from schematic
+transistors at tt unless a corner or the extracted core is named.
 Sections 1.1 to 1.8 and 1.11 come from block testbenches (core with bias and
 common-mode loop, DAC into rppd loads, comparator with rppd sources) that
 were run during design and are not part of the repository, as is the
@@ -139,3 +140,57 @@ whole circuit took 20 s, against 3 s without the DAC, and the cal bench took
 14 minutes. Each bit is now one cell whose devices are n unit fingers wide,
 which keeps a separate mismatch draw at the bit's area, and the decode uses
 two-device drivers that switch the cascode gates between vdd and vbc.
+
+4. Drawn core
+=============
+
+The failures below were met while layout/mixer_core.py was drawn and checked
+with `signoff extract` and `signoff run signoff/mixer_core.toml --only drc,lvs`.
+
+4.1 Some PCells were missing from the written GDS
+-------------------------------------------------
+
+KLayout left some PCell variants (the cmim) out of the GDS that it wrote for
+the kit's devices, with no warning. Each PCell is now converted to a static
+cell before the file is written and read into gdstk.
+
+4.2 The layout script could not import gdstk
+--------------------------------------------
+
+Only the shell's python3 had gdstk, while the script runs under the kit
+tools' Python for the klayout module. `make deps` now installs
+requirements.txt into both interpreters.
+
+4.3 Via arrays broke the array spacing rule
+-------------------------------------------
+
+Arrays of more than 3 by 3 cuts need 0.29 um between cuts rather than the
+0.22 um minimum (V1.b1 to V4.b1), which gave about 1,400 DRC errors. Every
+via array is now drawn at 0.29 um.
+
+4.4 Gate contacts lacked poly enclosure
+---------------------------------------
+
+On the 0.2 um transconductor fingers the gate bar ended flush with the outer
+fingers and left 0.02 um of poly around the end contacts (Cnt.d). The bar
+now extends to give the 0.07 um required.
+
+4.5 The quad's LO connectors loaded one twin
+--------------------------------------------
+
+Each LO gate connector ran 0.3 um from one twin's connector, which added
+about 2 fF to if_p and 0.5 fF to s_p, and the lo_p block sat 2.7 um from the
+d_n coupler and added 0.95 fF to d_n. The gate connectors now keep 1.8 um
+from the others and the quad and LO blocks moved 6 um to the right, which
+brings every twin within 0.5 fF in the extracted netlist.
+
+4.6 The noise bench froze a net that no longer existed
+------------------------------------------------------
+
+Once every bench simulated the extracted core, the noise bench's freeze
+currents still named the schematic's hierarchical gate nets
+(xdut.xcore.xq.g_p). The extracted core is flat, so ngspice made new
+floating nodes, the LO never froze and the estimate read 46.6 dB at tt. The
+currents now name the flat nets (xq_g_p, xq_g_n), and each frozen state
+writes its gate split, which the measurement refuses below 0.35 V or with
+the wrong sign. The estimate on the extracted core is then 6.7 dB at tt.
