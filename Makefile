@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/loifmixer.toml
 CORNER  ?= tt
 
-.PHONY: all tables cosim test main bench signoff results clean
+.PHONY: all tables cosim test main bench signoff results clean layout-report layout-png tank
 
 all: cosim
 
@@ -60,6 +60,45 @@ signoff: cosim
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------
+# Drawn core records
+# ------------------------------------------------------------------
+CORE_CONFIG    := signoff/mixer_core.toml
+CORE_GDS       := build/layout/mixer_core.gds
+CORE_EXTRACTED := build/extracted/mixer_core.spice
+CORE_PNG       := doc/img/mixer_core.png
+TANK_CONFIG    := build/tank/mixer_core_tank.toml
+NO_CORE         = { echo "$(CORE_GDS) is missing: run make layout first"; exit 1; }
+
+# The netlist is removed first so that a failed extraction can't leave an
+# old one to be measured.
+layout-report:
+	@test -f $(CORE_GDS) || $(NO_CORE)
+	rm -f $(CORE_EXTRACTED)
+	-$(SIGNOFF) extract $(CORE_CONFIG) mixer_core
+	$(PYTHON) -m measure.records layout $(CORE_GDS) $(CORE_EXTRACTED) runs/layout.csv
+
+layout-png:
+	@test -f $(CORE_GDS) || $(NO_CORE)
+	$(PYTHON) layout/plot.py $(CORE_GDS) $(CORE_PNG) --cell mixer_core
+
+# CI runs every bench of signoff/*.toml, so the tank bench lives in a
+# configuration under build/ that adds it to the core's own.
+$(TANK_CONFIG): $(CORE_CONFIG) Makefile
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "$(CORE_CONFIG)"' '' '[[bench]]' 'name    = "tank"' \
+	    'command = "python3 benches/tank.py"' 'cell    = "mixer_core"' 'minutes = 60' > $@
+
+# SCHEMATIC=1 runs the schematic core while the layout is not drawn
+TANK_CORE = $(if $(SCHEMATIC),schematic,extracted)
+
+tank: $(TANK_CONFIG)
+	@test -n "$(SCHEMATIC)" || test -f $(CORE_GDS) || $(NO_CORE)
+	$(SIGNOFF) sim $(TANK_CONFIG) tank --corner tt $(if $(SCHEMATIC),--schematic) \
+	    > build/tank/sim.log 2>&1; \
+	$(PYTHON) -m measure.records tank build/tank/sim.log $$? runs/tank.csv \
+	    --simulated $(TANK_CORE) --command "make tank$(if $(SCHEMATIC), SCHEMATIC=1)"
 
 # README table from the last sign-off run
 results:
