@@ -89,9 +89,12 @@ def coil_inductance(path):
     return value
 
 
+FIGURE = re.compile(r"\b([a-z]\w*) ?= ?([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?|nan|inf)(?![\w.])", re.I)
+
+
 def figures(text):
-    return {name: float(value) for name, value in
-            re.findall(r"(?m)^\s*(?:.*?:\s+)?(\w+) = ([-+\d.eE]+|nan|inf)\s*$", text)}
+    """Figures as the bench prints them (one a line) or as signoff sums them up (a=1, b=2)."""
+    return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
 def tank_rows(log_text, status, coil_path):
@@ -175,7 +178,13 @@ def main(argv=None):
     else:
         log_path = Path(args.log)
         text = log_path.read_text(errors="replace") if log_path.is_file() else f"error: {log_path} missing"
-        said = re.search(r"(?m)^.*(?:Schematic|Extracted|extracted|layout) of .*$", text)
+
+        # after a failure signoff sums up nothing, so take what the bench printed
+        for path in re.findall(r"see (\S+command\.log)", text):
+            if Path(path).is_file():
+                text += "\n" + Path(path).read_text(errors="replace")
+
+        said = re.search(r"(?m)^.*\bof mixer_core\b.*$", text)
         header.append(f"simulated: {args.simulated}, corner tt" + (f" ({said.group(0).strip()})" if said else ""))
         rows = tank_rows(text, args.status, ROOT / "spice/tank_coil.sp")
 

@@ -141,6 +141,20 @@ def test_record_rows(tmp_path):
     assert not any(entry.get("verdict") == "error" for entry in rows.values())
 
 
+def test_record_from_the_summary_line(tmp_path):
+    text = ("tank tt: f0_ghz=5.3864, g0_ms=9.6928, cg_4p50_db=14.581, cg_4p75_db=14.894, cg_5p00_db=15.135, "
+            "cg_5p25_db=15.312, cg_5p50_db=15.433, cg_5p75_db=15.507, cg_6p00_db=15.541, cg_6p25_db=15.545, "
+            "cg_6p50_db=15.52, cg_peak_db=15.545, f_peak_ghz=6.25, bw_low_ghz=4.5, bw_high_ghz=6.5, "
+            "bw_1db_ghz=2, bw_low_found=0, bw_high_found=0\n"
+            "Not a sign-off. Schematic of mixer_core; runs in build/signoff/x/spec\n")
+    rows = {entry["item"]: entry for entry in records.tank_rows(text, 0, coil(tmp_path, "10n"))}
+    assert rows["Im(Y) zero crossing"]["value"] == "5.3864"
+    assert rows["conversion gain at 6.50 GHz"]["value"] == "15.520"
+    assert rows["1 dB bandwidth"]["value"] == "2.000"
+    assert "low and high edge" in rows["1 dB bandwidth"]["note"]
+    assert not any(entry.get("verdict") == "error" for entry in rows.values())
+
+
 def test_record_judges_crossing_and_coil(tmp_path):
     text = LOG.replace("f0_ghz = 5.38643", "f0_ghz = 5.2")
     rows = {entry["item"]: entry for entry in records.tank_rows(text, 0, coil(tmp_path, "6.8n"))}
