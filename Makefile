@@ -3,12 +3,14 @@
 # ------------------------------------------------------------------
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+# the kit's PCells need the klayout module, which this interpreter has
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG  := signoff/loifmixer.toml
 CORNER  ?= tt
 
-.PHONY: all tables cosim test main bench signoff results clean layout-report layout-png tank
+.PHONY: all tables cosim layout test main bench signoff results clean layout-report layout-png tank
 
-all: cosim
+all: cosim layout
 
 # ------------------------------------------------------------------
 # Sizing tables
@@ -44,6 +46,19 @@ $(COSIM_LIB): $(SAR_RTL)
 	mv $(COSIM_DIR)/.so $@
 
 # ------------------------------------------------------------------
+# Drawn mixer core
+# ------------------------------------------------------------------
+CORE_GDS := build/layout/mixer_core.gds
+
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/mixer_core.py
+	mkdir -p $(dir $@)
+	$(LAYOUT_PYTHON) -c 'import gdstk' 2>/dev/null || \
+	    $(LAYOUT_PYTHON) -m pip install -q --disable-pip-version-check gdstk
+	$(LAYOUT_PYTHON) layout/mixer_core.py $@
+
+# ------------------------------------------------------------------
 # Tests and benches
 # ------------------------------------------------------------------
 test:
@@ -65,7 +80,6 @@ clean:
 # Drawn core records
 # ------------------------------------------------------------------
 CORE_CONFIG    := signoff/mixer_core.toml
-CORE_GDS       := build/layout/mixer_core.gds
 CORE_EXTRACTED := build/extracted/mixer_core.spice
 CORE_PNG       := doc/img/mixer_core.png
 TANK_CONFIG    := build/tank/mixer_core_tank.toml
