@@ -83,18 +83,15 @@ CORE_CONFIG    := signoff/mixer_core.toml
 CORE_EXTRACTED := build/extracted/mixer_core.spice
 CORE_PNG       := doc/img/mixer_core.png
 TANK_CONFIG    := build/tank/mixer_core_tank.toml
-NO_CORE         = { echo "$(CORE_GDS) is missing: run make layout first"; exit 1; }
 
 # The netlist is removed first so that a failed extraction can't leave an
 # old one to be measured.
-layout-report:
-	@test -f $(CORE_GDS) || $(NO_CORE)
+layout-report: layout
 	rm -f $(CORE_EXTRACTED)
 	-$(SIGNOFF) extract $(CORE_CONFIG) mixer_core
 	$(PYTHON) -m measure.records layout $(CORE_GDS) $(CORE_EXTRACTED) runs/layout.csv
 
-layout-png:
-	@test -f $(CORE_GDS) || $(NO_CORE)
+layout-png: layout
 	$(PYTHON) layout/plot.py $(CORE_GDS) $(CORE_PNG) --cell mixer_core
 
 # CI runs every bench of signoff/*.toml, so the tank bench lives in a
@@ -107,8 +104,7 @@ $(TANK_CONFIG): $(CORE_CONFIG) Makefile
 # SCHEMATIC=1 runs the schematic core while the layout is not drawn
 TANK_CORE = $(if $(SCHEMATIC),schematic,extracted)
 
-tank: $(TANK_CONFIG)
-	@test -n "$(SCHEMATIC)" || test -f $(CORE_GDS) || $(NO_CORE)
+tank: $(TANK_CONFIG) $(if $(SCHEMATIC),,layout)
 	$(SIGNOFF) sim $(TANK_CONFIG) tank --corner tt $(if $(SCHEMATIC),--schematic) \
 	    > build/tank/sim.log 2>&1; \
 	$(PYTHON) -m measure.records tank build/tank/sim.log $$? runs/tank.csv \
