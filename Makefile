@@ -101,13 +101,14 @@ $(TANK_CONFIG): $(CORE_CONFIG) Makefile
 	printf '%s\n' 'include = "$(CORE_CONFIG)"' '' '[[bench]]' 'name    = "tank"' \
 	    'command = "python3 benches/tank.py"' 'cell    = "mixer_core"' 'minutes = 60' > $@
 
-# SCHEMATIC=1 runs the schematic core while the layout is not drawn
-TANK_CORE = $(if $(SCHEMATIC),schematic,extracted)
+# SCHEMATIC=1 runs the schematic core and keeps its own record
+TANK_CORE   = $(if $(SCHEMATIC),schematic,extracted)
+TANK_RECORD = runs/tank$(if $(SCHEMATIC),_schematic).csv
 
 tank: $(TANK_CONFIG) $(if $(SCHEMATIC),,layout)
 	$(SIGNOFF) sim $(TANK_CONFIG) tank --corner tt $(if $(SCHEMATIC),--schematic) \
 	    > build/tank/sim.log 2>&1; \
-	$(PYTHON) -m measure.records tank build/tank/sim.log $$? runs/tank.csv \
+	$(PYTHON) -m measure.records tank build/tank/sim.log $$? $(TANK_RECORD) \
 	    --simulated $(TANK_CORE) --command "make tank$(if $(SCHEMATIC), SCHEMATIC=1)"
 
 # README table from the last sign-off run

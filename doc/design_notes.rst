@@ -110,6 +110,21 @@ the OTA output device is near triode, and the rest is the resistor ratio of
 section 1.10. No figure of the specification depends on it, and it is
 recorded here as an open budget item.
 
+1.12 The extracted core detunes the tank to 4.15 GHz (open)
+-----------------------------------------------------------
+
+With the drawn core extracted, ``make tank`` finds the imaginary part of the
+admittance of the merged drain and source node crossing zero at 4.15 GHz,
+against 5.39 GHz for the schematic core, both with 10 nH coils
+(runs/tank.csv and runs/tank_schematic.csv). The layout adds about 120 fF a
+side to the node. Under the differential drive of the bench the largest
+parts are the s_p to s_n coupling of 18.5 fF, which counts twice, 21 fF from
+s_p and 19 fF from d_p to vss, and 12 fF from s_p to the IF lines. Coils
+alone would need about 5.7 nH to return to 5.5 GHz, which is below the 7 nH
+floor, so the node capacitance must come down in the layout. The conversion
+gain at 5.5 GHz falls from 15.4 dB to 14.4 dB, and the 1 dB band runs from
+below 4.5 GHz to 5.99 GHz.
+
 2. Logic
 ========
 

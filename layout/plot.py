@@ -16,7 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.waveform import MeasureError  # noqa: E402
 
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-WIDTH, HEIGHT = 900, 700
+WIDTH = 900
 MAX_BYTES = 200_000
 
 
@@ -75,10 +75,12 @@ def plot(gds, png, cell=None, pdk_root=None):
     ruler.main_yalign = lay.Annotation.AlignBottom
     view.insert_annotation(ruler)
 
-    margin = 0.1 * max(box.width(), box.height())
-    view.zoom_box(db.DBox(box.left - margin, y - margin, box.right + margin, box.top + margin))
+    margin = 0.05 * max(box.width(), box.height())
+    frame = db.DBox(box.left - margin, y - margin, box.right + margin, box.top + margin)
+    height = min(max(round(WIDTH * frame.height() / frame.width()), 300), 900)
+    view.zoom_box(frame)
     Path(png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), WIDTH, HEIGHT)
+    view.save_image(str(png), WIDTH, height)
 
     size = os.path.getsize(png)
     if size > MAX_BYTES:

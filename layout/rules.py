@@ -154,8 +154,8 @@ def latchup(drawing, layers, rules):
 
     distance = high * drawing.dbu
     note = ""
-    farthest = uncovered(low)
-    if low > 0 and not farthest.is_empty():
+    farthest = uncovered(low) if low > 0 else nplus
+    if not farthest.is_empty():
         centre = farthest.bbox().center()
         note = f"farthest N+ near ({centre.x * drawing.dbu:.2f}, {centre.y * drawing.dbu:.2f}) um"
     return row("LU.b", round(distance, 3), limit, "pass" if distance <= limit else "fail", note)

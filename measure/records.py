@@ -132,8 +132,10 @@ def tank_rows(log_text, status, coil_path):
         open_ends = [side for side, key in (("low", "bw_low_found"), ("high", "bw_high_found"))
                      if values.get(key) != 1]
         note = f"{values['bw_low_ghz']:.3f} to {values['bw_high_ghz']:.3f} GHz"
-        if open_ends:
-            note += f", the {' and '.join(open_ends)} edge lies beyond the sweep, so the band is at least this"
+        if len(open_ends) == 2:
+            note += ", both edges lie beyond the sweep, so the band is at least this"
+        elif open_ends:
+            note += f", the {open_ends[0]} edge lies beyond the sweep, so the band is at least this"
         rows.append({"item": "peak conversion gain", "value": f"{values['cg_peak_db']:.3f}", "unit": "dB",
                      "note": f"at {values['f_peak_ghz']:.2f} GHz"})
         rows.append({"item": "1 dB bandwidth", "value": f"{values['bw_1db_ghz']:.3f}", "unit": "GHz",
@@ -184,7 +186,7 @@ def main(argv=None):
             if Path(path).is_file():
                 text += "\n" + Path(path).read_text(errors="replace")
 
-        said = re.search(r"(?m)^.*\bof mixer_core\b.*$", text)
+        said = re.search(r"(?m)^.*\b(?:Schematic|Extracted)\b.*\bruns in\b.*$", text)
         header.append(f"simulated: {args.simulated}, corner tt" + (f" ({said.group(0).strip()})" if said else ""))
         rows = tank_rows(text, args.status, ROOT / "spice/tank_coil.sp")
 

@@ -64,6 +64,16 @@ def test_farthest_area_sets_distance(tmp_path, order):
     assert entry["verdict"] == "pass"
 
 
+def test_butting_tie(tmp_path):
+    def draw(cell):
+        box(cell, ACTIV, 0, 0, 0.5, 2)
+        tie(cell, 0.5, 0)
+    # the tap's pSD reaches 0.2 um into the butting active, so 0.3 um of N+ is left
+    entry = measured(write(tmp_path, draw))["LU.b"]
+    assert entry["value_um"] == pytest.approx(0.3, abs=0.01)
+    assert entry["verdict"] == "pass"
+
+
 def test_untied_tap_is_no_tie(tmp_path):
     def draw(cell):
         box(cell, ACTIV, 0, 0, 2, 2)

@@ -151,7 +151,7 @@ def test_record_from_the_summary_line(tmp_path):
     assert rows["Im(Y) zero crossing"]["value"] == "5.3864"
     assert rows["conversion gain at 6.50 GHz"]["value"] == "15.520"
     assert rows["1 dB bandwidth"]["value"] == "2.000"
-    assert "low and high edge" in rows["1 dB bandwidth"]["note"]
+    assert "both edges lie beyond" in rows["1 dB bandwidth"]["note"]
     assert not any(entry.get("verdict") == "error" for entry in rows.values())
 
 
