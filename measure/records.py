@@ -8,6 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from layout import rules
 from measure import twins
 from measure.waveform import MeasureError
 
@@ -54,8 +55,6 @@ def number(value, digits=4):
 # Layout
 # ------------------------------------------------------------------
 def layout_rows(gds, netlist):
-    from layout import rules
-
     rows = []
     try:
         for entry in rules.measure(gds):

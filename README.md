@@ -99,6 +99,24 @@ Run the tests of the measurement code:
 `make signoff` runs the whole sign-off, which CI runs on every landing
 through `.ci/run`.
 
+The drawn core has records of its own under `runs/`, which CI does not
+make. Each starts with the command and commit that wrote it, and the table
+below lists them.
+
+| Command | Record |
+|---|---|
+| `make layout-report` | `runs/layout.csv`, LU.b and wide-line spacing measured on the GDS, and the twin wiring capacitance of the extracted core |
+| `make layout-png` | `doc/img/mixer_core.png`, the drawn core with a scale bar |
+| `make tank` | `runs/tank.csv`, the tank resonance and the gain from 4.5 to 6.5 GHz on the extracted core at tt |
+| `make tank SCHEMATIC=1` | `runs/tank_schematic.csv`, the same on the schematic core |
+
+A twin pair (d, s, lo, if and the gate nets of the pair and the quad) passes
+when its two nets differ by no more than 2% of the smaller or 1 fF, whichever
+is larger. The tank resonance is where the imaginary part of the admittance
+of the merged drain and source node rises through zero. Each side's drain
+and source are driven together through 1 uF, so the coupler carries no AC
+current, and it must lie within 5% of 5.50 GHz.
+
 ## 5. Tools
 
 The project needs `signoff`, the project's sign-off command. Only a run
