@@ -5,8 +5,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/loifmixer.toml
 CORNER  ?= tt
+JOBS    ?= 4
 
-.PHONY: all tables cosim test main bench signoff results clean
+.PHONY: all tables cosim test main bench signoff results crossings mismatch clean
 
 all: cosim
 
@@ -57,6 +58,15 @@ bench: cosim
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+# ------------------------------------------------------------------
+# Sweeps outside the sign-off, recorded under runs/
+# ------------------------------------------------------------------
+crossings: cosim
+	$(PYTHON) -m sweeps.crossings $(CROSSING_BENCHES) --jobs $(JOBS)
+
+mismatch: cosim
+	$(PYTHON) -m sweeps.mismatch --jobs $(JOBS)
 
 clean:
 	rm -rf build

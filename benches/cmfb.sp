@@ -7,12 +7,17 @@ loifmixer common-mode loop bench, loop gain and LO start step
 * broken at the cm_loop sense inputs: 1 kH closes the loop at DC and opens
 * it at AC, and the common-mode test signal enters through 1 F. Both are
 * bench elements of the measurement only.
+*
+* The loop gain is taken with the LO off and at the two frozen LO states.
+* ngspice has no periodic AC analysis, so the quad gates of the broken copy
+* are frozen by DC currents of 125 uA into their bias nodes, which move
+* them 0.25 V either side of vb_lo through the 2 kohm gate feeds.
 
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
 .include benches/include/dut.inc
 
-.param lo_start=5n
+.param lo_start=5n freeze=0
 
 Vdd  vdd 0 {vdd}
 Iref vdd iref DC 50u
@@ -56,21 +61,51 @@ Cinj_p   a_sense_p inject 1
 Cinj_n   a_sense_n inject 1
 Vinject  inject 0 DC 0 AC 1
 
-.save v(if_p) v(if_n) v(a_if_p) v(a_if_n) v(inject)
+* quad gate nodes of the broken copy
+* These are inner nets of the core and the only ones that the bench
+* probes. An extracted core renames them (xq_g_p in place of xq.g_p).
+Ifreeze_p 0 xcore_a.xq.g_p DC {125u * freeze}
+Ifreeze_n xcore_a.xq.g_n 0 DC {125u * freeze}
+
+.save v(if_p) v(if_n) v(xdut.vb_lo) v(a_if_p) v(a_if_n) v(inject)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
+* LO off
 ac dec 40 10k 10g
 let loop_gain = -(v(a_if_p) + v(a_if_n)) / 2 / v(inject)
 let loop_re = real(loop_gain)
 let loop_im = imag(loop_gain)
 wrdata cmfb_ac.dat loop_re loop_im
 
+* frozen LO, g_p high
+alterparam freeze=1
+reset
+ac dec 40 10k 10g
+let loop_gain = -(v(a_if_p) + v(a_if_n)) / 2 / v(inject)
+let loop_re = real(loop_gain)
+let loop_im = imag(loop_gain)
+wrdata cmfb_ac_a.dat loop_re loop_im
+
+* frozen LO, g_n high
+alterparam freeze=-1
+reset
+ac dec 40 10k 10g
+let loop_gain = -(v(a_if_p) + v(a_if_n)) / 2 / v(inject)
+let loop_re = real(loop_gain)
+let loop_im = imag(loop_gain)
+wrdata cmfb_ac_b.dat loop_re loop_im
+
+* LO start step
+alterparam freeze=0
+reset
+
 tran 10p 80n 0 10p
 let cm = (v(if_p) + v(if_n)) / 2
-wrdata cmfb_step.dat cm
+let vb_lo = v(xdut.vb_lo)
+wrdata cmfb_step.dat cm vb_lo
 .endc
 .end

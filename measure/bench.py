@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from measure import calibration, loop, mixer, noise, trim
-from measure.spectrum import amplitude, window
+from measure.spectrum import amplitude, mean, window
 from measure.waveform import MeasureError, read_table
 
 CLOCK_PERIOD = 20e-9
@@ -98,6 +98,29 @@ def run_cal(folder):
         emit(name, value)
 
 
+def cal_offset_figures(folder):
+    """Search figures for the planted offsets, named by the sign of the plant."""
+    figures = {}
+    for side, sign in (("plus", 1), ("minus", -1)):
+        path = os.path.join(folder, f"cal_{side}.dat")
+        found = calibration_figures(path, CAL_STOP)
+
+        # a plant that did not take would pass on the sample's own offset
+        if sign * found["offset_before_mv"] <= 0:
+            raise MeasureError(f"{path}: offset before trim {found['offset_before_mv']:.3g} mV "
+                               f"has the wrong sign for the {side} plant")
+
+        figures[f"cycles_{side}"] = found["cycles"]
+        figures[f"residual_{side}_mv"] = found["residual_mv"]
+        figures[f"offset_before_{side}_mv"] = found["offset_before_mv"]
+    return figures
+
+
+def run_cal_offset(folder):
+    for name, value in cal_offset_figures(folder).items():
+        emit(name, value)
+
+
 def run_core(folder):
     path = os.path.join(folder, "core.dat")
     table = read_table(path, required=GAIN_VECTORS)
@@ -105,18 +128,34 @@ def run_core(folder):
     emit("cg_db", gain_db(table))
 
 
-def run_cmfb(folder):
-    ac_path = os.path.join(folder, "cmfb_ac.dat")
-    ac = read_table(ac_path, required=("frequency", "loop_re", "loop_im"))
-    emit("phase_margin_deg",
-         loop.phase_margin_deg(ac["frequency"], ac["loop_re"] + 1j * ac["loop_im"]))
+LOOP_STATES = {"lo_off": "cmfb_ac.dat", "lo_a": "cmfb_ac_a.dat", "lo_b": "cmfb_ac_b.dat"}
+
+
+def cmfb_figures(folder):
+    figures = {}
+    for state, name in LOOP_STATES.items():
+        path = os.path.join(folder, name)
+        ac = read_table(path, required=("frequency", "loop_re", "loop_im"))
+        try:
+            margin = loop.phase_margin_deg(ac["frequency"], ac["loop_re"] + 1j * ac["loop_im"])
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        figures[f"phase_margin_{state}_deg"] = margin
+    figures["phase_margin_deg"] = min(figures.values())
 
     step_path = os.path.join(folder, "cmfb_step.dat")
-    step = read_table(step_path, required=("time", "cm"))
+    step = read_table(step_path, required=("time", "cm", "vb_lo"))
     check_stop(step, step_path, CMFB_STOP)
-    emit("cm_settle_pct", loop.settling_error_pct(step["time"], step["cm"], CMFB_LO_START,
-                                                  CMFB_LO_START + 20e-9, CMFB_STOP - 20e-9,
-                                                  CMFB_STOP))
+    figures["cm_settle_pct"] = loop.settling_error_pct(step["time"], step["cm"], CMFB_LO_START,
+                                                       CMFB_LO_START + 20e-9, CMFB_STOP - 20e-9,
+                                                       CMFB_STOP)
+    figures["vb_lo_v"] = mean(step["time"], step["vb_lo"], CMFB_STOP - 20e-9, CMFB_STOP)
+    return figures
+
+
+def run_cmfb(folder):
+    for name, value in cmfb_figures(folder).items():
+        emit(name, value)
 
 
 TRIM_VECTORS = ("time", "v(if_p)", "v(if_n)", "v(vdd)")
@@ -172,7 +211,8 @@ def run_noise(folder):
     emit("nf_dsb_db", noise.dsb_noise_figure_db(gain, rf, if_band))
 
 
-COMMANDS = {"cal": run_cal, "cmfb": run_cmfb, "core": run_core, "noise": run_noise, "trim": run_trim}
+COMMANDS = {"cal": run_cal, "cal_offset": run_cal_offset, "cmfb": run_cmfb, "core": run_core,
+            "noise": run_noise, "trim": run_trim}
 
 
 def main(argv=None):

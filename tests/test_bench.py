@@ -48,3 +48,114 @@ def test_short_run_fails(tmp_path):
                                         "i(vdd)": zero})
     with pytest.raises(MeasureError, match="before"):
         bench.main_figures(tmp_path / "main.dat")
+
+
+# ------------------------------------------------------------------
+# Calibration with planted offsets
+# ------------------------------------------------------------------
+RELEASE = 103e-9
+
+
+def search_table(path, before_mv, residual_mv, cycles):
+    """A search run of 270 ns: clock falls at 10 ns + k 20 ns, done after that many falls."""
+    t = np.linspace(0, 270e-9, 27001)
+    clk = np.where((t % 20e-9) < 10e-9, 1.2, 0.0)
+    done_at = 110e-9 + (cycles - 1) * 20e-9 + 0.2e-9
+    difference = np.where(t < done_at, before_mv, residual_mv) * 1e-3
+    write_table(path, {"time": t, "v(if_p)": 0.76 + difference / 2,
+                       "v(if_n)": 0.76 - difference / 2, "v(clk)": clk,
+                       "v(rst_n)": np.where(t >= RELEASE, 1.2, 0.0),
+                       "v(stop)": np.where(t >= done_at, 1.2, 0.0), "v(vdd)": 1.2 + 0 * t})
+
+
+def test_planted_offsets_by_sign(tmp_path):
+    search_table(tmp_path / "cal_plus.dat", 38.4, 0.7, 6)
+    search_table(tmp_path / "cal_minus.dat", -36.9, -1.3, 5)
+    figures = bench.cal_offset_figures(tmp_path)
+    assert figures["cycles_plus"] == 6
+    assert figures["cycles_minus"] == 5
+    assert figures["residual_plus_mv"] == pytest.approx(0.7, abs=0.01)
+    assert figures["residual_minus_mv"] == pytest.approx(1.3, abs=0.01)
+    assert figures["offset_before_plus_mv"] == pytest.approx(38.4, abs=0.01)
+    assert figures["offset_before_minus_mv"] == pytest.approx(-36.9, abs=0.01)
+
+
+def test_plant_of_wrong_sign_fails(tmp_path):
+    search_table(tmp_path / "cal_plus.dat", 38.4, 0.7, 6)
+    search_table(tmp_path / "cal_minus.dat", 2.1, 0.4, 6)
+    with pytest.raises(MeasureError, match="minus plant"):
+        bench.cal_offset_figures(tmp_path)
+
+    search_table(tmp_path / "cal_plus.dat", -38.4, 0.7, 6)
+    search_table(tmp_path / "cal_minus.dat", -36.9, 0.4, 6)
+    with pytest.raises(MeasureError, match="plus plant"):
+        bench.cal_offset_figures(tmp_path)
+
+
+def test_missing_minus_run_fails(tmp_path, capsys):
+    search_table(tmp_path / "cal_plus.dat", 38.4, 0.7, 6)
+    assert bench.main(["cal_offset", str(tmp_path)]) == 1
+    assert "cal_minus.dat: no such waveform file" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------
+# Common-mode loop at three LO states
+# ------------------------------------------------------------------
+def loop_table(path, second_pole):
+    frequency = np.logspace(4, 10, 241)
+    loop_gain = 1000 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / second_pole))
+    write_table(path, {"frequency": frequency, "loop_re": loop_gain.real,
+                       "loop_im": loop_gain.imag})
+
+
+def step_table(path):
+    t = np.linspace(0, 80e-9, 8001)
+    after = np.clip(t - 5e-9, 0, None)
+    cm = 0.76 - 0.1 * after / 2e-9 * np.exp(1 - after / 2e-9)
+    write_table(path, {"time": t, "cm": cm, "vb_lo": 0.25 + 0 * t})
+
+
+def loop_folder(folder, poles):
+    for name, pole in zip(("cmfb_ac.dat", "cmfb_ac_a.dat", "cmfb_ac_b.dat"), poles):
+        loop_table(folder / name, pole)
+    step_table(folder / "cmfb_step.dat")
+
+
+@pytest.mark.parametrize("poles, worst", [((3e7, 1e8, 4e6), "lo_b"),
+                                          ((1e8, 4e6, 3e7), "lo_a"),
+                                          ((4e6, 3e7, 1e8), "lo_off")])
+def test_worst_margin_in_any_state(tmp_path, poles, worst):
+    loop_folder(tmp_path, poles)
+    figures = bench.cmfb_figures(tmp_path)
+    margins = [figures[f"phase_margin_{state}_deg"] for state in ("lo_off", "lo_a", "lo_b")]
+    assert figures["phase_margin_deg"] == min(margins)
+    assert figures["phase_margin_deg"] == figures[f"phase_margin_{worst}_deg"]
+    assert max(margins) - min(margins) > 30
+    assert figures["vb_lo_v"] == pytest.approx(0.25, abs=1e-6)
+
+
+def test_margin_value_of_one_state(tmp_path):
+    # second pole at 10 MHz, unity at 0.786 of it
+    loop_folder(tmp_path, (1e7, 1e9, 1e9))
+    crossing = 1e7 * np.sqrt((np.sqrt(5) - 1) / 2)
+    expected = 180 - np.degrees(np.arctan(crossing / 1e4) + np.arctan(crossing / 1e7))
+    figures = bench.cmfb_figures(tmp_path)
+    assert figures["phase_margin_lo_off_deg"] == pytest.approx(expected, abs=0.5)
+    assert figures["phase_margin_deg"] == figures["phase_margin_lo_off_deg"]
+
+
+def test_missing_frozen_state_fails(tmp_path):
+    loop_folder(tmp_path, (3e7, 1e8, 4e6))
+    (tmp_path / "cmfb_ac_b.dat").unlink()
+    with pytest.raises(MeasureError, match="cmfb_ac_b.dat"):
+        bench.cmfb_figures(tmp_path)
+
+
+def test_frozen_state_without_crossing_fails(tmp_path):
+    loop_folder(tmp_path, (3e7, 1e8, 4e6))
+    frequency = np.logspace(4, 5, 41)
+    write_table(tmp_path / "cmfb_ac_a.dat", {"frequency": frequency,
+                                             "loop_re": 1000 + 0 * frequency,
+                                             "loop_im": 0 * frequency})
+    with pytest.raises(MeasureError, match="cmfb_ac_a.dat"):
+        bench.cmfb_figures(tmp_path)

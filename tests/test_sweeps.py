@@ -1,0 +1,113 @@
+# ------------------------------------------------------------------
+# test_sweeps.py  figures and verdicts of recorded sweeps
+# ------------------------------------------------------------------
+import csv
+
+import pytest
+
+from measure.waveform import MeasureError
+from sweeps import crossings, mismatch
+from sweeps.record import read_figures, row_verdicts, write_record
+
+SIM_OUTPUT = """cal ss_hot: cycles=6, residual_mv=2.1, offset_before_mv=1.2
+row calibration_cycles, met on the schematic: 6 cycles (at most 8) at ss_hot sample 1
+row residual_offset, failed on the schematic: 12.4 mV (at most 10) at ss_hot sample 1
+row offset_before_trim, measured on the schematic: 1.2 mV (no limit) at ss_hot sample 1
+Not a sign-off. Schematic of strongarm, trim_dac, bias_gen, cm_loop, mixer_core
+"""
+
+
+def test_figures_from_post_log(tmp_path):
+    (tmp_path / "post.log").write_text("cycles = 6\nresidual_mv = 0.636789\n"
+                                       "offset_before_mv = -41.5195\n")
+    assert read_figures(tmp_path / "post.log") == {"cycles": 6, "residual_mv": 0.636789,
+                                                   "offset_before_mv": -41.5195}
+
+
+def test_other_lines_are_skipped(tmp_path):
+    (tmp_path / "run.log").write_text("Note: No compatibility mode selected!\ncg_db = 11.2\n")
+    assert read_figures(tmp_path / "run.log") == {"cg_db": 11.2}
+
+
+@pytest.mark.parametrize("text", ["", "Note: nothing\n", "cycles = 6\nerror: done never rises\n",
+                                  "cycles = six\n"])
+def test_bad_log_fails(tmp_path, text):
+    (tmp_path / "post.log").write_text(text)
+    with pytest.raises(MeasureError):
+        read_figures(tmp_path / "post.log")
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such log"):
+        read_figures(tmp_path / "post.log")
+
+
+def test_row_verdicts():
+    verdicts = row_verdicts(SIM_OUTPUT)
+    assert verdicts == {"calibration_cycles": "met on the schematic",
+                        "residual_offset": "failed on the schematic",
+                        "offset_before_trim": "measured on the schematic"}
+
+
+def test_record_header_and_columns(tmp_path):
+    path = tmp_path / "runs" / "record.csv"
+    write_record(path, ["written by: test", "commit: abc1234"], ("corner", "value"),
+                 [{"corner": "tt", "value": 1.5}, {"corner": "ss_cold", "value": 2}])
+    lines = path.read_text().splitlines()
+    assert lines[:2] == ["# written by: test", "# commit: abc1234"]
+    rows = list(csv.DictReader(lines[2:]))
+    assert [row["corner"] for row in rows] == ["tt", "ss_cold"]
+    assert rows[1]["value"] == "2"
+
+
+def test_crossing_configuration_holds_every_crossing(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "WORK", tmp_path / "build/crossings")
+    crossings.configuration()
+    text = (tmp_path / "build/crossings/loifmixer.toml").read_text()
+    assert 'include = "signoff/loifmixer.toml"' in text
+    for name, process, vdd, temp, passives in crossings.CROSSINGS:
+        block = text.split(f'name    = "{name}"', 1)[1].split("[[corner]]", 1)[0]
+        assert f'process = "{process}"' in block
+        assert f"vdd     = {vdd:.2f}" in block
+        assert f"temp    = {temp}\n" in block
+        assert block.count(f'"{passives}"') == 3
+
+
+def test_mismatch_sample_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(mismatch, "OUT", tmp_path)
+    folder = tmp_path / "spec/cal/ss_cold_sample_7"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run\n.option seed=7 method=gear reltol=1e-4\n")
+    (folder / "post.log").write_text("cycles = 6\nresidual_mv = 3.25\noffset_before_mv = -4.5\n")
+    row = mismatch.sample_row("ss_cold", 7)
+    assert (row["seed"], row["cycles"], row["status"]) == (7, 6, "measured")
+    assert (row["offset_before_mv"], row["residual_mv"]) == ("-4.5", "3.25")
+
+
+def test_mismatch_sample_without_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(mismatch, "OUT", tmp_path)
+    folder = tmp_path / "spec/cal/tt_sample_3"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(".option seed=3\n")
+    (folder / "post.log").write_text("error: done never rises after reset release\n")
+    row = mismatch.sample_row("tt", 3)
+    assert row["status"].startswith("error:") and "done never rises" in row["status"]
+    assert row["cycles"] == ""
+
+
+def test_sampled_crossing_figures_carry_their_sample(tmp_path):
+    for sample, cycles in ((1, 6), (2, 7)):
+        folder = tmp_path / "spec/cal" / f"ss_hot_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"cycles = {cycles}\n")
+    logs = crossings.figure_logs(tmp_path, "cal")
+    assert crossings.joined_figures(logs) == {"cycles@1": 6, "cycles@2": 7}
+
+
+def test_crossing_with_a_missing_run_fails(tmp_path):
+    folder = tmp_path / "spec/cal/ss_hot_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("cycles = 6\n")
+    with pytest.raises(MeasureError, match="expected 2"):
+        crossings.figure_logs(tmp_path, "cal")
