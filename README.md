@@ -32,11 +32,14 @@ quad and the load. The four coils are lumped models of off-core parts.
 The table below gives the figures of the signoff benches on schematic
 transistors, with the corner and mismatch sample of the worst value. The
 rows come from these benches: main (gain, supply rejection, power), cal
-(cycles, offsets before and after trim), trim (span, headroom, full-code
-rejection), cmfb (phase margin, settling) and noise (noise figure, an
-estimate from .noise at frozen LO states). No layout has been drawn yet, so
-no figure is from an extracted netlist, and the model, sar_bench and
-sar_flow benches are not built, so their rows are not measured.
+(cycles, offsets before and after trim), cal_offset (the same with +38 mV
+and -38 mV planted), trim (span, headroom, full-code rejection), cmfb
+(phase margin, the worst of LO off and the two frozen LO states, and
+settling) and noise (noise figure, an estimate from .noise at frozen LO
+states). The cal_offset rows and the frozen LO margins were added after the
+run that the table shows. No layout has been drawn yet, so no figure is
+from an extracted netlist, and the model, sar_bench and sar_flow benches
+are not built, so their rows are not measured.
 
 <!-- results begin: written by doc/results.py -->
 Table of `signoff run signoff/loifmixer.toml` at commit cb3f36e, copied from build/signoff/loifmixer/spec/table.md.
@@ -96,6 +99,16 @@ Run the tests of the measurement code:
 
     make test
 
+Two sweeps run outside the sign-off and are recorded under runs/, failures
+included, with the command and commit that made them. `make crossings`
+runs main, cal, trim, cal_offset and cmfb once at each crossing corner
+(ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs, ff 85 C 1.08 V bcs, ss -40 C
+1.08 V bcs) and writes runs/crossings.csv. Its corners are added in a
+configuration written under build/, so CI never runs them. `make mismatch`
+runs cal at tt and ss_cold over mismatch seeds 1 to 20 and writes
+runs/mismatch_cal.csv. Both keep at most four ngspice runs going at once
+(`JOBS=N` sets another number).
+
 `make signoff` runs the whole sign-off, which CI runs on every landing
 through `.ci/run`.
 
@@ -120,6 +133,8 @@ everything that failed is on the pending list.
 | rtl/ | offset search logic and its d_cosim wrapper |
 | benches/ | ngspice testbenches and the main bench script |
 | measure/ | waveform measurements |
+| sweeps/ | crossing and mismatch sweeps |
+| runs/ | recorded sweep results |
 | sizing/ | gm/ID, fT and inverter delay tables and their generator |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the measurement code |
