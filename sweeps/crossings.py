@@ -50,7 +50,7 @@ def configuration():
 
 def figure_logs(out, bench):
     """The logs that hold the bench's printed figures, one for each run folder."""
-    name = "run.log" if bench == "main" else "post.log"
+    name = "command.log" if bench == "main" else "post.log"
     expected = 2 if bench in SAMPLED else 1
     found = sorted((out / "spec" / bench).glob(f"*/{name}"))
     if len(found) != expected:

@@ -111,3 +111,13 @@ def test_crossing_with_a_missing_run_fails(tmp_path):
     (folder / "post.log").write_text("cycles = 6\n")
     with pytest.raises(MeasureError, match="expected 2"):
         crossings.figure_logs(tmp_path, "cal")
+
+
+def test_main_figures_come_from_its_command_log(tmp_path):
+    for sample in (1, 2):
+        folder = tmp_path / "spec/main" / f"ff_cold_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"cg_db = {17 + sample}\n")
+        (folder / "search.log").write_text("cg_db = 0\n")
+    logs = crossings.figure_logs(tmp_path, "main")
+    assert crossings.joined_figures(logs) == {"cg_db@1": 18, "cg_db@2": 19}
