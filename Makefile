@@ -6,9 +6,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF    ?= signoff
 CONFIG     := signoff/loifmixer.toml
 CORNER     ?= tt
+JOBS       ?= 4
 
 .PHONY: all deps tables cosim layout test main bench signoff results clean \
-        layout-report layout-png tank
+        layout-report layout-png tank crossings mismatch
 
 all: deps cosim layout
 
@@ -101,6 +102,15 @@ signoff: deps cosim layout
 	    cat build/ci/$$(basename $$config .toml).log; \
 	done; \
 	exit $$status
+
+# ------------------------------------------------------------------
+# Sweeps outside the sign-off, recorded under runs/
+# ------------------------------------------------------------------
+crossings: deps cosim layout
+	$(PYTHON) -m sweeps.crossings $(CROSSING_BENCHES) --jobs $(JOBS)
+
+mismatch: deps cosim layout
+	$(PYTHON) -m sweeps.mismatch --jobs $(JOBS)
 
 clean:
 	rm -rf build
