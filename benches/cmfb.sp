@@ -62,10 +62,11 @@ Cinj_n   a_sense_n inject 1
 Vinject  inject 0 DC 0 AC 1
 
 * quad gate nodes of the broken copy
-* These are inner nets of the core and the only ones that the bench
-* probes. An extracted core renames them (xq_g_p in place of xq.g_p).
-Ifreeze_p 0 xcore_a.xq.g_p DC {125u * freeze}
-Ifreeze_n xcore_a.xq.g_n 0 DC {125u * freeze}
+* The core is simulated from its extracted netlist, which is flat, so the
+* gate nets are xq_g_p and xq_g_n. Each frozen state writes the gate split,
+* and the measurement refuses a state that did not freeze.
+Ifreeze_p 0 xcore_a.xq_g_p DC {125u * freeze}
+Ifreeze_n xcore_a.xq_g_n 0 DC {125u * freeze}
 
 .save v(if_p) v(if_n) v(xdut.vb_lo) v(a_if_p) v(a_if_n) v(inject)
 
@@ -84,6 +85,9 @@ wrdata cmfb_ac.dat loop_re loop_im
 * frozen LO, g_p high
 alterparam freeze=1
 reset
+op
+let gate_split = v(xcore_a.xq_g_p) - v(xcore_a.xq_g_n)
+wrdata cmfb_split_a.dat gate_split
 ac dec 40 10k 10g
 let loop_gain = -(v(a_if_p) + v(a_if_n)) / 2 / v(inject)
 let loop_re = real(loop_gain)
@@ -93,6 +97,9 @@ wrdata cmfb_ac_a.dat loop_re loop_im
 * frozen LO, g_n high
 alterparam freeze=-1
 reset
+op
+let gate_split = v(xcore_a.xq_g_p) - v(xcore_a.xq_g_n)
+wrdata cmfb_split_b.dat gate_split
 ac dec 40 10k 10g
 let loop_gain = -(v(a_if_p) + v(a_if_n)) / 2 / v(inject)
 let loop_re = real(loop_gain)

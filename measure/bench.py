@@ -131,7 +131,14 @@ def run_core(folder):
 LOOP_STATES = {"lo_off": "cmfb_ac.dat", "lo_a": "cmfb_ac_a.dat", "lo_b": "cmfb_ac_b.dat"}
 
 
+def check_frozen_states(folder, stem):
+    for state, sign in (("a", 1), ("b", -1)):
+        path = os.path.join(folder, f"{stem}_split_{state}.dat")
+        noise.check_frozen(read_table(path, required=("gate_split",))["gate_split"][0], sign)
+
+
 def cmfb_figures(folder):
+    check_frozen_states(folder, "cmfb")
     figures = {}
     for state, name in LOOP_STATES.items():
         path = os.path.join(folder, name)
@@ -202,10 +209,9 @@ def run_noise(folder):
     gain = (amplitude(t, table["v(if_p)"] - table["v(if_n)"], F_IF, *WINDOW)
             / amplitude(t, table["v(rf_src_p)"], F_RF, *WINDOW))
 
+    check_frozen_states(folder, "noise")
     rf, if_band = [], []
-    for state, sign in (("a", 1), ("b", -1)):
-        path = os.path.join(folder, f"noise_split_{state}.dat")
-        noise.check_frozen(read_table(path, required=("gate_split",))["gate_split"][0], sign)
+    for state in ("a", "b"):
         path = os.path.join(folder, f"noise_rf_{state}.dat")
         rf.append(column(read_table(path), path, "inoise_spectrum"))
         path = os.path.join(folder, f"noise_if_{state}.dat")

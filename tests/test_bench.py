@@ -115,10 +115,16 @@ def step_table(path):
     write_table(path, {"time": t, "cm": cm, "vb_lo": 0.25 + 0 * t})
 
 
-def loop_folder(folder, poles):
+def split_table(path, split):
+    write_table(path, {"scale": [0.0], "gate_split": [split]})
+
+
+def loop_folder(folder, poles, splits=(0.5, -0.5)):
     for name, pole in zip(("cmfb_ac.dat", "cmfb_ac_a.dat", "cmfb_ac_b.dat"), poles):
         loop_table(folder / name, pole)
     step_table(folder / "cmfb_step.dat")
+    split_table(folder / "cmfb_split_a.dat", splits[0])
+    split_table(folder / "cmfb_split_b.dat", splits[1])
 
 
 @pytest.mark.parametrize("poles, worst", [((3e7, 1e8, 4e6), "lo_b"),
@@ -158,4 +164,18 @@ def test_frozen_state_without_crossing_fails(tmp_path):
                                              "loop_re": 1000 + 0 * frequency,
                                              "loop_im": 0 * frequency})
     with pytest.raises(MeasureError, match="cmfb_ac_a.dat"):
+        bench.cmfb_figures(tmp_path)
+
+
+@pytest.mark.parametrize("splits", [(0.5, 0.5), (-0.5, -0.5), (0.0, -0.5), (0.5, 0.0)])
+def test_state_that_did_not_freeze_fails(tmp_path, splits):
+    loop_folder(tmp_path, (3e7, 1e8, 4e6), splits)
+    with pytest.raises(MeasureError, match="did not freeze"):
+        bench.cmfb_figures(tmp_path)
+
+
+def test_missing_gate_split_fails(tmp_path):
+    loop_folder(tmp_path, (3e7, 1e8, 4e6))
+    (tmp_path / "cmfb_split_b.dat").unlink()
+    with pytest.raises(MeasureError, match="cmfb_split_b.dat"):
         bench.cmfb_figures(tmp_path)
