@@ -69,6 +69,7 @@ Ifreeze_p 0 xcore_a.xq_g_p DC {125u * freeze}
 Ifreeze_n xcore_a.xq_g_n 0 DC {125u * freeze}
 
 .save v(if_p) v(if_n) v(xdut.vb_lo) v(a_if_p) v(a_if_n) v(inject)
++ v(xcore_a.xq_g_p) v(xcore_a.xq_g_n)
 
 .control
 set wr_singlescale
