@@ -1,28 +1,41 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# results.py  copies the sign-off table into README.md
+# results.py  copies the sign-off tables into README.md
 # ------------------------------------------------------------------
+import json
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLE = ROOT / "build/signoff/loifmixer/spec/table.md"
+CONFIGS = ("loifmixer", "mixer_core")
 BEGIN = "<!-- results begin: written by doc/results.py -->"
 END = "<!-- results end -->"
 
 
+def config_section(name):
+    folder = ROOT / "build/signoff" / name
+    table, report = folder / "spec/table.md", folder / "report.json"
+    if not table.is_file() or not report.is_file():
+        sys.exit(f"results: {folder} has no table or report, run make signoff first")
+    verdict = json.loads(report.read_text())
+    figures = verdict.get("figures", {})
+    lines = [f"`signoff run signoff/{name}.toml` ended SIGNOFF {verdict['verdict']}.", ""]
+    lines.append(table.read_text().strip())
+    if figures:
+        lines += ["", "Figures of the drawn checks: "
+                  + ", ".join(f"{key} = {value:g}" for key, value in sorted(figures.items())) + "."]
+    return lines
+
+
 def main():
-    if not TABLE.is_file():
-        sys.exit(f"results: {TABLE} is missing, run make signoff first")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True, check=True).stdout.strip()
-    lines = [BEGIN,
-             f"Table of `signoff run signoff/loifmixer.toml` at commit {commit}, "
-             "copied from build/signoff/loifmixer/spec/table.md.",
-             "",
-             TABLE.read_text().strip(),
-             END]
+    lines = [BEGIN, f"Tables of the sign-off at commit {commit}, copied from "
+             "build/signoff/NAME/spec/table.md.", ""]
+    for name in CONFIGS:
+        lines += config_section(name) + [""]
+    lines.append(END)
 
     readme = ROOT / "README.md"
     text = readme.read_text()
