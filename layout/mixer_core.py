@@ -87,7 +87,11 @@ QUAD_X        = 153.0
 QUAD_GAP      = 1.0
 QUAD_EDGE_Y   = 3.0
 QUAD_RING_INNER = (QUAD_X - 8.0, QUAD_X + 28.5, 10.0)
-QUAD_LINE_SPAN  = (QUAD_X - 7.0, QUAD_X + 27.6)
+# The drain lines reach under the g_p connector as they do under g_n, so
+# that the two LO phases see the same crossings.
+QUAD_GATE_SPAN  = (QUAD_X - 2.6, QUAD_X + 23.1)
+QUAD_DRAIN_SPAN = (QUAD_X - 2.6, QUAD_X + 27.6)
+QUAD_SOURCE_BAR = (1.6, 2.6)      # |y| of the s_p and s_n bars
 VERTICAL_WIDTH  = 1.2
 
 LO_CAP_Y      = -40.0
@@ -235,11 +239,11 @@ def draw_ring(top, taps, inner):
 # ------------------------------------------------------------------
 # One nMOS half: drain strap, source plate and gate bar
 # ------------------------------------------------------------------
-def draw_half(top, device, mos, x0, edge_y, flip, drain_lines, gate_line, source_end,
-              source_lines=()):
+def draw_half(top, device, mos, x0, edge_y, flip, drain_lines, gate_line, source_end):
     """Place one nMOS PCell and wire its drains, sources and gates. Local y
     starts at the Activ edge edge_y on the source side and grows towards the
-    gate bar, upwards or, with flip, downwards."""
+    gate bar, upwards or, with flip, downwards. Returns the drain strap's x
+    span."""
     sign = -1 if flip else 1
     width, height, pitch = mos["width"], mos["height"], mos["pitch"]
 
@@ -269,11 +273,6 @@ def draw_half(top, device, mos, x0, edge_y, flip, drain_lines, gate_line, source
     for center in sources:
         lbox(METAL1, center - 0.08, -0.45, center + 0.08, 0.0)
     lbox(METAL1, 0.0, source_end, width, -0.4)
-    if source_lines:
-        lbox(METAL2, 0.0, source_end, width, -0.4)
-        cut_array(top, CUTS[0], x0, y(source_end), x0 + width, y(-0.4))
-        for line_bottom, line_top in source_lines:
-            cut_array(top, CUTS[1], x0, line_bottom, x0 + width, line_top)
 
     # gate bar and stub to the gate line
     overhang = max(mos["length"] / 2, 0.15)
@@ -286,6 +285,7 @@ def draw_half(top, device, mos, x0, edge_y, flip, drain_lines, gate_line, source
     middle = width / 2
     lbox(METAL1, middle - 0.4, height + 0.23, middle + 0.4, far)
     cut_array(top, CUTS[0], x0 + middle - 0.4, line_bottom, x0 + middle + 0.4, line_top)
+    return x0 + strap_left, x0 + strap_right
 
 
 # ------------------------------------------------------------------
@@ -331,8 +331,8 @@ def draw_input(top, cells, gate_lines):
 def draw_gm(top, cells):
     mos = GM_MOS
     height = mos["height"]
-    d_p_bus = (0.3, 2.2)
-    d_n_bus = (-2.2, -0.3)
+    d_p_bus = (1.3, 2.2)
+    d_n_bus = (-2.2, -1.3)
     gate_local = (height + 1.9, height + 2.5)
     gate_p = (gate_local[0] - GM_EDGE_Y, gate_local[1] - GM_EDGE_Y)
     gate_n = (GM_EDGE_Y - gate_local[1], GM_EDGE_Y - gate_local[0])
@@ -344,11 +344,14 @@ def draw_gm(top, cells):
     for index, kind in enumerate("ABBA"):
         x0 = GM_ROW_X + index * pitch
         if kind == "A":
-            draw_half(top, cells["gm_half"], mos, x0, -GM_EDGE_Y, False,
-                      [d_p_bus], gate_p, source_end)
+            bus = d_p_bus
+            strap = draw_half(top, cells["gm_half"], mos, x0, -GM_EDGE_Y, False,
+                              [bus], gate_p, source_end)
         else:
-            draw_half(top, cells["gm_half"], mos, x0, GM_EDGE_Y, True,
-                      [d_n_bus], gate_n, source_end)
+            bus = d_n_bus
+            strap = draw_half(top, cells["gm_half"], mos, x0, GM_EDGE_Y, True,
+                              [bus], gate_n, source_end)
+        stack(top, strap[0], bus[0], strap[1], bus[1], M3, M5)
 
     # end dummies, a bare poly finger beside each end
     for x in (GM_ROW_X - 0.34 - mos["length"], row_right + 0.34):
@@ -362,10 +365,12 @@ def draw_gm(top, cells):
     label(top, METAL1, "vss", ring_left - 1.0, 0.0)
 
     # drain buses out to the couplers
+    # The buses run on Metal5 and 2.6 um apart to keep the tank node small.
+    # On Metal3 side by side they coupled d_p to d_n.
     riser = (COUPLER_X + 2.5, COUPLER_X + 5.5)
     for (bottom, upper), sign in ((d_p_bus, 1), (d_n_bus, -1)):
-        box(top, METAL3, GM_ROW_X - 0.2, bottom, riser[1], upper)
-        box(top, METAL3, riser[0], sign * 0.3, riser[1], sign * 5.5)
+        box(top, METAL5, GM_ROW_X - 0.2, bottom, riser[1], upper)
+        box(top, METAL5, riser[0], sign * 1.3, riser[1], sign * 5.5)
     return gate_p, gate_n
 
 
@@ -383,7 +388,7 @@ def draw_couplers(top, cells, vertical_x):
         edge = EDGE_TOP if sign > 0 else EDGE_BOTTOM
 
         # d: drain bus up to the top plate and the pin
-        stack(top, riser[0], sign * 2.5, riser[1], sign * 5.5, M3, TM1)
+        stack(top, riser[0], sign * 2.5, riser[1], sign * 5.5, M5, TM1)
         box(top, TOPMETAL1, riser[0], sign * 2.5, riser[1], sign * (COUPLER_Y + 1.0))
         box(top, TOPMETAL1, riser[0], sign * (COUPLER_Y + COUPLER - 1.0), riser[1], edge)
         label(top, TOPMETAL1, d_name, sum(riser) / 2, edge - sign * 0.5)
@@ -410,25 +415,30 @@ def draw_quad(top, cells):
     drain_outer = (edge + 1.85, edge + 3.05)
     gate_inner = (edge + height + 1.0, edge + height + 1.6)
     gate_outer = (edge + height + 2.1, edge + height + 2.7)
-    source_outer = (1.4, 2.2)
-    source_inner = (0.2, 1.0)
 
     def below(line):
         return (-line[1], -line[0])
 
     lines = {
         "top":    {"if_p": drain_inner, "if_n": drain_outer,
-                   "g_p": gate_outer, "g_n": gate_inner,
-                   "s_p": source_outer, "s_n": source_inner},
+                   "g_p": gate_outer, "g_n": gate_inner, "s_p": QUAD_SOURCE_BAR},
         "bottom": {"if_n": below(drain_inner), "if_p": below(drain_outer),
                    "g_p": below(gate_inner), "g_n": below(gate_outer),
-                   "s_n": below(source_outer), "s_p": below(source_inner)},
+                   "s_n": below(QUAD_SOURCE_BAR)},
     }
+
+    # Each row holds the pair on one source, ABBA, so s_p stays above the
+    # axis and s_n below it. The rows mirror onto each other with s and if
+    # swapped and each LO phase kept.
     switches = {"M1": ("if_p", "g_p", "s_p"), "M2": ("if_n", "g_n", "s_p"),
                 "M3": ("if_p", "g_n", "s_n"), "M4": ("if_n", "g_p", "s_n")}
-    rows = {"top": ("M1", "M2", "M3", "M4"), "bottom": ("M4", "M3", "M2", "M1")}
+    rows = {"top": ("M1", "M2", "M2", "M1"), "bottom": ("M4", "M3", "M3", "M4")}
 
     pitch = mos["width"] + QUAD_GAP
+    source_end = -(edge - QUAD_SOURCE_BAR[0])
+    vertical_x = {"s_p": QUAD_X - 6.0, "s_n": QUAD_X - 6.0, "g_p": QUAD_X - 2.0,
+                  "g_n": QUAD_X + 22.5, "if_p": QUAD_X + 25.5, "if_n": QUAD_X + 27.0}
+    half = VERTICAL_WIDTH / 2
     for row, order in rows.items():
         flip = row == "bottom"
         edge_y = -edge if flip else edge
@@ -436,30 +446,33 @@ def draw_quad(top, cells):
         for column, switch in enumerate(order):
             drain, gate, source = switches[switch]
             draw_half(top, cells["quad_half"], mos, QUAD_X + column * pitch, edge_y, flip,
-                      [row_lines[drain]], row_lines[gate], -(edge - 0.2),
-                      source_lines=[row_lines[source]])
+                      [row_lines[drain]], row_lines[gate], source_end)
 
         # horizontal lines across the array
-        left, right = QUAD_LINE_SPAN
-        for net in ("if_p", "if_n", "s_p", "s_n"):
+        for net in ("if_p", "if_n"):
             bottom, upper = row_lines[net]
-            box(top, METAL3, left, bottom, right, upper)
+            box(top, METAL3, QUAD_DRAIN_SPAN[0], bottom, QUAD_DRAIN_SPAN[1], upper)
         for net in ("g_p", "g_n"):
             bottom, upper = row_lines[net]
-            box(top, METAL2, left, bottom, right, upper)
+            box(top, METAL2, QUAD_GATE_SPAN[0], bottom, QUAD_GATE_SPAN[1], upper)
 
-    # vertical connectors between the rows
-    # The gate connectors stay 1.8 um from the others, so that neither twin of
-    # s or if couples more to one LO phase.
-    vertical_x = {"s_n": QUAD_X - 6.5, "s_p": QUAD_X - 5.0, "g_p": QUAD_X - 2.0,
-                  "g_n": QUAD_X + 22.5, "if_p": QUAD_X + 25.5, "if_n": QUAD_X + 27.0}
-    half = VERTICAL_WIDTH / 2
-    spans = {"s_p": (-1.0, 14.0), "s_n": (-14.0, 1.0),
+        # source bar on Metal1 out to the s connector
+        bottom, upper = row_lines[source]
+        x = vertical_x[source]
+        box(top, METAL1, x - half, bottom, QUAD_X + 3 * pitch + mos["width"], upper)
+        stack(top, x - half, bottom, x + half, upper, M1, M4)
+
+    # vertical connectors
+    # The gate connectors keep at least 1.8 um from the s and if connectors,
+    # so that neither twin of s or if couples more to one LO phase.
+    spans = {"s_p": (QUAD_SOURCE_BAR[0], 14.0), "s_n": (-14.0, -QUAD_SOURCE_BAR[0]),
              "g_p": (-21.0, gate_outer[1]), "g_n": (-21.0, gate_inner[1]),
              "if_p": (-drain_outer[1], 6.0), "if_n": (-6.0, drain_outer[1])}
     for net, (bottom, upper) in spans.items():
         x = vertical_x[net]
         box(top, METAL4, x - half, bottom, x + half, upper)
+        if net.startswith("s"):
+            continue
         for row in ("top", "bottom"):
             line_bottom, line_top = lines[row][net]
             lowest = M2 if net.startswith("g") else M3
