@@ -47,8 +47,9 @@ with mirrored outputs, which reaches 0.18 V.
 ---------------------------------------------------
 
 The merged transconductor drain, coupler and quad source node came out near
-100 fF rather than 210 fF, so 8 nH coils resonated too high. The coils are
-10 nH. They must be retuned whenever the switch or pair geometry changes.
+100 fF rather than 210 fF, so 8 nH coils resonated too high. The coils were
+raised to 10 nH, and they must be retuned whenever the switch or pair
+geometry changes (section 1.12).
 
 1.5 DAC code steps disturbed vbc
 --------------------------------
@@ -111,20 +112,77 @@ the OTA output device is near triode, and the rest is the resistor ratio of
 section 1.10. No figure of the specification depends on it, and it is
 recorded here as an open budget item.
 
-1.12 The extracted core detunes the tank to 4.15 GHz (open)
------------------------------------------------------------
+1.12 The extracted core detuned the tank to 4.15 GHz
+----------------------------------------------------
 
-With the drawn core extracted, ``make tank`` finds the imaginary part of the
+With the drawn core extracted, ``make tank`` found the imaginary part of the
 admittance of the merged drain and source node crossing zero at 4.15 GHz,
-against 5.39 GHz for the schematic core, both with 10 nH coils
-(runs/tank.csv and runs/tank_schematic.csv). The layout adds about 120 fF a
-side to the node. Under the differential drive of the bench the largest
-parts are the s_p to s_n coupling of 18.5 fF, which counts twice, 21 fF from
-s_p and 19 fF from d_p to vss, and 12 fF from s_p to the IF lines. Coils
-alone would need about 5.7 nH to return to 5.5 GHz, which is below the 7 nH
-floor, so the node capacitance must come down in the layout. The conversion
-gain at 5.5 GHz falls from 15.4 dB to 14.4 dB, and the 1 dB band runs from
-below 4.5 GHz to 5.99 GHz.
+against 5.39 GHz for the schematic core, both with 10 nH coils. The layout
+added about 120 fF a side to the node, and coils alone would have needed
+about 5.7 nH, which is below the 7 nH floor.
+
+Most of that wiring sat in the quad. Both rows held switches on s_p and on
+s_n, so four Metal3 source lines crossed the array 0.4 um apart, alternating
+s_p and s_n over source plates of the other net. Each row now holds the pair
+on one source in ABBA order (M1 M2 M2 M1 above the axis, M4 M3 M3 M4
+below), and each source is a Metal1 bar with its own connector on its side
+of the axis. Each LO phase and each IF output still has its centroid at the
+array centre, and the two rows mirror onto each other with s and if swapped.
+The transconductor drain buses moved from Metal3, where they ran 0.6 um
+apart and over each other's straps, to Metal5 and 2.6 um apart.
+
+The table below compares the extracted core before and after the change.
+The node wiring is one side's capacitance to every other net, with the
+coupling to the other side's d and s counted twice, as the differential
+drive of the tank bench sees it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Item
+     - Before
+     - After
+     - Unit
+   * - d_p net
+     - 30.1
+     - 25.4
+     - fF
+   * - s_p net
+     - 57.9
+     - 34.6
+     - fF
+   * - s_p to s_n
+     - 18.5
+     - 0.3
+     - fF
+   * - d_p to d_n
+     - 5.6
+     - 1.6
+     - fF
+   * - Node wiring, one side
+     - 105
+     - 55
+     - fF
+   * - Coils
+     - 10
+     - 7
+     - nH
+   * - Im(Y) zero crossing
+     - 4.153
+     - 5.494
+     - GHz
+
+With 7 nH coils the crossing lies 0.1% below 5.50 GHz, so the floor is also
+the value that centres it. About 19 fF of the remaining node wiring belongs
+to the couplers themselves. Extracted alone, one 2 pF coupler has 14 fF from
+its Metal5 plate and 5 fF from its top plate to the substrate. The tank
+bench gives 15.0 dB of conversion gain at 5.5 GHz and a 1 dB band from
+4.67 GHz to beyond 6.5 GHz (runs/tank.csv). The core bench of the sign-off
+gives 15.0 dB at tt, 16.3 dB at ss_cold and 13.8 dB at ff_hot. With the same
+coils the schematic core crosses at 6.46 GHz and gives 14.5 dB at 5.5 GHz
+(runs/tank_schematic.csv), because the coils are tuned for the extracted
+core.
 
 2. Logic
 ========
