@@ -128,6 +128,8 @@ on one source in ABBA order (M1 M2 M2 M1 above the axis, M4 M3 M3 M4
 below), and each source is a Metal1 bar with its own connector on its side
 of the axis. Each LO phase and each IF output still has its centroid at the
 array centre, and the two rows mirror onto each other with s and if swapped.
+Each switch's two halves now share one row, so a lone switch is centred
+along its row only, while the two switches on a source are matched ABBA.
 The transconductor drain buses moved from Metal3, where they ran 0.6 um
 apart and over each other's straps, to Metal5 and 2.6 um apart.
 

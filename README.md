@@ -29,17 +29,19 @@ quad and the load. The four coils are lumped models of off-core parts.
 
 ## 2. Results
 
-The table below gives the figures of the signoff benches on schematic
-transistors, with the corner and mismatch sample of the worst value. The
-rows come from these benches: main (gain, supply rejection, power), cal
-(cycles, offsets before and after trim), cal_offset (the same with +38 mV
-and -38 mV planted), trim (span, headroom, full-code rejection), cmfb
-(phase margin, the worst of LO off and the two frozen LO states, and
-settling) and noise (noise figure, an estimate from .noise at frozen LO
-states). The cal_offset rows and the frozen LO margins were added after the
-run that the table shows. No layout has been drawn yet, so no figure is
-from an extracted netlist, and the model, sar_bench and sar_flow benches
-are not built, so their rows are not measured.
+The tables below come from the sign-off of both configurations in a clean
+clone, on the commit named above them. In every bench of
+`signoff/loifmixer.toml` the core (mixer_core) is its extracted layout
+(capacitance only) and the other blocks are schematic transistors with
+estimated wire loads, so the gain, supply rejection, power and noise rows
+are on the extracted core, and the calibration, trim and loop rows on the
+extracted core with schematic neighbours. `signoff/mixer_core.toml` holds
+the drawn core alone: DRC with the kit's KLayout deck, LVS with netgen, the
+Magic extraction, area and the core bench at every corner. signoff prints
+"on the schematic" beside rows whose bench also holds schematic blocks. The
+model, sar_bench and sar_flow benches are not built yet, so their rows are
+not measured and stand in `signoff/pending` with every other part not yet
+built.
 
 <!-- results begin: written by doc/results.py -->
 Table of `signoff run signoff/loifmixer.toml` at commit cb3f36e, copied from build/signoff/loifmixer/spec/table.md.
@@ -69,10 +71,36 @@ Table of `signoff run signoff/loifmixer.toml` at commit cb3f36e, copied from bui
 | IF common-mode error 20 ns after LO start, share of the excursion | at most 3 | 0.56596 | % | ss_cold | 0.045813 | 0.56596 | met on the schematic |
 <!-- results end -->
 
-Rows that are not met, and every part of the specification that is not
-built yet, are listed with their reasons in `signoff/pending`.
+## 3. Drawn core
 
-## 3. Start-up
+![mixer_core](doc/img/mixer_core.png)
+
+The core measures 226 um by 120 um (27,120 um2). The two 4.5 pF input
+blocks take about a fifth of it and the two 2 pF couplers another tenth.
+The signal runs from the RF pins on the left to the IF pins on the right,
+with every p net above the axis and its n twin below. The transconductor
+pair is interleaved ABBA in one row, and each row of the quad holds the two
+switches on one source in ABBA order, so each LO phase and each IF output
+has its centroid at the array centre. The LO pair enters from the bottom
+edge, and each phase crosses the axis to both quad rows in its own vertical
+connector, with the same layers and vias on both nets. The layout is drawn by
+`layout/mixer_core.py` from the kit's PCells and is rebuilt by `make
+layout`.
+
+The table below gives the records of the drawn core that CI does not make.
+Each record under runs/ states the command and commit that wrote it.
+
+| Record | Figure | Value |
+|---|---|---|
+| runs/layout.csv | largest distance from N+ outside a well to a substrate tie (LU.b, at most 20 um) | 7 um |
+| runs/layout.csv | smallest space beside a wide line, Metal1 to Metal5 | 1, 0.5, 0.45, 0.3 and 1 um against 0.22 and 0.24 um; no line on TopMetal2 is wide enough to judge |
+| runs/layout.csv | largest twin difference of d, s, lo and if (at most 2% or 1 fF) | 0.25 fF (d) |
+| runs/tank.csv | tank resonance with 7 nH coils, extracted core at tt (5.225 to 5.775 GHz) | 5.494 GHz |
+| runs/tank.csv | conversion gain at 5.5 GHz and 1 dB band, extracted core at tt | 15.0 dB, 4.67 GHz to beyond 6.5 GHz |
+
+Antenna rules are not run by the sign-off and were not checked.
+
+## 4. Start-up
 
 The offset search runs once after reset. The table below gives the start-up
 timing that the cal and main benches apply.
@@ -88,7 +116,7 @@ The hold covers the DAC bias nets, which start at VDD and are pulled down
 by their 10 uA and 20 uA sinks, and the common-mode loop, which recovers
 from the LO start within 20 ns. The code is held until the next reset.
 
-## 4. Commands
+## 5. Commands
 
 Run the main bench (trim search, then the measured run) at the typical
 corner:
@@ -99,38 +127,28 @@ Run the tests of the measurement code:
 
     make test
 
-Two sweeps run outside the sign-off and are recorded under runs/, failures
-included, with the command and commit that made them. `make crossings`
-runs main, cal, trim, cal_offset and cmfb once at each crossing corner
-(ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs, ff 85 C 1.08 V bcs, ss -40 C
-1.08 V bcs) and writes runs/crossings.csv. Its corners are added in a
-configuration written under build/, so CI never runs them. `make mismatch`
-runs cal at tt and ss_cold over mismatch seeds 1 to 20 and writes
-runs/mismatch_cal.csv. Both keep at most four ngspice runs going at once
-(`JOBS=N` sets another number).
+Both install what they need first: the Python packages of
+`requirements.txt`, the co-simulation library and the drawn core's GDS.
+`make signoff` runs both configurations side by side, as CI does through
+`.ci/run`. The sweeps below run outside the sign-off and record their
+results under runs/, failures included.
 
-`make signoff` runs the whole sign-off, which CI runs on every landing
-through `.ci/run`.
+| Command | What it runs | Record |
+|---|---|---|
+| `make layout` | layout/mixer_core.py into build/layout/mixer_core.gds | none |
+| `make layout-report` | LU.b and wide-line spacing on the GDS, twin capacitance of the extracted core | runs/layout.csv |
+| `make layout-png` | picture of the drawn core | doc/img/mixer_core.png |
+| `make tank` | admittance of the tank node by AC, gain from 4.5 to 6.5 GHz, extracted core at tt | runs/tank.csv |
+| `make tank SCHEMATIC=1` | the same on the schematic core | runs/tank_schematic.csv |
+| `make crossings` | main, cal, trim, cal_offset and cmfb at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs, ff 85 C 1.08 V bcs and ss -40 C 1.08 V bcs | runs/crossings.csv |
+| `make mismatch` | cal at tt and ss_cold over mismatch seeds 1 to 20 | runs/mismatch_cal.csv |
 
-The drawn core has records of its own under `runs/`, which CI does not
-make. Each starts with the command and commit that wrote it, and the table
-below lists them.
+The crossing corners are added in a configuration written under build/, so
+CI never runs them. The tank bench likewise lives in a configuration under
+build/. The sweeps keep at most four ngspice runs going at once (`JOBS=N`
+sets another number).
 
-| Command | Record |
-|---|---|
-| `make layout-report` | `runs/layout.csv`, LU.b and wide-line spacing measured on the GDS, and the twin wiring capacitance of the extracted core |
-| `make layout-png` | `doc/img/mixer_core.png`, the drawn core with a scale bar |
-| `make tank` | `runs/tank.csv`, the tank resonance and the gain from 4.5 to 6.5 GHz on the extracted core at tt |
-| `make tank SCHEMATIC=1` | `runs/tank_schematic.csv`, the same on the schematic core |
-
-A twin pair (d, s, lo, if and the gate nets of the pair and the quad) passes
-when its two nets differ by no more than 2% of the smaller or 1 fF, whichever
-is larger. The tank resonance is where the imaginary part of the admittance
-of the merged drain and source node rises through zero. Each side's drain
-and source are driven together through 1 uF, so the coupler carries no AC
-current, and it must lie within 5% of 5.50 GHz.
-
-## 5. Tools
+## 6. Tools
 
 The project needs `signoff`, the project's sign-off command. Only a run
 whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -140,20 +158,23 @@ everything that failed is on the pending list.
 |---|---|
 | ngspice 45 with the IHP SG13G2 PDK in `$PDK_ROOT` | every bench |
 | Verilator through `ngspice vlnggen` | the offset search in d_cosim |
-| Python 3 with numpy, scipy, scikit-rf and pytest (`requirements.txt`) | measurements and their tests |
+| KLayout's Python module (`$PYTHON_EXE`) and gdstk | the kit's PCells and the drawn core |
+| Magic and netgen, through signoff | extraction and LVS |
+| Python 3 with numpy, scipy, scikit-rf, klayout and pytest (`requirements.txt`) | measurements and their tests |
 | signoff | sign-off of every row of the specification |
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block, and the top level |
 | rtl/ | offset search logic and its d_cosim wrapper |
-| benches/ | ngspice testbenches and the main bench script |
-| measure/ | waveform measurements |
+| layout/ | the core's drawing script, its kit-rule measurements and its picture |
+| benches/ | ngspice testbenches and the main and tank bench scripts |
+| measure/ | waveform, layout and record measurements |
 | sweeps/ | crossing and mismatch sweeps |
-| runs/ | recorded sweep results |
+| runs/ | recorded sweep and layout results |
 | sizing/ | gm/ID, fT and inverter delay tables and their generator |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | tests of the measurement code |
-| doc/ | design review and design notes |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/ | tests of the measurement code, test inputs (cases/) and planted faults (faults/) |
+| doc/ | design review, design notes and the results table generator |
