@@ -108,6 +108,8 @@ def main(argv=None):
     if unknown:
         parser.error(f"unknown bench {', '.join(unknown)}")
     benches = args.benches or list(BENCHES)
+    record = RECORD if set(benches) == set(BENCHES) else RECORD.with_name(
+        "crossings_" + "_".join(benches) + ".csv")
 
     commit = commit_id()
     config = configuration()
@@ -125,11 +127,11 @@ def main(argv=None):
         running = {pool.submit(run_one, config, *job): index for index, job in enumerate(jobs)}
         for done in as_completed(running):
             rows[running[done]] = done.result()
-            write_record(RECORD, header, COLUMNS, rows)
+            write_record(record, header, COLUMNS, rows)
 
     failed = [row for row in rows if row["status"] != "pass"]
     print(f"crossings: {len(rows) - len(failed)} passed, {len(failed)} failed, "
-          f"see {RECORD.relative_to(ROOT)}")
+          f"see {record.relative_to(ROOT)}")
     return 1 if failed else 0
 
 
