@@ -11,8 +11,8 @@ every figure is from schematic transistors at tt unless a corner is named.
 Sections 1.1 to 1.8 and 1.11 come from block testbenches (core with bias and
 common-mode loop, DAC into rppd loads, comparator with rppd sources) that
 were run during design and are not part of the repository, as is the
-Icarus smoke bench of section 2.1. Sections 1.9 and 1.10 name the project
-bench that showed them, and section 3.1 a 20 ns transient of the whole
+Icarus smoke bench of section 2.1. Sections 1.9, 1.10 and 3.2 name the
+project bench that showed them, and section 3.1 a 20 ns transient of the whole
 circuit.
 
 1. Analog blocks
@@ -139,3 +139,14 @@ whole circuit took 20 s, against 3 s without the DAC, and the cal bench took
 14 minutes. Each bit is now one cell whose devices are n unit fingers wide,
 which keeps a separate mismatch draw at the bit's area, and the decode uses
 two-device drivers that switch the cascode gates between vdd and vbc.
+
+3.2 The sign-off unit check refused a good residual
+---------------------------------------------------
+
+In the crossing run of cal_offset at ff, 85 C, 1.08 V with bcs passives
+(runs/crossings.csv) both signs trimmed to 0.17 mV in 6 cycles, and
+signoff left the residual rows unread because a value so far under the
+10 mV limit looked like one printed in volts. The residual figures of cal
+and cal_offset are printed in mV, so both benches list them in as_printed.
+The rerun of cal_offset at the four crossings is in
+runs/crossings_cal_offset.csv.

@@ -41,8 +41,8 @@ and states plainly where that run does not exist yet.
        through an rppd matched to the load (0.42 V). The DAC stack needs about
        0.2 V, and its headroom is budgeted at full code.
      - cmfb (phase_margin_deg), trim (span_mv, headroom_mv at codes +31 and -31)
-       at every corner. The crossings are not run yet and are listed in
-       signoff/pending.
+       at every corner, and at the four crossings by `make crossings`
+       (runs/crossings.csv).
    * - DR3
      - Keeping a bit while the polarity holds truncates, so the residual lies
        between 0 and 1 LSB and the budget reaches 10.7 mV at ss_cold.
@@ -89,7 +89,8 @@ and states plainly where that run does not exist yet.
      - Coils of 7 nH or more, transconductor L 0.2 um with 15 mS a side, input
        blocks of 4 pF or more. Targets of 13.5 dB at tt and 9 dB at the ss,
        85 C, bcs crossing.
-     - main at every corner. The crossing run is not made yet and is listed.
+     - main at every corner, and at the ss, 85 C, bcs crossing by `make
+       crossings` (runs/crossings.csv).
 
 2. Second review
 ================
