@@ -143,6 +143,16 @@ results under runs/, failures included.
 | `make crossings` | main, cal, trim, cal_offset and cmfb at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs, ff 85 C 1.08 V bcs and ss -40 C 1.08 V bcs | runs/crossings.csv |
 | `make mismatch` | cal at tt and ss_cold over mismatch seeds 1 to 20 | runs/mismatch_cal.csv |
 
+runs/crossings.csv comes from the design as it stands (extracted core,
+7 nH coils, commit 03479fd). Every crossing passed except cal_offset at
+ff, 85 C, 1.08 V, where both signs trimmed to 0.17 mV in 6 cycles but the
+sign-off's unit check refused to read a residual so far under the limit.
+The residual figures are now listed in as_printed. runs/mismatch_cal.csv
+(40 samples, 6 cycles each, worst residual 3.65 mV) and
+runs/crossings_cal_offset.csv (the four cal_offset crossings after that
+change, all passing) were made on the schematic core with 10 nH coils,
+before the core was drawn, and have not been rerun on the extracted core.
+
 The crossing corners are added in a configuration written under build/, so
 CI never runs them. The tank bench likewise lives in a configuration under
 build/. The sweeps keep at most four ngspice runs going at once (`JOBS=N`
