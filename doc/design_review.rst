@@ -208,6 +208,8 @@ that covers each one.
        cal_offset runs both signs in one session and faults aim at short
        benches.
      - The clean-clone CI time, recorded at the end of each piece of work.
+       With the drawn core it was 2,020 s on 8 cores, so the 30-minute aim is
+       not met yet.
    * - DR14
      - mixer_core.toml lists mixer_core alone, so the core bench would stop on
        four unknown subcircuits.

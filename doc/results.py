@@ -19,7 +19,8 @@ def config_section(name):
     if not table.is_file() or not report.is_file():
         sys.exit(f"results: {folder} has no table or report, run make signoff first")
     verdict = json.loads(report.read_text())
-    figures = verdict.get("figures", {})
+    figures = {key: value for key, value in verdict.get("figures", {}).items()
+               if not key.startswith("spec.")}
     lines = [f"`signoff run signoff/{name}.toml` ended SIGNOFF {verdict['verdict']}.", ""]
     lines.append(table.read_text().strip())
     if figures:

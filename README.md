@@ -41,34 +41,54 @@ Magic extraction, area and the core bench at every corner. signoff prints
 "on the schematic" beside rows whose bench also holds schematic blocks. The
 model, sar_bench and sar_flow benches are not built yet, so their rows are
 not measured and stand in `signoff/pending` with every other part not yet
-built.
+built. The clean-clone run of `.ci/run` that made these tables took 2,020 s
+on 8 cores, which is over the 30-minute aim. Its longest part is the spec
+check of `signoff/loifmixer.toml` (1,845 s), followed by the planted
+cm_loop fault (161 s).
 
 <!-- results begin: written by doc/results.py -->
-Table of `signoff run signoff/loifmixer.toml` at commit cb3f36e, copied from build/signoff/loifmixer/spec/table.md.
+Tables of the sign-off at commit b2334a9, copied from build/signoff/NAME/spec/table.md.
+
+`signoff run signoff/loifmixer.toml` ended SIGNOFF OPEN.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at typical, extracted core | at least 10 | 15.468 | dB | tt sample 1 | 15.468 | 15.559 | met on the schematic |
-| Conversion gain at every corner, extracted core | at least 6 | 14.215 | dB | ff_hot sample 1 | 14.215 | 16.81 | met on the schematic |
-| Differential IF at 30 MHz below the VDD tone | at least 30 | 63.187 | dB | ss_cold sample 1 | 63.187 | 76.152 | met on the schematic |
-| Supply power after calibration | at most 9 | 5.5198 | mW | tt sample 2 | 5.4072 | 5.5198 | met on the schematic |
+| Conversion gain at typical, extracted core | at least 10 | 15.003 | dB | tt sample 1 | 15.003 | 15.269 | met on the schematic |
+| Conversion gain at every corner, extracted core | at least 6 | 13.725 | dB | ff_hot sample 1 | 13.725 | 16.563 | met on the schematic |
+| Differential IF at 30 MHz below the VDD tone | at least 30 | 59.164 | dB | ss_cold sample 2 | 59.164 | 66.23 | met on the schematic |
+| Supply power after calibration | at most 9 | 5.6059 | mW | tt sample 2 | 5.371 | 5.6059 | met on the schematic |
 | Clock cycles from reset release to done | at most 8 | 6 | cycles | tt sample 1 | 6 | 6 | met on the schematic |
-| Magnitude of the IF offset after trim | at most 10 | 2.6802 | mV | tt sample 1 | 0.83357 | 2.6802 | met on the schematic |
-| IF offset before trim (printed) | no limit | 1.7344 | mV | tt sample 1 | 0.85672 | 1.8417 | measured on the schematic (stretch) |
-| Smaller of the two IF offset spans of the DAC | at least 40 | 56.082 | mV | ff_hot | 56.082 | 64.374 | met on the schematic |
-| Phase margin of the IF common-mode loop | at least 45 | 57.983 | deg | ss_cold | 57.983 | 65.678 | met on the schematic |
+| Magnitude of the IF offset after trim | at most 10 | 2.0699 | mV | ss_cold sample 1 | 0.86135 | 2.0699 | met on the schematic |
+| IF offset before trim (printed) | no limit | 3.0684 | mV | tt sample 1 | 1.7941 | 3.2132 | measured on the schematic (stretch) |
+| Smaller of the two IF offset spans of the DAC | at least 40 | 55.966 | mV | ff_hot | 55.966 | 64.253 | met on the schematic |
+| Phase margin of the IF common-mode loop | at least 45 | 58.845 | deg | ss_cold | 58.845 | 66.482 | met on the schematic |
 | IIP3 from block coefficients | at least -8 |  | dBm |  |  |  | not measured |
 | Model conversion gain against the extracted core | at most 1 |  | dB |  |  |  | not measured |
 | Residual within 10 mV over 1000 model draws | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Double-sideband noise figure, estimate from frozen LO states | at most 12 | 5.8198 | dB | tt | 5.8198 | 5.8198 | met on the schematic (stretch) |
+| Double-sideband noise figure, estimate from frozen LO states | at most 12 | 6.2144 | dB | tt | 6.2144 | 6.2144 | met on the schematic (stretch) |
 | Self-checking bench failures | at most 0 |  | checks |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
 | Violations after detailed routing | at most 0 |  | violations |  |  |  | not measured |
 | Worst slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Supply rejection at trim codes +31 and -31 | at least 30 | 40.856 | dB | ss_cold | 40.856 | 44.791 | met on the schematic |
-| DAC stack margin at full code over its compliance | at least 50 | 60.563 | mV | ff_hot | 60.563 | 120.17 | met on the schematic |
-| IF common-mode error 20 ns after LO start, share of the excursion | at most 3 | 0.56596 | % | ss_cold | 0.045813 | 0.56596 | met on the schematic |
+| Supply rejection at trim codes +31 and -31 | at least 30 | 41.62 | dB | ss_cold | 41.62 | 45.292 | met on the schematic |
+| DAC stack margin at full code over its compliance | at least 50 | 65.569 | mV | ff_hot | 65.569 | 126.64 | met on the schematic |
+| IF common-mode error 20 ns after LO start, share of the excursion | at most 3 | 0.56347 | % | ss_cold | 0.068997 | 0.56347 | met on the schematic |
+| Clock cycles to done with +38 mV planted | at most 8 | 6 | cycles | tt | 6 | 6 | met on the schematic |
+| Clock cycles to done with -38 mV planted | at most 8 | 6 | cycles | tt | 6 | 6 | met on the schematic |
+| Residual IF offset after trim with +38 mV planted | at most 10 | 0.96761 | mV | ss_cold | 0.36839 | 0.96761 | met on the schematic |
+| Residual IF offset after trim with -38 mV planted | at most 10 | 0.90172 | mV | ss_cold | 0.52879 | 0.90172 | met on the schematic |
+| IF offset before trim with +38 mV planted (printed) | no limit | 41.662 | mV | tt | 37.996 | 45.39 | measured on the schematic (stretch) |
+| IF offset before trim with -38 mV planted (printed) | no limit | -41.384 | mV | tt | -45.063 | -37.764 | measured on the schematic (stretch) |
+
+`signoff run signoff/mixer_core.toml` ended SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain with the extracted core, neighbours as schematics, code zero | at least 6 | 13.771 | dB | ff_hot | 13.771 | 16.3 | met |
+
+Figures of the drawn checks: mixer_core.area_um2 = 27120, mixer_core.wiring_fF = 356.314.
+
 <!-- results end -->
 
 ## 3. Drawn core
