@@ -167,11 +167,13 @@ runs/crossings.csv comes from the design as it stands (extracted core,
 7 nH coils, commit 03479fd). Every crossing passed except cal_offset at
 ff, 85 C, 1.08 V, where both signs trimmed to 0.17 mV in 6 cycles but the
 sign-off's unit check refused to read a residual so far under the limit.
-The residual figures are now listed in as_printed. runs/mismatch_cal.csv
-(40 samples, 6 cycles each, worst residual 3.65 mV) and
-runs/crossings_cal_offset.csv (the four cal_offset crossings after that
-change, all passing) were made on the schematic core with 10 nH coils,
-before the core was drawn, and have not been rerun on the extracted core.
+The residual figures are now listed in as_printed, and
+runs/crossings_cal_offset.csv reruns the four cal_offset crossings on the
+same design (commit b2334a9, marked dirty by an uncommitted change to
+doc/results.py alone). All four pass with 6 cycles and residuals of 0.05
+to 0.93 mV. runs/mismatch_cal.csv (40 samples, 6 cycles each, worst
+residual 3.65 mV) was made on the schematic core with 10 nH coils, before
+the core was drawn, and has not been rerun on the extracted core.
 
 The crossing corners are added in a configuration written under build/, so
 CI never runs them. The tank bench likewise lives in a configuration under
