@@ -216,6 +216,21 @@ whole circuit took 20 s, against 3 s without the DAC, and the cal bench took
 which keeps a separate mismatch draw at the bit's area, and the decode uses
 two-device drivers that switch the cascode gates between vdd and vbc.
 
+3.2 The sign-off unit check refused a good residual
+---------------------------------------------------
+
+In the crossing run of cal_offset at ff, 85 C, 1.08 V with bcs passives
+both signs trimmed to 0.17 mV in 6 cycles, and
+signoff left the residual rows unread because a value so far under the
+10 mV limit looked like one printed in volts. The residual figures of cal
+and cal_offset are printed in mV, so both benches list them in as_printed.
+The crossing run of the final design (runs/crossings.csv) was started
+before this change and shows the same refusal at that crossing, with
+residuals of 0.17 mV. The rerun of cal_offset at the four crossings on the
+same design is in runs/crossings_cal_offset.csv, and all four pass.
+
+4. Drawn core
+=============
 
 The failures below were met while layout/mixer_core.py was drawn and checked
 with `signoff extract` and `signoff run signoff/mixer_core.toml --only drc,lvs`.
@@ -267,19 +282,6 @@ floating nodes, the LO never froze and the estimate read 46.6 dB at tt. The
 currents now name the flat nets (xq_g_p, xq_g_n), and each frozen state
 writes its gate split, which the measurement refuses below 0.35 V or with
 the wrong sign. The estimate on the extracted core is then 6.7 dB at tt.
-=======
-3.2 The sign-off unit check refused a good residual
----------------------------------------------------
-
-In the crossing run of cal_offset at ff, 85 C, 1.08 V with bcs passives
-both signs trimmed to 0.17 mV in 6 cycles, and
-signoff left the residual rows unread because a value so far under the
-10 mV limit looked like one printed in volts. The residual figures of cal
-and cal_offset are printed in mV, so both benches list them in as_printed.
-The crossing run of the final design (runs/crossings.csv) was started
-before this change and shows the same refusal at that crossing, with
-residuals of 0.17 mV. The rerun of cal_offset at the four crossings on the
-same design is in runs/crossings_cal_offset.csv, and all four pass.
-
-4. Drawn core
-======
+The same change in cmfb first stopped with "no such vector gate_split" at
+ff_hot, because the deck's .save line dropped the gate nets before the
+operating point was read. They are now saved as well.
