@@ -229,6 +229,41 @@ before this change and shows the same refusal at that crossing, with
 residuals of 0.17 mV. The rerun of cal_offset at the four crossings on the
 same design is in runs/crossings_cal_offset.csv, and all four pass.
 
+3.3 The sign-off ran past 30 minutes on the extracted core
+----------------------------------------------------------
+
+The clean-clone CI run of commit b2334a9 took 2,020 s, and the spec check of
+loifmixer.toml alone 1,845 s. The search transient of cal and main took
+92,000 time steps for 270 ns at reltol 1e-4, about 2.9 ps each, because the
+local truncation error of the 5.48 GHz LO set the step, not the 10 ps
+limit. At reltol 1e-3 the same run took 42,000 steps and half the time.
+The cal_offset bench, the longest, had also started after every main and
+cal sample, so it finished last. The sign-off now runs at reltol 1e-3 with
+Gear integration, and the benches are listed longest first.
+
+The comparison below was run with ``signoff sim`` on a copy of
+signoff/loifmixer.toml that differed only in reltol, at commit cebc01c on
+the extracted core. The reltol 1e-4 figures of main, trim and cal_offset come
+from the clean-clone sign-off of b2334a9, whose circuit is the same.
+
+==================================  ===========  ===========  =========
+Figure (corner)                     reltol 1e-4  reltol 1e-3  Limit
+==================================  ===========  ===========  =========
+cal residual, tt samples 1 and 2    2.06, 0.92   1.94, 0.86   10 mV
+cal offset before, tt               3.07, 1.95   2.94, 1.90   printed
+cal run time, both samples          432 s        221 s
+main gain, tt samples 1 and 2       15.00, 15.27 15.00, 15.27 10 dB
+main supply rejection, tt           63.6, 63.8   63.6, 64.5   30 dB
+main power, tt                      5.37, 5.61   5.37, 5.61   9 mW
+trim headroom, ff_hot               65.6         67.8         50 mV
+trim full-code rejection, ff_hot    45.3         46.7         30 dB
+cal_offset residual +/-, ss_cold    0.97, 0.90   0.88, 0.98   10 mV
+==================================  ===========  ===========  =========
+
+Gain and power agree to 0.01. Supply rejection and headroom moved by up to
+1.5 dB and 2.2 mV, which is small against their limits. No run stopped on a
+time step.
+
 4. Drawn core
 =============
 
