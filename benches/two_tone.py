@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# two_tone.py  two-tone IIP3 of the extracted core
+# ------------------------------------------------------------------
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from main import body, simulate, write_spiceinit  # noqa: E402
+from measure.bench import GAIN_VECTORS, WINDOW, check_stop, emit  # noqa: E402
+from measure.two_tone import half_amplitude, intercept_dbm, tone_amplitudes  # noqa: E402
+from measure.waveform import MeasureError, read_table  # noqa: E402
+
+F_ONE, F_TWO, F_LO = 5.52e9, 5.54e9, 5.48e9
+LEVELS_DBM = (-30.0, -25.0, -20.0)
+WORKERS    = 3
+
+
+def tag(level):
+    return f"m{abs(level):g}" if level < 0 else f"p{level:g}"
+
+
+def run_level(work, level):
+    folder = work / f"tone_{tag(level)}"
+    folder.mkdir(exist_ok=True)
+    write_spiceinit(folder)
+
+    deck = body(ROOT / "benches/two_tone.sp") + [f".param tone_half={half_amplitude(level):.6g}"]
+    simulate(folder, "two_tone", f"loifmixer two-tone bench, {level:g} dBm a tone", deck)
+
+    path = folder / "two_tone.dat"
+    table = read_table(path, required=GAIN_VECTORS)
+    check_stop(table, path, WINDOW[1])
+    return tone_amplitudes(table["time"], table["v(if_p)"] - table["v(if_n)"],
+                           F_ONE, F_TWO, F_LO, *WINDOW)
+
+
+def main():
+    work = Path(os.environ["SIGNOFF_DIR"])
+    write_spiceinit(work)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = list(pool.map(lambda level: run_level(work, level), LEVELS_DBM))
+
+    for level, (fundamental, product) in zip(LEVELS_DBM, results):
+        emit(f"if_tone_{tag(level)}_mv", fundamental * 1e3)
+        emit(f"im3_{tag(level)}_mv", product * 1e3)
+
+    found = intercept_dbm(LEVELS_DBM, [r[0] for r in results], [r[1] for r in results])
+    for level, value in zip(LEVELS_DBM, found["each_dbm"]):
+        emit(f"iip3_{tag(level)}_dbm", value)
+    emit("im3_slope", found["im3_slope"])
+    emit("iip3_dbm", found["iip3_dbm"])
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, OSError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------
+# two_tone.py  third-order intercept from two-tone runs
+# ------------------------------------------------------------------
+import numpy as np
+
+from measure.spectrum import amplitude
+from measure.waveform import MeasureError
+
+# 0 dBm available from 100 ohm differential is 0.4472 V open-circuit peak a half
+HALF_AT_0DBM = np.sqrt(8 * 1e-3 * 100) / 2
+
+
+def half_amplitude(power_dbm):
+    """Open-circuit peak of each 50 ohm half for one tone's available power."""
+    return HALF_AT_0DBM * 10 ** (power_dbm / 20)
+
+
+def products(f_one, f_two, f_lo):
+    """IF tones and the two third-order products below and above them."""
+    if_one, if_two = abs(f_one - f_lo), abs(f_two - f_lo)
+    low, high = sorted((if_one, if_two))
+    return {"tones": (low, high), "im3": (2 * low - high, 2 * high - low)}
+
+
+def tone_amplitudes(t, signal, f_one, f_two, f_lo, t_start, t_stop):
+    """IF tones and products of one run, worst of each pair: the lower
+    fundamental and the higher product."""
+    plan = products(f_one, f_two, f_lo)
+    if min(plan["im3"]) <= 0:
+        raise MeasureError("a third-order product falls at or below DC")
+    tones = [amplitude(t, signal, f, t_start, t_stop) for f in plan["tones"]]
+    im3 = [amplitude(t, signal, f, t_start, t_stop) for f in plan["im3"]]
+    return min(tones), max(im3)
+
+
+def intercept_dbm(levels_dbm, fundamental, im3):
+    """IIP3 in dBm with slopes of 1 and 3 fitted to every level, and the
+    IM3 slope that the points themselves give."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    fundamental = np.asarray(fundamental, dtype=float)
+    im3 = np.asarray(im3, dtype=float)
+    if len(levels) < 2 or len(set(levels)) != len(levels):
+        raise MeasureError("two-tone intercept needs two input levels at least")
+    if len(fundamental) != len(levels) or len(im3) != len(levels):
+        raise MeasureError("one fundamental and one product are needed at every level")
+    if not (np.all(np.isfinite(fundamental)) and np.all(np.isfinite(im3))
+            and np.all(fundamental > 0) and np.all(im3 > 0)):
+        raise MeasureError("a tone or product amplitude is zero or not a number")
+
+    fundamental_db = 20 * np.log10(fundamental)
+    im3_db = 20 * np.log10(im3)
+    each = levels + (fundamental_db - im3_db) / 2
+    slope = np.polyfit(levels, im3_db, 1)[0]
+    return {"iip3_dbm": float(np.mean(each)), "each_dbm": each.tolist(), "im3_slope": float(slope)}
