@@ -9,7 +9,7 @@ CORNER     ?= tt
 JOBS       ?= 4
 
 .PHONY: all deps tables cosim layout test main bench signoff results clean \
-        layout-report layout-png tank crossings mismatch
+        layout-report layout-png tank crossings mismatch flow
 
 all: deps cosim layout
 
@@ -111,6 +111,12 @@ crossings: deps cosim layout
 
 mismatch: deps cosim layout
 	$(PYTHON) -m sweeps.mismatch --jobs $(JOBS)
+
+# ------------------------------------------------------------------
+# Offset search place and route
+# ------------------------------------------------------------------
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
