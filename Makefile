@@ -9,7 +9,7 @@ CORNER     ?= tt
 JOBS       ?= 4
 
 .PHONY: all deps tables cosim layout test main bench signoff results clean \
-        layout-report layout-png tank crossings mismatch
+        layout-report layout-png tank crossings mismatch sar-bench
 
 all: deps cosim layout
 
@@ -83,6 +83,10 @@ main: deps cosim layout
 
 bench: deps cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# offset search logic alone, built and run in build/sar_bench
+sar-bench:
+	$(PYTHON) benches/sar_bench.py
 
 # Every configuration runs side by side, each in its own build/signoff
 # folder, because one after the other they exceed the CI time.

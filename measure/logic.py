@@ -1,0 +1,60 @@
+# ------------------------------------------------------------------
+# logic.py  offset search bench figures and DAC weights
+# ------------------------------------------------------------------
+import re
+
+from measure.waveform import MeasureError
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+OUTPUT_BITS = 8
+
+
+def dac_plusargs(dac):
+    """Plusargs that hand the model's DAC weights to the SystemVerilog bench."""
+    bits = tuple(float(weight) for weight in dac.bits)
+    if len(bits) != 5:
+        raise MeasureError(f"DAC has {len(bits)} bit weights, the search has 5")
+    if not dac.unit_mv > 0 or any(not weight > 0 for weight in bits) or not dac.half_units > 0:
+        raise MeasureError(f"DAC weights must be positive: unit {dac.unit_mv} mV, "
+                           f"bits {bits}, half {dac.half_units}")
+    args = [f"+unit_mv={float(dac.unit_mv)!r}"]
+    args += [f"+bit{k}={weight!r}" for k, weight in enumerate(bits)]
+    args.append(f"+half_units={float(dac.half_units)!r}")
+    return args
+
+
+def counts(text, names):
+    """Counts printed once each as "name = N"."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise MeasureError(f"{name} printed twice")
+        if not re.fullmatch(r"\d+", value):
+            raise MeasureError(f"unreadable count: {line.strip()!r}")
+        found[name] = int(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} line in the output")
+    return found
+
+
+def bench_result(text):
+    """Counts of the Verilator bench and its FAIL lines, which must agree."""
+    values = counts(text, ("cases", "cycles_max", "failures"))
+    failed = [line.strip() for line in text.splitlines() if line.startswith("FAIL ")]
+    if values["cases"] == 0:
+        raise MeasureError("the bench ran no cases")
+    if len(failed) != values["failures"]:
+        raise MeasureError(f"{len(failed)} FAIL lines against failures = {values['failures']}")
+    return values, failed
+
+
+def reset_unknowns(text):
+    value = counts(text, ("reset_unknowns",))["reset_unknowns"]
+    if value > OUTPUT_BITS:
+        raise MeasureError(f"reset_unknowns = {value} of {OUTPUT_BITS} output bits")
+    return value
