@@ -9,7 +9,8 @@ CORNER     ?= tt
 JOBS       ?= 4
 
 .PHONY: all deps tables cosim layout test main bench signoff results clean \
-        layout-report layout-png tank crossings mismatch flow sar-bench
+        layout-report layout-png tank crossings mismatch flow sar-bench \
+        two-tone datasheet-records signoff-record datasheet
 
 all: deps cosim layout
 
@@ -160,6 +161,47 @@ tank: $(TANK_CONFIG) $(if $(SCHEMATIC),,layout)
 	$(PYTHON) -m measure.records tank build/tank/sim.log $$? $(TANK_RECORD) \
 	    --simulated $(TANK_CORE) --command "make tank$(if $(SCHEMATIC), SCHEMATIC=1)"
 
+# The two-tone bench runs on the extracted core of the analog
+# configuration, and the model bench at tt gives the IIP3 it is set against.
+TWO_TONE_CONFIG := build/two_tone/mixer_core_two_tone.toml
+
+$(TWO_TONE_CONFIG): $(CORE_CONFIG) Makefile
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "$(CORE_CONFIG)"' '' '[[bench]]' 'name    = "two_tone"' \
+	    'command = "python3 benches/two_tone.py"' 'cell    = "mixer_core"' 'minutes = 30' > $@
+
+two-tone: $(TWO_TONE_CONFIG) deps cosim layout
+	$(SIGNOFF) sim $(TWO_TONE_CONFIG) two_tone --corner tt > build/two_tone/sim.log 2>&1; \
+	echo $$? > build/two_tone/sim.status
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/two_tone/model > build/two_tone/model.log 2>&1; \
+	echo $$? > build/two_tone/model.status
+	$(PYTHON) -m measure.records two_tone build/two_tone runs/two_tone.csv
+
+# Curves for the datasheet: the calibration sequence and IF spectrum of
+# tt sample 1, and the IF offset at 13 trim codes, all on the extracted core.
+RECORDS_CONFIG := build/records/records.toml
+
+$(RECORDS_CONFIG): $(CONFIG) Makefile
+	mkdir -p $(@D)
+	printf '%s\n' 'include = "$(CONFIG)"' '' '[[bench]]' 'name    = "trim_codes"' \
+	    'command = "python3 benches/trim_codes.py"' \
+	    'cell    = ["strongarm", "trim_dac", "bias_gen", "cm_loop", "mixer_core"]' 'minutes = 30' > $@
+
+datasheet-records: $(RECORDS_CONFIG) deps cosim layout
+	$(SIGNOFF) sim $(RECORDS_CONFIG) cal main trim_codes --corner tt --samples 2 -j $(JOBS) \
+	    --out build/records/sim > build/records/sim.log 2>&1
+	$(PYTHON) -m measure.records datasheet build/records/sim runs
+
 # README table from the last sign-off run
+# SOURCE is a checkout whose make signoff has run (a clean clone in CI)
+SOURCE ?= .
+
+signoff-record:
+	$(PYTHON) doc/results.py record $(SOURCE) --command "$(if $(RECORD_COMMAND),$(RECORD_COMMAND),make signoff)" \
+	    $(if $(SECONDS_TAKEN),--seconds $(SECONDS_TAKEN))
+
 results:
-	$(PYTHON) doc/results.py
+	$(PYTHON) doc/results.py readme
+
+datasheet: deps
+	$(PYTHON) doc/datasheet.py

@@ -13,11 +13,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from main import body, simulate, write_spiceinit  # noqa: E402
 from measure.bench import GAIN_VECTORS, WINDOW, check_stop, emit  # noqa: E402
-from measure.two_tone import half_amplitude, intercept_dbm, tone_amplitudes  # noqa: E402
+from measure.two_tone import LEVELS_DBM, half_amplitude, intercept_dbm, tone_amplitudes  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 
 F_ONE, F_TWO, F_LO = 5.52e9, 5.54e9, 5.48e9
-LEVELS_DBM = (-30.0, -25.0, -20.0)
 WORKERS    = 3
 
 

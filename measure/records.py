@@ -8,9 +8,15 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from layout import rules
 from measure import twins
-from measure.waveform import MeasureError
+from measure.two_tone import LEVELS_DBM
+from measure.bench import CAL_VECTORS, CODE_PINS, GAIN_VECTORS, WINDOW, check_stop, supply_level
+from measure.calibration import offset_mv
+from measure.spectrum import amplitude
+from measure.waveform import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -35,16 +41,16 @@ def commit():
     return f"{head} with uncommitted changes" if changed else head
 
 
-def write(path, header, rows):
+def write(path, header, rows, columns=COLUMNS):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         for line in header:
             handle.write(f"# {line}\n")
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS, lineterminator="\n")
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
         writer.writeheader()
         for entry in rows:
-            writer.writerow({key: entry.get(key, "") for key in COLUMNS})
+            writer.writerow({key: entry.get(key, "") for key in columns})
 
 
 def number(value, digits=4):
@@ -151,6 +157,154 @@ def tank_rows(log_text, status, coil_path):
 
 
 # ------------------------------------------------------------------
+# Two-tone IIP3
+# ------------------------------------------------------------------
+def run_text(folder, name):
+    """What signoff sim printed for one bench, with the bench's own output
+    after a failure, and its exit status."""
+    folder = Path(folder)
+    log, status = folder / f"{name}.log", folder / f"{name}.status"
+    text = log.read_text(errors="replace") if log.is_file() else f"error: {log} missing"
+    for path in re.findall(r"see (\S+command\.log)", text):
+        if Path(path).is_file():
+            text += "\n" + Path(path).read_text(errors="replace")
+    try:
+        code = int(status.read_text().strip())
+    except (OSError, ValueError):
+        code = None
+    return text, code
+
+
+def run_errors(text, status, label):
+    rows = [{"item": f"{label} run", "verdict": "error", "note": line.strip()}
+            for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
+    if status != 0 and not rows:
+        rows.append({"item": f"{label} run", "verdict": "error",
+                     "note": "no exit status" if status is None else f"signoff sim exited with {status}"})
+    return rows
+
+
+def two_tone_rows(folder):
+    tone_text, tone_status = run_text(folder, "sim")
+    model_text, model_status = run_text(folder, "model")
+    tone, model, rows = figures(tone_text), figures(model_text), []
+
+    for level in LEVELS_DBM:
+        tag = f"m{abs(level):g}"
+        for name, item in ((f"if_tone_{tag}_mv", "IF tone, weaker of 40 and 60 MHz"),
+                           (f"im3_{tag}_mv", "IM3, stronger of 20 and 80 MHz")):
+            entry = {"item": f"{item} at {level:g} dBm a tone", "unit": "mV", "note": "differential peak"}
+            if name in tone:
+                entry["value"] = f"{tone[name]:.4g}"
+            else:
+                entry |= {"verdict": "error", "note": "not measured"}
+            rows.append(entry)
+        name = f"iip3_{tag}_dbm"
+        if name in tone:
+            rows.append({"item": f"IIP3 from {level:g} dBm a tone", "value": f"{tone[name]:.2f}", "unit": "dBm"})
+
+    if "im3_slope" in tone:
+        rows.append({"item": "IM3 slope", "value": f"{tone['im3_slope']:.3f}", "unit": "dB/dB",
+                     "note": "3 for a third-order product"})
+    measured = tone.get("iip3_dbm")
+    if measured is None:
+        rows.append({"item": "IIP3, two-tone", "verdict": "error", "note": "not measured"})
+    else:
+        rows.append({"item": "IIP3, two-tone", "value": f"{measured:.2f}", "limit": ">= -8", "unit": "dBm",
+                     "verdict": "pass" if measured >= -8 else "fail",
+                     "note": "extracted core, fitted over every level with slopes 1 and 3"})
+
+    predicted = model.get("iip3_dbm")
+    if predicted is None:
+        rows.append({"item": "IIP3, model", "verdict": "error", "note": "model bench at tt gave no iip3_dbm"})
+    else:
+        rows.append({"item": "IIP3, model", "value": f"{predicted:.2f}", "unit": "dBm",
+                     "note": "model bench at tt, gate over source as the input reference"})
+    if measured is not None and predicted is not None:
+        rows.append({"item": "IIP3, model less two-tone", "value": f"{predicted - measured:+.2f}", "unit": "dB"})
+
+    return rows + run_errors(tone_text, tone_status, "two-tone") + run_errors(model_text, model_status, "model")
+
+
+# ------------------------------------------------------------------
+# Datasheet curves
+# ------------------------------------------------------------------
+SLOT         = 10e-9
+SPECTRUM_MAX = 50
+CODE_TAGS    = {"m": -1, "p": 1}
+
+
+def cal_sequence_rows(path):
+    """IF offset over each 10 ns slot and the code at its end."""
+    table = read_table(path, required=CAL_VECTORS + CODE_PINS)
+    t, vdd = table["time"], supply_level(table)
+    rows = []
+    for k in range(int(round(t[-1] / SLOT))):
+        start, stop = k * SLOT, (k + 1) * SLOT
+        level = {name: int(np.interp(stop, t, table[f"v({name})"]) > vdd / 2)
+                 for name in ("rst_n", "stop", "sign", "half", "m4", "m3", "m2", "m1", "m0")}
+        magnitude = sum(level[f"m{bit}"] << bit for bit in range(5))
+        rows.append({"time_ns": f"{stop * 1e9:.0f}",
+                     "offset_mv": f"{offset_mv(t, table['v(if_p)'], table['v(if_n)'], start, stop):.3f}",
+                     "rst_n": level["rst_n"], "done": level["stop"], "sign": level["sign"],
+                     "half": level["half"], "mag": magnitude})
+    return rows
+
+
+def spectrum_rows(path):
+    """Differential IF lines on the 10 MHz bins of the main bench's window."""
+    table = read_table(path, required=GAIN_VECTORS)
+    check_stop(table, path, WINDOW[1])
+    signal = table["v(if_p)"] - table["v(if_n)"]
+    step = 1 / (WINDOW[1] - WINDOW[0])
+    rows = []
+    for k in range(1, SPECTRUM_MAX + 1):
+        value = amplitude(table["time"], signal, k * step, *WINDOW)
+        rows.append({"frequency_mhz": f"{k * step / 1e6:g}", "amplitude_dbv": f"{20 * np.log10(max(value, 1e-12)):.2f}"})
+    return rows
+
+
+def trim_code_rows(text):
+    rows = []
+    for name, value in figures(text).items():
+        found = re.fullmatch(r"offset_([mp])(\d+)_mv", name)
+        if found:
+            rows.append({"code": CODE_TAGS[found.group(1)] * int(found.group(2)), "offset_mv": f"{value:.3f}"})
+    if not rows:
+        raise MeasureError("the trim code bench printed no offsets")
+    return sorted(rows, key=lambda row: row["code"])
+
+
+def datasheet_records(folder, output, command):
+    folder, output = Path(folder), Path(output)
+    head = [f"command: {command}", f"commit: {commit()}"]
+    written = []
+
+    path = folder / "spec/cal/tt_sample_1/cal.dat"
+    write(output / "cal_sequence.csv", ["cal_sequence.csv  written by measure/records.py", *head,
+          f"cal bench at tt, mismatch sample 1, extracted core, from {path.name}; "
+          "offset is the mean over the 10 ns before time_ns, levels are read at time_ns"],
+          cal_sequence_rows(path), ("time_ns", "offset_mv", "rst_n", "done", "sign", "half", "mag"))
+    written.append("cal_sequence.csv")
+
+    path = folder / "spec/main/tt_sample_1/main.dat"
+    write(output / "main_spectrum.csv", ["main_spectrum.csv  written by measure/records.py", *head,
+          "main bench measured run at tt, mismatch sample 1, extracted core; differential IF peak "
+          "amplitude on the bins of the 20 to 120 ns window"],
+          spectrum_rows(path), ("frequency_mhz", "amplitude_dbv"))
+    written.append("main_spectrum.csv")
+
+    log = folder / "spec/trim_codes/tt_sample_1/command.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    write(output / "trim_codes.csv", ["trim_codes.csv  written by measure/records.py", *head,
+          "trim_codes bench at tt, mismatch sample 1, extracted core, LO running, RF off; offset is if_p - if_n "
+          "averaged from 40 to 60 ns, half cell off"],
+          trim_code_rows(text), ("code", "offset_mv"))
+    written.append("trim_codes.csv")
+    return written
+
+
+# ------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------
 def main(argv=None):
@@ -169,13 +323,38 @@ def main(argv=None):
     tank.add_argument("output")
     tank.add_argument("--command", default="make tank")
     tank.add_argument("--simulated", required=True)
+
+    two_tone = commands.add_parser("two_tone")
+    two_tone.add_argument("folder")
+    two_tone.add_argument("output")
+    two_tone.add_argument("--command", default="make two-tone")
+
+    curves = commands.add_parser("datasheet")
+    curves.add_argument("folder")
+    curves.add_argument("output")
+    curves.add_argument("--command", default="make datasheet-records")
     args = parser.parse_args(argv)
+
+    if args.record == "datasheet":
+        try:
+            written = datasheet_records(args.folder, args.output, args.command)
+        except MeasureError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        print(f"{args.output}: wrote {', '.join(written)}")
+        return 0
 
     name = Path(args.output).name
     header = [f"{name}  written by measure/records.py", f"command: {args.command}", f"commit: {commit()}"]
     if args.record == "layout":
         header.append(f"layout: {args.gds}, extracted netlist: {args.netlist}")
         rows = layout_rows(args.gds, args.netlist)
+    elif args.record == "two_tone":
+        header.append("simulated: extracted core at tt (two_tone bench of signoff/mixer_core.toml), "
+                      "model bench of signoff/loifmixer.toml at tt")
+        header.append("tones 5.52 and 5.54 GHz, LO 5.48 GHz 0 dBm, window 20 to 120 ns; "
+                      "levels are available power a tone from 100 ohm differential")
+        rows = two_tone_rows(args.folder)
     else:
         log_path = Path(args.log)
         text = log_path.read_text(errors="replace") if log_path.is_file() else f"error: {log_path} missing"

@@ -6,6 +6,9 @@ import numpy as np
 from measure.spectrum import amplitude
 from measure.waveform import MeasureError
 
+# available power a tone, low enough that the products rise at 3 dB/dB
+LEVELS_DBM = (-35.0, -30.0, -25.0)
+
 # 0 dBm available from 100 ohm differential is 0.4472 V open-circuit peak a half
 HALF_AT_0DBM = np.sqrt(8 * 1e-3 * 100) / 2
 

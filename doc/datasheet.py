@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# datasheet.py  datasheet and plots from the records
+# ------------------------------------------------------------------
+import csv
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "runs"
+IMAGES = ROOT / "doc/img"
+OUTPUT = ROOT / "doc/datasheet.rst"
+
+# what each bench simulates, for the netlist column
+NETLIST = {
+    "main": "extracted core, schematic neighbours",
+    "cal": "extracted core, schematic neighbours",
+    "cal_offset": "extracted core, schematic neighbours",
+    "trim": "extracted core, schematic neighbours",
+    "cmfb": "extracted core, schematic neighbours",
+    "noise": "extracted core, schematic neighbours (estimate)",
+    "model": "model, fitted to block runs",
+    "sar_bench": "RTL (Verilator, Icarus)",
+    "sar_flow": "routed netlist with parasitics",
+    "core": "extracted core, schematic neighbours",
+}
+
+PINS = [
+    ("vdd", "supply", "1.08 to 1.32 V"),
+    ("vss", "ground", ""),
+    ("rf_p, rf_n", "input", "RF, 100 ohm differential source, AC coupled"),
+    ("lo_p, lo_n", "input", "LO, 0 dBm from 100 ohm differential, AC coupled"),
+    ("if_p, if_n", "output", "IF, 200 fF load each"),
+    ("iref", "input", "reference current, 50 uA drawn from vdd"),
+    ("clk", "input", "calibration clock, 50 MHz"),
+    ("stop", "output", "calibration done, holds the comparator clock off"),
+    ("comp", "output", "comparator decision, for test"),
+    ("sign, half, m0 to m4", "internal", "trim code from the offset search"),
+]
+
+
+# ------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------
+def read_record(path):
+    """Header lines and rows of a CSV record under runs/."""
+    path = Path(path)
+    if not path.is_file():
+        sys.exit(f"datasheet: {path.relative_to(ROOT)} is missing")
+    lines = path.read_text().splitlines()
+    header = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    if not rows:
+        sys.exit(f"datasheet: {path.relative_to(ROOT)} has no rows")
+    return header, rows
+
+
+def header_value(header, key):
+    for line in header:
+        if line.startswith(f"{key}:"):
+            return line.split(":", 1)[1].strip()
+    return "not recorded"
+
+
+def signoff_run(name):
+    folder = RUNS / "signoff" / name
+    try:
+        run = json.loads((folder / "run.json").read_text())
+        values = list(csv.DictReader((folder / "values.csv").read_text().splitlines()))
+    except (OSError, ValueError) as error:
+        sys.exit(f"datasheet: no sign-off record of {name} ({error})")
+    return run, values
+
+
+def limits():
+    """Every row of both configurations, locked and project, by name."""
+    rows = {}
+    for path in ("signoff/loifmixer.limits.toml", "signoff/loifmixer.toml",
+                 "signoff/mixer_core.limits.toml"):
+        for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
+            rows[row["name"]] = row
+    return rows
+
+
+# ------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------
+def rst_table(columns, rows):
+    widths = [max(len(str(c)), *(len(str(r[i])) for r in rows)) for i, c in enumerate(columns)]
+    rule = "  ".join("=" * w for w in widths)
+    line = lambda cells: "  ".join(str(c).ljust(w) for c, w in zip(cells, widths)).rstrip()  # noqa: E731
+    return [rule, line(columns), rule, *(line(r) for r in rows), rule]
+
+
+def worst(row, entries):
+    numbers = [(float(e["value"]), e["where"]) for e in entries]
+    if "min" in row:
+        value, where = min(numbers)
+    elif "max" in row:
+        value, where = max(numbers)
+    else:
+        low, high = min(numbers)[0], max(numbers)[0]
+        return f"{low:.4g} to {high:.4g}", "range"
+    return f"{value:.4g}", where
+
+
+def bound(row):
+    if "min" in row:
+        return f">= {row['min']:g}"
+    if "max" in row:
+        return f"<= {row['max']:g}"
+    return "printed"
+
+
+def results_table(name, spec):
+    run, values = signoff_run(name)
+    by_row = {}
+    for entry in values:
+        by_row.setdefault(entry["row"], []).append(entry)
+
+    table = []
+    for row_name, entries in by_row.items():
+        row = spec.get(row_name, {})
+        value, where = worst(row, entries)
+        bench = row.get("figure", ".").split(".")[0]
+        kind = "stretch" if row.get("stretch") else bound(row)
+        table.append((row_name, value, entries[0]["unit"], kind, where, NETLIST.get(bench, "extracted core")))
+    missing = sorted(set(name for name, row in spec.items()
+                         if row.get("figure", "").split(".")[0] in NETLIST) - set(by_row))
+    return run, table, missing
+
+
+# ------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------
+def save(figure, name):
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout()
+    figure.savefig(IMAGES / name, dpi=100)
+    plt.close(figure)
+    return f"img/{name}"
+
+
+def plot_gain():
+    header, rows = read_record(RUNS / "tank.csv")
+    points = [(float(r["item"].split()[-2]), float(r["value"])) for r in rows
+              if r["item"].startswith("conversion gain at") and r["value"]]
+    figure, axis = plt.subplots(figsize=(5, 3))
+    axis.plot([p[0] for p in points], [p[1] for p in points], "o-")
+    axis.set_xlabel("RF frequency (GHz), IF 20 MHz")
+    axis.set_ylabel("Conversion gain (dB)")
+    axis.grid(True)
+    return save(figure, "gain_vs_rf.png"), header, rows
+
+
+def plot_calibration():
+    header, rows = read_record(RUNS / "cal_sequence.csv")
+    time = [float(r["time_ns"]) for r in rows]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
+    top.step(time, [float(r["offset_mv"]) for r in rows], where="pre")
+    top.set_ylabel("IF offset (mV)")
+    top.grid(True)
+    signed = [(-1 if int(r["sign"]) else 1) * int(r["mag"]) for r in rows]
+    bottom.step(time, signed, where="pre", label="code (sign x mag)")
+    bottom.step(time, [10 * int(r["done"]) for r in rows], where="pre", label="done x 10")
+    bottom.step(time, [5 * int(r["rst_n"]) for r in rows], where="pre", label="rst_n x 5")
+    bottom.set_xlabel("Time (ns)")
+    bottom.set_ylabel("Code")
+    bottom.legend(fontsize=7)
+    bottom.grid(True)
+    return save(figure, "cal_sequence.png"), header, rows
+
+
+def plot_trim():
+    header, rows = read_record(RUNS / "trim_codes.csv")
+    figure, axis = plt.subplots(figsize=(5, 3))
+    axis.plot([int(r["code"]) for r in rows], [float(r["offset_mv"]) for r in rows], "o-")
+    axis.set_xlabel("Trim code (positive injects into if_n)")
+    axis.set_ylabel("IF offset (mV)")
+    axis.grid(True)
+    return save(figure, "trim_codes.png"), header, rows
+
+
+def plot_spectrum():
+    header, rows = read_record(RUNS / "main_spectrum.csv")
+    frequency = [float(r["frequency_mhz"]) for r in rows]
+    figure, axis = plt.subplots(figsize=(5, 3))
+    axis.vlines(frequency, -160, [float(r["amplitude_dbv"]) for r in rows])
+    axis.set_ylim(-140, 0)
+    axis.set_xlabel("Frequency (MHz)")
+    axis.set_ylabel("IF differential (dBV peak)")
+    axis.grid(True)
+    return save(figure, "if_spectrum.png"), header, rows
+
+
+# ------------------------------------------------------------------
+# Document
+# ------------------------------------------------------------------
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def record_line(header):
+    return f"{header_value(header, 'command')} at commit {header_value(header, 'commit')}"
+
+
+def main():
+    spec = limits()
+    out = ["loifmixer datasheet", "===================", "",
+           ".. Generated by doc/datasheet.py from the records under runs/ and the",
+           "   sign-off configurations. Edit the generator or rerun the records.", ""]
+
+    # description
+    out += heading("1. Description", "-")
+    out += ["loifmixer is a double-balanced 5.5 GHz down-conversion mixer on IHP SG13G2",
+            "(sg13_lv MOS, 1.2 V) that nulls its own IF DC offset at start-up. Tank coils",
+            "from the transconductor drains to VDD and from the quad sources to ground",
+            "give each stage the whole supply, and cmim couplers carry the RF current",
+            "between them. A StrongARM comparator and a successive-approximation search",
+            "set a 6-bit sign-magnitude pMOS current DAC on the IF nodes in six clock",
+            "cycles after reset.", ""]
+
+    # pinout
+    out += heading("2. Pinout", "-")
+    out += ["The ports of the top level (spice/loifmixer.sp) are listed below.", ""]
+    out += rst_table(("Pin", "Type", "Function"), PINS) + [""]
+
+    # operating conditions
+    out += heading("3. Operating conditions", "-")
+    out += ["Every figure of section 4 is held at the three corners below. The",
+            "crossings of these ranges were run once outside the sign-off",
+            "(runs/crossings.csv).", ""]
+    corners = tomllib.loads((ROOT / "signoff/loifmixer.limits.toml").read_text())["corner"]
+    out += rst_table(("Corner", "Process", "VDD (V)", "Temperature (C)", "Passives"),
+                     [(c["name"], c["process"], f"{c['vdd']:.2f}", c["temp"], c.get("res", "typ"))
+                      for c in corners]) + [""]
+    out += ["The main bench drives RF at 5.50 GHz and -30 dBm and the LO at 5.48 GHz and",
+            "0 dBm, both from 100 ohm differential sources, loads each IF node with",
+            "200 fF, and puts a 10 mV, 30 MHz tone on VDD.", ""]
+
+    # results
+    out += heading("4. Results", "-")
+    run, table, missing = results_table("loifmixer", spec)
+    out += [f"The table below is the sign-off of signoff/loifmixer.toml ({run['command']},",
+            f"commit {run['commit']}, verdict SIGNOFF {run['verdict']}). Each value is the",
+            "worst over the corners and mismatch samples that the row names, and the",
+            "netlist column says what was simulated.", ""]
+    out += rst_table(("Row", "Worst", "Unit", "Limit", "Where", "Netlist"), table) + [""]
+    if missing:
+        out += ["These rows gave no value in that run: " + ", ".join(missing) + ".", ""]
+
+    core_run, core_table, _ = results_table("mixer_core", spec)
+    out += ["The drawn core alone was signed off by signoff/mixer_core.toml in the same run",
+            f"(verdict SIGNOFF {core_run['verdict']}).", ""]
+    out += rst_table(("Row", "Worst", "Unit", "Limit", "Where", "Netlist"), core_table) + [""]
+
+    header, rows = read_record(RUNS / "two_tone.csv")
+    out += ["The two-tone IIP3 of the extracted core at tt is a record outside the",
+            f"sign-off ({record_line(header)}).", ""]
+    out += rst_table(("Item", "Value", "Unit", "Note"),
+                     [(r["item"], r["value"] or r["verdict"], r["unit"], r["note"]) for r in rows]) + [""]
+
+    # gain against frequency
+    image, header, rows = plot_gain()
+    band = next((r for r in rows if r["item"] == "1 dB bandwidth"), None)
+    out += heading("5. Gain against RF frequency", "-")
+    out += ["Conversion gain of the extracted core at tt with the IF held at 20 MHz is",
+            f"plotted below ({record_line(header)}).",
+            f"The 1 dB band is {band['note'] if band else 'not recorded'}.", "",
+            f".. image:: {image}", ""]
+
+    # calibration
+    image, header, rows = plot_calibration()
+    out += heading("6. Calibration timing", "-")
+    out += ["Supply, reference current and LO are valid at 3 ns and reset is held for",
+            "100 ns. The search then takes one decision per 20 ns clock cycle and",
+            "raises done at the sixth falling edge. The sequence below is the cal bench",
+            f"at tt, mismatch sample 1, on the extracted core ({record_line(header)}).", "",
+            f".. image:: {image}", ""]
+
+    # trim
+    image, header, rows = plot_trim()
+    out += heading("7. IF offset against trim code", "-")
+    out += ["The IF offset at 13 trim codes with the LO running and RF off, at tt on the",
+            f"extracted core, is plotted below ({record_line(header)}).", "",
+            f".. image:: {image}", ""]
+
+    # spectrum
+    image, header, rows = plot_spectrum()
+    out += heading("8. IF spectrum", "-")
+    out += ["The differential IF spectrum of the main bench at tt, mismatch sample 1,",
+            "shows the 20 MHz IF and the 30 MHz supply tone on the bins of the 100 ns",
+            f"window ({record_line(header)}).", "",
+            f".. image:: {image}", ""]
+
+    # layout
+    header, rows = read_record(RUNS / "layout.csv")
+    figures = core_run.get("figures", {})
+    area = next((v for k, v in figures.items() if "area" in k), None)
+    out += heading("9. Layout and area", "-")
+    out += [f"The drawn core (layout/mixer_core.py) covers {area:g} um2." if area else
+            "The sign-off record holds no area.", "",
+            "The kit rules that the project measures itself and the twin wiring",
+            f"capacitances come from {record_line(header)}.", ""]
+    out += rst_table(("Item", "Value", "Limit", "Unit", "Verdict"),
+                     [(r["item"], r["value"], r["limit"], r["unit"], r["verdict"]) for r in rows]) + [""]
+    out += [".. image:: img/mixer_core.png", ""]
+
+    OUTPUT.write_text("\n".join(out))
+    print(f"datasheet: wrote {OUTPUT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -162,6 +162,12 @@ results under runs/, failures included.
 | `make tank SCHEMATIC=1` | the same on the schematic core | runs/tank_schematic.csv |
 | `make crossings` | main, cal, trim, cal_offset and cmfb at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs, ff 85 C 1.08 V bcs and ss -40 C 1.08 V bcs | runs/crossings.csv |
 | `make mismatch` | cal at tt and ss_cold over mismatch seeds 1 to 20 | runs/mismatch_cal.csv |
+| `make two-tone` | tones at 5.52 and 5.54 GHz at -35, -30 and -25 dBm on the extracted core at tt, and the model bench at tt | runs/two_tone.csv |
+| `make datasheet-records` | cal and main at tt (sample 1 kept), IF offset at 13 trim codes | runs/cal_sequence.csv, runs/main_spectrum.csv, runs/trim_codes.csv |
+| `make sar-bench` | the offset search's own Verilator bench and Icarus reset test | none |
+| `make flow` | the OpenROAD flow of offset_sar and OpenSTA at slow and fast | none |
+| `make signoff-record SOURCE=DIR` | copies the sign-off tables of a checkout whose `make signoff` has run | runs/signoff/ |
+| `make results`, `make datasheet` | README results and doc/datasheet.rst with its plots, from runs/ | README.md, doc/datasheet.rst, doc/img/ |
 
 runs/crossings.csv comes from the design as it stands (extracted core,
 7 nH coils, commit 03479fd). Every crossing passed except cal_offset at
@@ -192,7 +198,10 @@ everything that failed is on the pending list.
 | Verilator through `ngspice vlnggen` | the offset search in d_cosim |
 | KLayout's Python module (`$PYTHON_EXE`) and gdstk | the kit's PCells and the drawn core |
 | Magic and netgen, through signoff | extraction and LVS |
-| Python 3 with numpy, scipy, scikit-rf, klayout and pytest (`requirements.txt`) | measurements and their tests |
+| Verilator and Icarus Verilog | sar_bench and its reset test |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, OpenROAD, OpenSTA, Yosys and jq | sar_flow |
+| matplotlib | the datasheet's plots |
+| Python 3 with numpy, scipy, scikit-rf, klayout, matplotlib and pytest (`requirements.txt`) | measurements and their tests |
 | signoff | sign-off of every row of the specification |
 
 ## 7. Layout of the repository
@@ -201,12 +210,15 @@ everything that failed is on the pending list.
 |---|---|
 | spice/ | one hand-written subcircuit for each block, and the top level |
 | rtl/ | offset search logic and its d_cosim wrapper |
+| tb/ | the offset search's own testbench and reset test |
+| flow/ | the OpenROAD flow of the offset search and its timing script |
+| model/ | the Python model of gain, third order, offset, supply coupling and noise |
 | layout/ | the core's drawing script, its kit-rule measurements and its picture |
 | benches/ | ngspice testbenches and the main and tank bench scripts |
 | measure/ | waveform, layout and record measurements |
 | sweeps/ | crossing and mismatch sweeps |
-| runs/ | recorded sweep and layout results |
+| runs/ | recorded sweeps, layout results, datasheet curves and the sign-off record (signoff/) |
 | sizing/ | gm/ID, fT and inverter delay tables and their generator |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | tests of the measurement code, test inputs (cases/) and planted faults (faults/) |
-| doc/ | design review, design notes and the results table generator |
+| doc/ | datasheet and its generator, design review, design notes and the results table generator |
