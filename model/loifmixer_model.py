@@ -3,6 +3,12 @@
 # ------------------------------------------------------------------
 from dataclasses import dataclass
 
+import numpy as np
+
+
+class ModelError(Exception):
+    pass
+
 
 # ------------------------------------------------------------------
 # Offset against trim code
@@ -30,3 +36,152 @@ class TrimDac:
 
 # 2.5 uA unit into R_IF, the design value of the plan's budget
 NOMINAL_DAC = TrimDac(unit_mv=1.8)
+
+
+def sar_search(offset_mv, comparator_mv, dac):
+    """Code and residual of the offset search for one die.
+
+    The comparator reads the IF offset plus its own offset. The sign picks the
+    side that lowers the offset and turns the half cell on, then the five bits
+    are tried from the MSB down and kept while the polarity holds.
+    """
+    def reads_high(code_mv):
+        return offset_mv + code_mv + comparator_mv > 0
+
+    sign = 1 if reads_high(0.0) else 0
+    mag = 0
+    for bit in reversed(range(len(dac.bits))):
+        trial = mag | (1 << bit)
+        if reads_high(dac.offset_mv(sign, 1, trial)) == bool(sign):
+            mag = trial
+    residual = offset_mv + dac.offset_mv(sign, 1, mag)
+    return sign, mag, residual
+
+
+# ------------------------------------------------------------------
+# Offset yield
+# ------------------------------------------------------------------
+def offset_yield_pct(if_sigma_mv, comparator_sigma_mv, dac, bit_sigma, draws=1000,
+                     seed=1, limit_mv=10.0):
+    """Share of fixed-seed draws whose residual after trim lies within limit_mv.
+
+    bit_sigma is the relative sigma of each bit's weight, half cell last.
+    """
+    rng = np.random.default_rng(seed)
+    bit_sigma = np.asarray(bit_sigma, dtype=float)
+    if bit_sigma.size != len(dac.bits) + 1:
+        raise ModelError(f"need {len(dac.bits) + 1} bit sigmas, got {bit_sigma.size}")
+
+    passed = 0
+    for _ in range(draws):
+        scale = 1 + bit_sigma * rng.standard_normal(bit_sigma.size)
+        die = TrimDac(unit_mv=dac.unit_mv,
+                      bits=tuple(np.asarray(dac.bits) * scale[:-1]),
+                      half_units=dac.half_units * scale[-1])
+        offset = if_sigma_mv * rng.standard_normal()
+        comparator = comparator_sigma_mv * rng.standard_normal()
+        passed += abs(sar_search(offset, comparator, die)[2]) <= limit_mv
+    return 100.0 * passed / draws
+
+
+# ------------------------------------------------------------------
+# Conversion gain
+# ------------------------------------------------------------------
+@dataclass(frozen=True)
+class GainChain:
+    """Gain chain from the RF pins to the differential IF.
+
+    gate_over_pin      differential gate voltage over pin voltage at RF
+    gm                 drain current difference per gate volt at RF (S)
+    split_commutation  IF current over drain test current: the share of the
+                       drain current that reaches the quad times the
+                       commutation factor
+    r_if               IF load with the switch ro in parallel (ohm)
+    if_pole            IF pole (Hz)
+    """
+
+    gate_over_pin: float
+    gm: float
+    split_commutation: float
+    r_if: float
+    if_pole: float
+
+    def if_load(self, f_if):
+        return self.r_if / np.sqrt(1 + (f_if / self.if_pole) ** 2)
+
+    def gain(self, f_if):
+        return self.gate_over_pin * self.gm * self.split_commutation * self.if_load(f_if)
+
+    def gain_db(self, f_if):
+        return 20 * np.log10(self.gain(f_if))
+
+
+def gain_error_db(model_db, circuit_db):
+    """Magnitude of the model's gain less the circuit's, so either sign fails a max."""
+    if not (np.isfinite(model_db) and np.isfinite(circuit_db)):
+        raise ModelError("gain error needs two finite gains")
+    return abs(model_db - circuit_db)
+
+
+# ------------------------------------------------------------------
+# Third order
+# ------------------------------------------------------------------
+def odd_fit(x, y):
+    """First and third-order coefficients of y = c1 x + c3 x^3 + c5 x^5."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 5 or x.size != y.size:
+        raise ModelError("odd fit needs at least five points of equal length")
+    basis = np.column_stack([x, x**3, x**5])
+    c1, c3, _ = np.linalg.lstsq(basis, y, rcond=None)[0]
+    return float(c1), float(c3)
+
+
+def compression_fit(amplitudes, transfers):
+    """b1 and b3 of v = b1 i + b3 i^3 from the fundamental transfer at several amplitudes.
+
+    A cubic gives a fundamental transfer of b1 + (3/4) b3 I^2 at amplitude I.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    transfers = np.asarray(transfers, dtype=float)
+    if amplitudes.size < 2 or amplitudes.size != transfers.size:
+        raise ModelError("compression fit needs two or more amplitudes")
+    if len(set(amplitudes)) != amplitudes.size:
+        raise ModelError("compression fit needs distinct amplitudes")
+    basis = np.column_stack([np.ones_like(amplitudes), 0.75 * amplitudes**2])
+    b1, b3 = np.linalg.lstsq(basis, transfers, rcond=None)[0]
+    return float(b1), float(b3)
+
+
+def cascade_cubic(a1, a3, b1, b3):
+    """c1 and c3 of y = b(a(x)) with a(x) = a1 x + a3 x^3 and b(u) = b1 u + b3 u^3."""
+    return a1 * b1, b1 * a3 + b3 * a1**3
+
+
+def iip3_amplitude(c1, c3):
+    """Input amplitude where the extrapolated third-order product meets the fundamental."""
+    if c3 == 0 or c1 == 0:
+        raise ModelError("IIP3 needs non-zero first and third-order coefficients")
+    return float(np.sqrt(4 / 3 * abs(c1 / c3)))
+
+
+def available_dbm(emf_amplitude, source_ohm=100.0):
+    """Available power of a differential EMF amplitude from source_ohm."""
+    return float(10 * np.log10(emf_amplitude**2 / (8 * source_ohm) / 1e-3))
+
+
+def iip3_dbm(gm1, gm3, b1, b3, gate_over_source):
+    """IIP3 in available dBm, with gate over source EMF as the input reference."""
+    c1, c3 = cascade_cubic(gm1, gm3, b1, b3)
+    return available_dbm(iip3_amplitude(c1, c3) / gate_over_source)
+
+
+# ------------------------------------------------------------------
+# Supply coupling and noise
+# ------------------------------------------------------------------
+def supply_rejection_db(*couplings):
+    """Rejection of a supply tone with the block couplings (IF volt per supply volt) added in magnitude."""
+    total = sum(abs(coupling) for coupling in couplings)
+    if total <= 0:
+        raise ModelError("no supply coupling")
+    return float(-20 * np.log10(total))
