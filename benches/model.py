@@ -344,7 +344,7 @@ def sweep_figures(work):
     return model.odd_fit(table["v-sweep"], table["delta_id"])
 
 
-def test_figures(work, z_if):
+def drain_test_figures(work, z_if):
     """Drain current to IF transfer at each amplitude, over the differential load."""
     path = work / "model_test.dat"
     table = read_table(path, required=("time", "v(if_p)", "v(if_n)"))
@@ -455,7 +455,7 @@ def main():
     frozen = frozen_figures(work)
     gm1, gm3 = sweep_figures(work)
     z_if = frozen["r_if"] / np.sqrt(1 + (F_IF / frozen["if_pole"]) ** 2)
-    splits, transfers = test_figures(work, z_if)
+    splits, transfers = drain_test_figures(work, z_if)
     b1, b3 = model.compression_fit(2 * np.array(TEST_AMPLITUDES), transfers)
     dac = dac_figures(work)
     copies = copies_offsets(work)
@@ -508,9 +508,10 @@ def main():
     emit("comparator_sigma_mv", comparator_sigma)
     emit("if_offset_sigma_mv", if_sigma)
     emit("offset_yield_draws", DRAWS)
-    print(f"note: offset yield from {COMPARATORS} comparator and {COPIES} circuit seeds "
-          f"({DACS} DAC instances) of this run's sample, {DRAWS} draws with seed 1; "
-          f"noise figure is an estimate from frozen LO states")
+    seed = os.environ.get("SIGNOFF_SEED", "unset")
+    print(f"note: offset yield sigmas from {COMPARATORS} comparators, {COPIES} whole circuits and "
+          f"{DACS} DACs drawn as separate instances with mismatch at seed {seed}, then {DRAWS} "
+          f"model draws at seed 1; noise figure is an estimate from frozen LO states")
 
 
 def fill(text, values):
