@@ -46,7 +46,7 @@ def record(source, command, seconds):
                    "verdict": verdict["verdict"],
                    "figures": {key: value for key, value in verdict.get("figures", {}).items()
                                if not key.startswith("spec.")},
-                   "checks": {key: {"verdict": check.get("verdict"), "seconds": check.get("seconds")}
+                   "checks": {key: {"status": check.get("status"), "seconds": check.get("seconds")}
                               for key, check in verdict.get("checks", {}).items()}}
         if seconds is not None:
             summary["ci_signoff_seconds"] = seconds
