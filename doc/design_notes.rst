@@ -359,10 +359,11 @@ The table now ends with a flat point after the last window.
 5.4 The model's IIP3 reads high against the two-tone run
 --------------------------------------------------------
 
-The model gives +0.7 dBm at tt, from the DC sweep of the transconductor and
+The model gives +0.71 dBm at tt, from the DC sweep of the transconductor and
 the test-current transient of the split, whose transfer falls only 0.9% from
 0.1 to 0.5 mA a side. The two-tone run of the extracted core at tt
-(runs/two_tone.csv) gives about -6.5 dBm, so the model misses a third-order
+(runs/two_tone.csv) gives -6.11 dBm, 6.8 dB lower, with an IM3 slope of 3.06
+over -35 to -25 dBm a tone. The model misses a third-order
 source of the circuit. Which one was not isolated here. The iip3 row is met
 on the model, and the gap stays in signoff/pending.
 
