@@ -237,9 +237,11 @@ loifmixer.toml alone 1,845 s. The search transient of cal and main took
 92,000 time steps for 270 ns at reltol 1e-4, about 2.9 ps each, because the
 local truncation error of the 5.48 GHz LO set the step, not the 10 ps
 limit. At reltol 1e-3 the same run took 42,000 steps and half the time.
-The cal_offset bench, the longest, had also started after every main and
-cal sample, so it finished last. The sign-off now runs at reltol 1e-3 with
-Gear integration, and the benches are listed longest first.
+The sign-off now runs at reltol 1e-3 with Gear integration. The cal_offset
+bench, the longest, still starts last, because signoff starts the runs in
+the order of the rows and its rows are the project's, which follow the
+locked ones. Listing the benches in another order in loifmixer.toml did not
+change that.
 
 The comparison below was run with ``signoff sim`` on a copy of
 signoff/loifmixer.toml that differed only in reltol, at commit cebc01c on

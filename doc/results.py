@@ -28,6 +28,8 @@ def record(source, command, seconds):
     """Copies each configuration's table, values and verdict from a checkout
     whose `make signoff` has run, so that the datasheet reads committed files."""
     source = Path(source).resolve()
+    if not (source / ".git").exists():
+        sys.exit(f"results: {source} is not a checkout")
     commit = git_head(source)
     for name in CONFIGS:
         folder = source / "build/signoff" / name
