@@ -12,11 +12,12 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from main import body, simulate, write_spiceinit  # noqa: E402
-from measure.bench import GAIN_VECTORS, WINDOW, check_stop, emit  # noqa: E402
+from points import run_command, run_point  # noqa: E402
+from measure.bench import GAIN_VECTORS, WINDOW, emit  # noqa: E402
 from measure.mixer import conversion_gain_db  # noqa: E402
 from measure.spectrum import amplitude  # noqa: E402
 from measure.tank import admittance_figures, one_db_band  # noqa: E402
-from measure.waveform import MeasureError, read_table  # noqa: E402
+from measure.waveform import MeasureError  # noqa: E402
 
 F_CENTRE = 5.50e9
 F_IF     = 20e6
@@ -43,17 +44,11 @@ def admittance(work):
 # Gain sweep
 # ------------------------------------------------------------------
 def gain_point(work, frequency):
-    folder = work / f"rf_{tag(frequency)}"
-    folder.mkdir(exist_ok=True)
-    write_spiceinit(folder)
-
     # the later .param overrides the default in dut.inc
     deck = body(ROOT / "benches/core.sp") + [f".param f_rf={frequency:.6g} f_lo={frequency - F_IF:.6g}"]
-    simulate(folder, "core", f"loifmixer tank bench, RF at {frequency / 1e9:.2f} GHz", deck)
-
-    path = folder / "core.dat"
-    table = read_table(path, required=GAIN_VECTORS)
-    check_stop(table, path, WINDOW[1])
+    path = work / f"rf_{tag(frequency)}" / "core.dat"
+    table = run_point(path.parent, "core", f"loifmixer tank bench, RF at {frequency / 1e9:.2f} GHz",
+                      deck, GAIN_VECTORS, WINDOW[1])
     rf = amplitude(table["time"], table["v(rf_p)"] - table["v(rf_n)"], frequency, *WINDOW)
     if rf < RF_FLOOR:
         raise MeasureError(f"{path}: {rf * 1e3:.3g} mV at {frequency:g} Hz, so the RF frequency was not set")
@@ -108,8 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, OSError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command(main))

@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from main import body, simulate, write_spiceinit  # noqa: E402
-from measure.bench import check_stop, emit  # noqa: E402
+from main import body  # noqa: E402
+from measure.bench import emit  # noqa: E402
 from measure.calibration import offset_mv  # noqa: E402
-from measure.waveform import MeasureError, read_table  # noqa: E402
+from points import run_command, run_point  # noqa: E402
 
 CODES   = (-31, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 31)
 T_STOP  = 60e-9
@@ -32,15 +32,9 @@ def code_params(code):
 
 
 def run_code(work, code):
-    folder = work / f"code_{tag(code)}"
-    folder.mkdir(exist_ok=True)
-    write_spiceinit(folder)
-    simulate(folder, "trim_code", f"loifmixer trim code bench, code {code}",
-             body(ROOT / "benches/trim_codes.sp") + code_params(code))
-
-    path = folder / "trim_code.dat"
-    table = read_table(path, required=("time", "v(if_p)", "v(if_n)"))
-    check_stop(table, path, T_STOP)
+    table = run_point(work / f"code_{tag(code)}", "trim_code", f"loifmixer trim code bench, code {code}",
+                      body(ROOT / "benches/trim_codes.sp") + code_params(code),
+                      ("time", "v(if_p)", "v(if_n)"), T_STOP)
     return offset_mv(table["time"], table["v(if_p)"], table["v(if_n)"], *AVERAGE)
 
 
@@ -54,8 +48,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, OSError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command(main))

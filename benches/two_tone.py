@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from main import body, simulate, write_spiceinit  # noqa: E402
-from measure.bench import GAIN_VECTORS, WINDOW, check_stop, emit  # noqa: E402
+from main import body, write_spiceinit  # noqa: E402
+from measure.bench import GAIN_VECTORS, WINDOW, emit  # noqa: E402
+from points import run_command, run_point  # noqa: E402
 from measure.two_tone import LEVELS_DBM, half_amplitude, intercept_dbm, tone_amplitudes  # noqa: E402
-from measure.waveform import MeasureError, read_table  # noqa: E402
 
 F_ONE, F_TWO, F_LO = 5.52e9, 5.54e9, 5.48e9
 WORKERS    = 3
@@ -25,16 +25,9 @@ def tag(level):
 
 
 def run_level(work, level):
-    folder = work / f"tone_{tag(level)}"
-    folder.mkdir(exist_ok=True)
-    write_spiceinit(folder)
-
     deck = body(ROOT / "benches/two_tone.sp") + [f".param tone_half={half_amplitude(level):.6g}"]
-    simulate(folder, "two_tone", f"loifmixer two-tone bench, {level:g} dBm a tone", deck)
-
-    path = folder / "two_tone.dat"
-    table = read_table(path, required=GAIN_VECTORS)
-    check_stop(table, path, WINDOW[1])
+    table = run_point(work / f"tone_{tag(level)}", "two_tone", f"loifmixer two-tone bench, {level:g} dBm a tone",
+                      deck, GAIN_VECTORS, WINDOW[1])
     return tone_amplitudes(table["time"], table["v(if_p)"] - table["v(if_n)"],
                            F_ONE, F_TWO, F_LO, *WINDOW)
 
@@ -59,8 +52,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, OSError, KeyError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(run_command(main))
