@@ -264,7 +264,12 @@ cal_offset residual +/-, ss_cold    0.97, 0.90   0.88, 0.98   10 mV
 
 Gain and power agree to 0.01. Supply rejection and headroom moved by up to
 1.5 dB and 2.2 mV, which is small against their limits. No run stopped on a
-time step.
+time step. In the clean-clone sign-off of commit fbb2bbc at
+reltol 1e-3 the worst cal residual was 3.72 mV at ff_hot sample 1, against
+2.03 mV at reltol 1e-4, because the search's last decision there came out
+the other way. The comparator decides within its own offset, so either
+code is a correct trim, and the row's limit is 10 mV. That run took 1,537 s
+in all, with 987 s for the spec check of loifmixer.toml.
 
 4. Drawn core
 =============

@@ -52,9 +52,10 @@ and states plainly where that run does not exist yet.
        would shift every threshold by the same half LSB and leave the
        residual between 0 and 1 LSB. The comparator input pair is 24 um2 a
        device.
-     - cal (residual_mv) at every corner with two samples. The logic's own
-       self-checking bench and the model's 1000-draw yield are not built yet
-       and are listed in signoff/pending.
+     - cal (residual_mv) at every corner with two samples, sar_bench
+       (residual against half an LSB plus the comparator offset over -45 to
+       +45 mV) and the model's 1000-draw yield (offset_yield_pct) at every
+       corner.
    * - DR4
      - With the comparator enabled by busy, the first falling edge after reset
        release registers whatever the latch held since the operating point, and
@@ -62,8 +63,9 @@ and states plainly where that run does not exist yet.
      - high
      - The comparator is clocked whenever done is low, through reset too, and
        done stops its clock.
-     - cal (residual_mv, cycles) at every corner. Reset release at both clock
-       phases in the logic's own bench is not built yet and is listed.
+     - cal (residual_mv, cycles) at every corner, and sar_bench, which
+       releases reset 0.1 ns before and after both clock edges and in the
+       middle of a search.
    * - DR5
      - The kit draws mismatch in expansion order, so an extracted core in main
        and a schematic in cal gave different samples to every later block.
@@ -129,7 +131,9 @@ covered.
      - cg_error_db is defined as the magnitude of the model gain less the
        extracted gain, and its measurement is tested with a model that reads
        too low and one that reads too high.
-     - The model bench is not built yet. The rule stands in its pending row.
+     - model (cg_error_db) at every corner. tests/test_model.py checks that a
+       model reading 1.5 dB low and one reading 1.5 dB high both give
+       1.5 dB, over the 1 dB limit.
 
 3. Corners, layout, model and flow
 ==================================
@@ -213,8 +217,10 @@ that covers each one.
        cal_offset runs both signs in one session and faults aim at short
        benches.
      - The clean-clone CI time, recorded at the end of each piece of work.
-       With the drawn core it was 2,020 s on 8 cores, so the 30-minute aim is
-       not met yet.
+       With the drawn core it was 2,020 s on 8 cores. At reltol 1e-3 (design
+       notes 3.3) and with the model bench, the logic bench and flow and four
+       faults, the clean-clone run of commit fbb2bbc took 1,537 s, with
+       987 s for the spec check and 537 s for the faults of loifmixer.toml.
    * - DR14
      - mixer_core.toml lists mixer_core alone, so the core bench would stop on
        four unknown subcircuits.

@@ -39,47 +39,61 @@ extracted core with schematic neighbours. `signoff/mixer_core.toml` holds
 the drawn core alone: DRC with the kit's KLayout deck, LVS with netgen, the
 Magic extraction, area and the core bench at every corner. signoff prints
 "on the schematic" beside rows whose bench also holds schematic blocks. The
-model, sar_bench and sar_flow benches are not built yet, so their rows are
-not measured and stand in `signoff/pending` with every other part not yet
-built. The clean-clone run of `.ci/run` that made these tables took 2,020 s
-on 8 cores, which is over the 30-minute aim. Its longest part is the spec
-check of `signoff/loifmixer.toml` (1,845 s), followed by the planted
-cm_loop fault (161 s).
+model rows (iip3, model_agreement, offset_yield) come from the Python model,
+fitted at each corner to block runs on the extracted core, and the logic
+rows from the offset search's own RTL bench and its routed netlist. Both
+configurations ended SIGNOFF PASS. The clean-clone run of `.ci/run` that
+made these tables took 1,537 s on 8 cores, with 987 s for the spec check of
+`signoff/loifmixer.toml` and 537 s for its three planted faults. Note that
+the model's IIP3 (+0.71 dBm at tt) reads 6.8 dB above the two-tone run of
+the extracted core (-6.11 dBm, runs/two_tone.csv), which is listed in
+`signoff/pending`. The datasheet, doc/datasheet.rst, is generated from
+these tables and the records under runs/.
+
+Four planted faults, each a patch in tests/faults/ that signoff applies to a
+copy, were caught in that run.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| cm_loop_mirror_width | the vb_lo pull-up of the cm_loop OTA typed ten times too wide | common_mode_loop_stability |
+| gm_replica_width | the transconductor replica in bias_gen typed ten times too wide | iip3 (model) |
+| sar_keep_polarity | the search keeps a bit on the wrong comparator polarity | logic_bench |
+| quad_gate_crossed | a quad gate wired to the other LO phase in the layout | lvs of mixer_core.toml |
 
 <!-- results begin: written by doc/results.py -->
-Tables of the sign-off at commit b2334a9, copied from build/signoff/NAME/spec/table.md.
+Tables of the sign-off at commit fbb2bbc93ed0 (.ci/run on a clean clone with an empty HOME), copied from runs/signoff/NAME/table.md.
 
-`signoff run signoff/loifmixer.toml` ended SIGNOFF OPEN.
+`signoff run signoff/loifmixer.toml` ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at typical, extracted core | at least 10 | 15.003 | dB | tt sample 1 | 15.003 | 15.269 | met on the schematic |
-| Conversion gain at every corner, extracted core | at least 6 | 13.725 | dB | ff_hot sample 1 | 13.725 | 16.563 | met on the schematic |
-| Differential IF at 30 MHz below the VDD tone | at least 30 | 59.164 | dB | ss_cold sample 2 | 59.164 | 66.23 | met on the schematic |
-| Supply power after calibration | at most 9 | 5.6059 | mW | tt sample 2 | 5.371 | 5.6059 | met on the schematic |
+| Conversion gain at typical, extracted core | at least 10 | 15.003 | dB | tt sample 1 | 15.003 | 15.27 | met on the schematic |
+| Conversion gain at every corner, extracted core | at least 6 | 13.726 | dB | ff_hot sample 1 | 13.726 | 16.563 | met on the schematic |
+| Differential IF at 30 MHz below the VDD tone | at least 30 | 58.425 | dB | ss_cold sample 2 | 58.425 | 65.943 | met on the schematic |
+| Supply power after calibration | at most 9 | 5.6066 | mW | tt sample 2 | 5.3717 | 5.6066 | met on the schematic |
 | Clock cycles from reset release to done | at most 8 | 6 | cycles | tt sample 1 | 6 | 6 | met on the schematic |
-| Magnitude of the IF offset after trim | at most 10 | 2.0699 | mV | ss_cold sample 1 | 0.86135 | 2.0699 | met on the schematic |
-| IF offset before trim (printed) | no limit | 3.0684 | mV | tt sample 1 | 1.7941 | 3.2132 | measured on the schematic (stretch) |
-| Smaller of the two IF offset spans of the DAC | at least 40 | 55.966 | mV | ff_hot | 55.966 | 64.253 | met on the schematic |
+| Magnitude of the IF offset after trim | at most 10 | 3.7188 | mV | ff_hot sample 1 | 0.81227 | 3.7188 | met on the schematic |
+| IF offset before trim (printed) | no limit | 2.939 | mV | tt sample 1 | 1.7532 | 3.1337 | measured on the schematic (stretch) |
+| Smaller of the two IF offset spans of the DAC | at least 40 | 55.978 | mV | ff_hot | 55.978 | 64.201 | met on the schematic |
 | Phase margin of the IF common-mode loop | at least 45 | 58.845 | deg | ss_cold | 58.845 | 66.482 | met on the schematic |
-| IIP3 from block coefficients | at least -8 |  | dBm |  |  |  | not measured |
-| Model conversion gain against the extracted core | at most 1 |  | dB |  |  |  | not measured |
-| Residual within 10 mV over 1000 model draws | at least 99 |  | % |  |  |  | not measured (stretch) |
-| Double-sideband noise figure, estimate from frozen LO states | at most 12 | 6.2144 | dB | tt | 6.2144 | 6.2144 | met on the schematic (stretch) |
-| Self-checking bench failures | at most 0 |  | checks |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| Violations after detailed routing | at most 0 |  | violations |  |  |  | not measured |
-| Worst slack at the slow corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst slack at the fast corner with 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Supply rejection at trim codes +31 and -31 | at least 30 | 41.62 | dB | ss_cold | 41.62 | 45.292 | met on the schematic |
-| DAC stack margin at full code over its compliance | at least 50 | 65.569 | mV | ff_hot | 65.569 | 126.64 | met on the schematic |
-| IF common-mode error 20 ns after LO start, share of the excursion | at most 3 | 0.56347 | % | ss_cold | 0.068997 | 0.56347 | met on the schematic |
+| IIP3 from block coefficients | at least -8 | 0.052012 | dBm | ss_cold | 0.052012 | 0.94293 | met on the schematic |
+| Model conversion gain against the extracted core | at most 1 | 0.4822 | dB | ss_cold | 0.35116 | 0.4822 | met on the schematic |
+| Residual within 10 mV over 1000 model draws | at least 99 | 100 | % | tt | 100 | 100 | met on the schematic (stretch) |
+| Double-sideband noise figure, estimate from frozen LO states | at most 12 | 6.239 | dB | tt | 6.239 | 6.239 | met on the schematic (stretch) |
+| Self-checking bench failures | at most 0 | 0 | checks | tt | 0 | 0 | met |
+| Unknown outputs after reset in Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Violations after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Worst slack at the slow corner with 5% derate | at least 0 | 0.379 | ns | tt | 0.379 | 0.379 | met |
+| Worst slack at the fast corner with 5% derate | at least 0 | 0.132 | ns | tt | 0.132 | 0.132 | met |
+| Supply rejection at trim codes +31 and -31 | at least 30 | 41.767 | dB | ss_cold | 41.767 | 46.701 | met on the schematic |
+| DAC stack margin at full code over its compliance | at least 50 | 67.778 | mV | ff_hot | 67.778 | 129.51 | met on the schematic |
+| IF common-mode error 20 ns after LO start, share of the excursion | at most 3 | 0.54877 | % | ss_cold | 0.052106 | 0.54877 | met on the schematic |
 | Clock cycles to done with +38 mV planted | at most 8 | 6 | cycles | tt | 6 | 6 | met on the schematic |
 | Clock cycles to done with -38 mV planted | at most 8 | 6 | cycles | tt | 6 | 6 | met on the schematic |
-| Residual IF offset after trim with +38 mV planted | at most 10 | 0.96761 | mV | ss_cold | 0.36839 | 0.96761 | met on the schematic |
-| Residual IF offset after trim with -38 mV planted | at most 10 | 0.90172 | mV | ss_cold | 0.52879 | 0.90172 | met on the schematic |
-| IF offset before trim with +38 mV planted (printed) | no limit | 41.662 | mV | tt | 37.996 | 45.39 | measured on the schematic (stretch) |
-| IF offset before trim with -38 mV planted (printed) | no limit | -41.384 | mV | tt | -45.063 | -37.764 | measured on the schematic (stretch) |
+| Residual IF offset after trim with +38 mV planted | at most 10 | 0.88292 | mV | ss_cold | 0.45294 | 0.88292 | met on the schematic |
+| Residual IF offset after trim with -38 mV planted | at most 10 | 0.98433 | mV | ss_cold | 0.52736 | 0.98433 | met on the schematic |
+| IF offset before trim with +38 mV planted (printed) | no limit | 41.591 | mV | tt | 37.929 | 45.379 | measured on the schematic (stretch) |
+| IF offset before trim with -38 mV planted (printed) | no limit | -41.497 | mV | tt | -45.141 | -37.862 | measured on the schematic (stretch) |
 
 `signoff run signoff/mixer_core.toml` ended SIGNOFF PASS.
 
