@@ -79,13 +79,22 @@ def signoff_run(name):
     return run, values
 
 
+CONFIG_FILES = {
+    "loifmixer": ("signoff/loifmixer.limits.toml", "signoff/loifmixer.toml"),
+    "mixer_core": ("signoff/mixer_core.limits.toml", "signoff/mixer_core.toml"),
+}
+
+
+def rows_of(path):
+    return {row["name"]: row for row in tomllib.loads((ROOT / path).read_text()).get("spec", [])}
+
+
 def limits():
     """Every row of both configurations, locked and project, by name."""
     rows = {}
-    for path in ("signoff/loifmixer.limits.toml", "signoff/loifmixer.toml",
-                 "signoff/mixer_core.limits.toml"):
-        for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
-            rows[row["name"]] = row
+    for files in CONFIG_FILES.values():
+        for path in files:
+            rows |= rows_of(path)
     return rows
 
 
@@ -132,8 +141,8 @@ def results_table(name, spec):
         bench = row.get("figure", ".").split(".")[0]
         kind = "stretch" if row.get("stretch") else bound(row)
         table.append((row_name, value, entries[0]["unit"], kind, where, NETLIST.get(bench, "extracted core")))
-    missing = sorted(set(name for name, row in spec.items()
-                         if row.get("figure", "").split(".")[0] in NETLIST) - set(by_row))
+    names = set(name for path in CONFIG_FILES[name] for name in rows_of(path))
+    missing = sorted(names - set(by_row))
     return run, table, missing
 
 
@@ -305,7 +314,8 @@ def main():
     figures = core_run.get("figures", {})
     area = next((v for k, v in figures.items() if "area" in k), None)
     out += heading("9. Layout and area", "-")
-    out += [f"The drawn core (layout/mixer_core.py) covers {area:g} um2." if area else
+    out += [f"The drawn core (layout/mixer_core.py) covers {area:,.0f} um2, the figure of the "
+            f"sign-off of signoff/mixer_core.toml at commit {core_run['commit']}." if area else
             "The sign-off record holds no area.", "",
             "The kit rules that the project measures itself and the twin wiring",
             f"capacitances come from {record_line(header)}.", ""]
