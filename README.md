@@ -191,9 +191,10 @@ The residual figures are now listed in as_printed, and
 runs/crossings_cal_offset.csv reruns the four cal_offset crossings on the
 same design (commit b2334a9, marked dirty by an uncommitted change to
 doc/results.py alone). All four pass with 6 cycles and residuals of 0.05
-to 0.93 mV. runs/mismatch_cal.csv (40 samples, 6 cycles each, worst
-residual 3.65 mV) was made on the schematic core with 10 nH coils, before
-the core was drawn, and has not been rerun on the extracted core.
+to 0.93 mV. runs/mismatch_cal.csv was rerun on the extracted core with
+7 nH coils at reltol 1e-3 (commit 7740d54). Its 40 samples all took
+6 cycles, with offsets before trim of up to 5.3 mV and a worst residual of
+4.09 mV (tt).
 
 The crossing corners are added in a configuration written under build/, so
 CI never runs them. The tank bench likewise lives in a configuration under
