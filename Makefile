@@ -192,7 +192,6 @@ datasheet-records: $(RECORDS_CONFIG) deps cosim layout
 	    --out build/records/sim > build/records/sim.log 2>&1
 	$(PYTHON) -m measure.records datasheet build/records/sim runs
 
-# README table from the last sign-off run
 # SOURCE is a checkout whose make signoff has run (a clean clone in CI)
 SOURCE ?= .
 
@@ -200,6 +199,7 @@ signoff-record:
 	$(PYTHON) doc/results.py record $(SOURCE) --command "$(if $(RECORD_COMMAND),$(RECORD_COMMAND),make signoff)" \
 	    $(if $(SECONDS_TAKEN),--seconds $(SECONDS_TAKEN))
 
+# README table and datasheet from the sign-off record under runs/
 results:
 	$(PYTHON) doc/results.py readme
 

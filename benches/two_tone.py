@@ -14,19 +14,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 from main import body, write_spiceinit  # noqa: E402
 from measure.bench import GAIN_VECTORS, WINDOW, emit  # noqa: E402
 from points import run_command, run_point  # noqa: E402
-from measure.two_tone import LEVELS_DBM, half_amplitude, intercept_dbm, tone_amplitudes  # noqa: E402
+from measure.two_tone import LEVELS_DBM, half_amplitude, intercept_dbm, level_tag, tone_amplitudes  # noqa: E402
 
 F_ONE, F_TWO, F_LO = 5.52e9, 5.54e9, 5.48e9
 WORKERS    = 3
 
 
-def tag(level):
-    return f"m{abs(level):g}" if level < 0 else f"p{level:g}"
-
-
 def run_level(work, level):
     deck = body(ROOT / "benches/two_tone.sp") + [f".param tone_half={half_amplitude(level):.6g}"]
-    table = run_point(work / f"tone_{tag(level)}", "two_tone", f"loifmixer two-tone bench, {level:g} dBm a tone",
+    table = run_point(work / f"tone_{level_tag(level)}", "two_tone", f"loifmixer two-tone bench, {level:g} dBm a tone",
                       deck, GAIN_VECTORS, WINDOW[1])
     return tone_amplitudes(table["time"], table["v(if_p)"] - table["v(if_n)"],
                            F_ONE, F_TWO, F_LO, *WINDOW)
@@ -40,12 +36,12 @@ def main():
         results = list(pool.map(lambda level: run_level(work, level), LEVELS_DBM))
 
     for level, (fundamental, product) in zip(LEVELS_DBM, results):
-        emit(f"if_tone_{tag(level)}_mv", fundamental * 1e3)
-        emit(f"im3_{tag(level)}_mv", product * 1e3)
+        emit(f"if_tone_{level_tag(level)}_mv", fundamental * 1e3)
+        emit(f"im3_{level_tag(level)}_mv", product * 1e3)
 
     found = intercept_dbm(LEVELS_DBM, [r[0] for r in results], [r[1] for r in results])
     for level, value in zip(LEVELS_DBM, found["each_dbm"]):
-        emit(f"iip3_{tag(level)}_dbm", value)
+        emit(f"iip3_{level_tag(level)}_dbm", value)
     emit("im3_slope", found["im3_slope"])
     emit("iip3_dbm", found["iip3_dbm"])
     return 0

@@ -12,7 +12,7 @@ import numpy as np
 
 from layout import rules
 from measure import twins
-from measure.two_tone import LEVELS_DBM
+from measure.two_tone import LEVELS_DBM, level_tag
 from measure.bench import CAL_VECTORS, CODE_PINS, GAIN_VECTORS, WINDOW, check_stop, supply_level
 from measure.calibration import offset_mv
 from measure.spectrum import amplitude
@@ -148,26 +148,27 @@ def tank_rows(log_text, status, coil_path):
     else:
         rows.append({"item": "1 dB bandwidth", "verdict": "error", "note": "not measured"})
 
-    errors = [line.strip() for line in log_text.splitlines() if re.search(r"\berror\b", line, re.I)]
-    for line in errors:
-        rows.append({"item": "run", "verdict": "error", "note": line})
-    if status != 0 and not errors:
-        rows.append({"item": "run", "verdict": "error", "note": f"signoff sim exited with {status}"})
-    return rows
+    return rows + run_errors(log_text, status, "run")
 
 
 # ------------------------------------------------------------------
 # Two-tone IIP3
 # ------------------------------------------------------------------
-def run_text(folder, name):
-    """What signoff sim printed for one bench, with the bench's own output
-    after a failure, and its exit status."""
-    folder = Path(folder)
-    log, status = folder / f"{name}.log", folder / f"{name}.status"
+def sim_output(log):
+    """What signoff sim printed, with the bench's own output after a failure,
+    since signoff then sums up nothing."""
+    log = Path(log)
     text = log.read_text(errors="replace") if log.is_file() else f"error: {log} missing"
     for path in re.findall(r"see (\S+command\.log)", text):
         if Path(path).is_file():
             text += "\n" + Path(path).read_text(errors="replace")
+    return text
+
+
+def run_text(folder, name):
+    """signoff sim's output for one bench, and its exit status."""
+    folder = Path(folder)
+    text, status = sim_output(folder / f"{name}.log"), folder / f"{name}.status"
     try:
         code = int(status.read_text().strip())
     except (OSError, ValueError):
@@ -175,11 +176,11 @@ def run_text(folder, name):
     return text, code
 
 
-def run_errors(text, status, label):
-    rows = [{"item": f"{label} run", "verdict": "error", "note": line.strip()}
+def run_errors(text, status, item):
+    rows = [{"item": item, "verdict": "error", "note": line.strip()}
             for line in text.splitlines() if re.search(r"\berror\b", line, re.I)]
     if status != 0 and not rows:
-        rows.append({"item": f"{label} run", "verdict": "error",
+        rows.append({"item": item, "verdict": "error",
                      "note": "no exit status" if status is None else f"signoff sim exited with {status}"})
     return rows
 
@@ -190,7 +191,7 @@ def two_tone_rows(folder):
     tone, model, rows = figures(tone_text), figures(model_text), []
 
     for level in LEVELS_DBM:
-        tag = f"m{abs(level):g}"
+        tag = level_tag(level)
         for name, item in ((f"if_tone_{tag}_mv", "IF tone, weaker of 40 and 60 MHz"),
                            (f"im3_{tag}_mv", "IM3, stronger of 20 and 80 MHz")):
             entry = {"item": f"{item} at {level:g} dBm a tone", "unit": "mV", "note": "differential peak"}
@@ -223,7 +224,7 @@ def two_tone_rows(folder):
     if measured is not None and predicted is not None:
         rows.append({"item": "IIP3, model less two-tone", "value": f"{predicted - measured:+.2f}", "unit": "dB"})
 
-    return rows + run_errors(tone_text, tone_status, "two-tone") + run_errors(model_text, model_status, "model")
+    return rows + run_errors(tone_text, tone_status, "two-tone run") + run_errors(model_text, model_status, "model run")
 
 
 # ------------------------------------------------------------------
@@ -356,14 +357,7 @@ def main(argv=None):
                       "levels are available power a tone from 100 ohm differential")
         rows = two_tone_rows(args.folder)
     else:
-        log_path = Path(args.log)
-        text = log_path.read_text(errors="replace") if log_path.is_file() else f"error: {log_path} missing"
-
-        # after a failure signoff sums up nothing, so take what the bench printed
-        for path in re.findall(r"see (\S+command\.log)", text):
-            if Path(path).is_file():
-                text += "\n" + Path(path).read_text(errors="replace")
-
+        text = sim_output(args.log)
         said = re.search(r"(?m)^.*\b(?:Schematic|Extracted)\b.*\bruns in\b.*$", text)
         header.append(f"simulated: {args.simulated}, corner tt" + (f" ({said.group(0).strip()})" if said else ""))
         rows = tank_rows(text, args.status, ROOT / "spice/tank_coil.sp")

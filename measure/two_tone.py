@@ -13,6 +13,11 @@ LEVELS_DBM = (-35.0, -30.0, -25.0)
 HALF_AT_0DBM = np.sqrt(8 * 1e-3 * 100) / 2
 
 
+def level_tag(power_dbm):
+    """Figure-name form of a level, as the bench prints it (-35 dBm is m35)."""
+    return f"m{abs(power_dbm):g}" if power_dbm < 0 else f"p{power_dbm:g}"
+
+
 def half_amplitude(power_dbm):
     """Open-circuit peak of each 50 ohm half for one tone's available power."""
     return HALF_AT_0DBM * 10 ** (power_dbm / 20)

@@ -72,3 +72,10 @@ def test_bad_inputs_fail():
         intercept_dbm([-30, -20], [0.03, float("nan")], [3e-6, 3e-3])
     with pytest.raises(MeasureError):
         tone_amplitudes(np.linspace(0, 50e-9, 100), np.zeros(100), F_ONE, F_TWO, F_LO, *WINDOW)
+
+
+def test_level_tag_matches_the_printed_names():
+    from measure.two_tone import level_tag
+    assert level_tag(-35.0) == "m35"
+    assert level_tag(-27.5) == "m27.5"
+    assert level_tag(3.0) == "p3"
