@@ -10,7 +10,7 @@ JOBS       ?= 4
 
 .PHONY: all deps tables cosim layout test main bench signoff results clean \
         layout-report layout-png tank crossings mismatch flow sar-bench \
-        two-tone datasheet-records signoff-record datasheet
+        two-tone datasheet-records signoff-record datasheet offset-yield
 
 all: deps cosim layout
 
@@ -176,6 +176,23 @@ two-tone: $(TWO_TONE_CONFIG) deps cosim layout
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/two_tone/model > build/two_tone/model.log 2>&1; \
 	echo $$? > build/two_tone/model.status
 	$(PYTHON) -m measure.records two_tone build/two_tone runs/two_tone.csv
+
+# The model bench at the three corners, one thread each, for the 1000-draw
+# offset yield. A corner that fails is recorded with its error.
+YIELD_DIR     := build/offset_yield
+YIELD_CORNERS := tt ss_cold ff_hot
+
+offset-yield: deps cosim layout
+	rm -rf $(YIELD_DIR)
+	mkdir -p $(YIELD_DIR)
+	$(PYTHON) -c "from measure.records import commit; print(commit())" > $(YIELD_DIR)/commit
+	for corner in $(YIELD_CORNERS); do \
+	    ( $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(YIELD_DIR)/$$corner \
+	        > $(YIELD_DIR)/$$corner.log 2>&1; echo $$? > $(YIELD_DIR)/$$corner.status ) & \
+	done; \
+	wait
+	$(PYTHON) -m measure.records offset_yield $(YIELD_DIR) runs/offset_yield.csv \
+	    --corners $(YIELD_CORNERS) --commit "$$(cat $(YIELD_DIR)/commit)"
 
 # Curves for the datasheet: the calibration sequence and IF spectrum of
 # tt sample 1, and the IF offset at 13 trim codes, all on the extracted core.

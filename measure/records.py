@@ -228,6 +228,64 @@ def two_tone_rows(folder):
 
 
 # ------------------------------------------------------------------
+# Offset yield of the model
+# ------------------------------------------------------------------
+YIELD_MIN_PCT = 99
+YIELD_FIGURES = (("comparator_sigma_mv", "comparator offset sigma", "mV"),
+                 ("if_offset_sigma_mv", "IF offset sigma before trim", "mV"),
+                 ("dac_unit_mv", "DAC unit at the IF", "mV"))
+INSTANCES = re.compile(r"from (\d+) comparators, (\d+) whole circuits and (\d+) DACs .*?"
+                       r"mismatch at seed (\S+), then (\d+) model draws at seed (\d+)")
+
+
+def model_output(folder, corner):
+    """signoff sim's output of the model bench at one corner, with the bench's own."""
+    folder = Path(folder)
+    text, status = run_text(folder, corner)
+    log = folder / corner / "spec/model" / corner / "command.log"
+    if log.is_file() and str(log) not in text:
+        text += "\n" + log.read_text(errors="replace")
+    return text, status
+
+
+def offset_yield_rows(folder, corners):
+    rows = []
+    for corner in corners:
+        text, status = model_output(folder, corner)
+        values = figures(text)
+
+        entry = {"corner": corner, "item": "residual within 10 mV", "limit": f">= {YIELD_MIN_PCT}", "unit": "%"}
+        if "offset_yield_pct" in values:
+            value = values["offset_yield_pct"]
+            entry |= {"value": f"{value:.4g}", "verdict": "pass" if value >= YIELD_MIN_PCT else "fail",
+                      "note": f"over {values.get('offset_yield_draws', float('nan')):.0f} model draws"}
+        else:
+            entry |= {"verdict": "error", "note": "no offset_yield_pct"}
+        rows.append(entry)
+
+        for name, item, unit in YIELD_FIGURES:
+            entry = {"corner": corner, "item": item, "unit": unit}
+            if name in values:
+                entry["value"] = f"{values[name]:.4g}"
+            else:
+                entry |= {"verdict": "error", "note": f"no {name}"}
+            rows.append(entry)
+
+        found = INSTANCES.search(text)
+        if found:
+            comparators, circuits, dacs, seed, draws, draw_seed = found.groups()
+            rows.append({"corner": corner, "item": "instances behind the sigmas",
+                         "value": f"{comparators} comparators, {circuits} circuits, {dacs} DACs",
+                         "note": f"mismatch seed {seed}, then {draws} draws at seed {draw_seed}"})
+        else:
+            rows.append({"corner": corner, "item": "instances behind the sigmas", "verdict": "error",
+                         "note": "the bench printed no instance counts"})
+
+        rows += [entry | {"corner": corner} for entry in run_errors(text, status, "model run")]
+    return rows
+
+
+# ------------------------------------------------------------------
 # Datasheet curves
 # ------------------------------------------------------------------
 SLOT         = 10e-9
@@ -330,6 +388,13 @@ def main(argv=None):
     two_tone.add_argument("output")
     two_tone.add_argument("--command", default="make two-tone")
 
+    spread = commands.add_parser("offset_yield")
+    spread.add_argument("folder")
+    spread.add_argument("output")
+    spread.add_argument("--corners", nargs="+", required=True)
+    spread.add_argument("--command", default="make offset-yield")
+    spread.add_argument("--commit", help="commit the runs started from, when it can move before the record")
+
     curves = commands.add_parser("datasheet")
     curves.add_argument("folder")
     curves.add_argument("output")
@@ -346,8 +411,15 @@ def main(argv=None):
         return 0
 
     name = Path(args.output).name
-    header = [f"{name}  written by measure/records.py", f"command: {args.command}", f"commit: {commit()}"]
-    if args.record == "layout":
+    header = [f"{name}  written by measure/records.py", f"command: {args.command}",
+              f"commit: {getattr(args, 'commit', None) or commit()}"]
+    columns = COLUMNS
+    if args.record == "offset_yield":
+        header.append("simulated: model bench of signoff/loifmixer.toml, one run a corner, block runs on "
+                      "the extracted core with schematic neighbours; the yield is the model's")
+        rows = offset_yield_rows(args.folder, args.corners)
+        columns = ("corner",) + COLUMNS
+    elif args.record == "layout":
         header.append(f"layout: {args.gds}, extracted netlist: {args.netlist}")
         rows = layout_rows(args.gds, args.netlist)
     elif args.record == "two_tone":
@@ -362,7 +434,7 @@ def main(argv=None):
         header.append(f"simulated: {args.simulated}, corner tt" + (f" ({said.group(0).strip()})" if said else ""))
         rows = tank_rows(text, args.status, ROOT / "spice/tank_coil.sp")
 
-    write(args.output, header, rows)
+    write(args.output, header, rows, columns)
     failed = [entry for entry in rows if entry.get("verdict") in ("fail", "error")]
     for entry in failed:
         print(f"{entry['item']}: {entry['verdict']} {entry.get('note', '')}", file=sys.stderr)

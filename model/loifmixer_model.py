@@ -39,11 +39,12 @@ NOMINAL_DAC = TrimDac(unit_mv=1.8)
 
 
 def sar_search(offset_mv, comparator_mv, dac):
-    """Code and residual of the offset search for one die.
+    """Code and residual of the offset search for one die, as offset_sar runs it.
 
-    The comparator reads the IF offset plus its own offset. The sign picks the
-    side that lowers the offset and turns the half cell on, then the five bits
-    are tried from the MSB down and kept while the polarity holds.
+    The comparator reads the IF offset plus its own offset. Its first reading
+    is made at code zero and gives the sign. The five bits are then tried from
+    the MSB down with the half cell off, and a bit is kept while the reading
+    holds its first polarity. The half cell turns on with done.
     """
     def reads_high(code_mv):
         return offset_mv + code_mv + comparator_mv > 0
@@ -52,10 +53,12 @@ def sar_search(offset_mv, comparator_mv, dac):
     mag = 0
     for bit in reversed(range(len(dac.bits))):
         trial = mag | (1 << bit)
-        if reads_high(dac.offset_mv(sign, 1, trial)) == bool(sign):
+        if reads_high(dac.offset_mv(sign, 0, trial)) == bool(sign):
             mag = trial
-    residual = offset_mv + dac.offset_mv(sign, 1, mag)
-    return sign, mag, residual
+
+    half = 1
+    residual = offset_mv + dac.offset_mv(sign, half, mag)
+    return sign, half, mag, residual
 
 
 # ------------------------------------------------------------------
@@ -80,7 +83,7 @@ def offset_yield_pct(if_sigma_mv, comparator_sigma_mv, dac, bit_sigma, draws=100
                       half_units=dac.half_units * scale[-1])
         offset = if_sigma_mv * rng.standard_normal()
         comparator = comparator_sigma_mv * rng.standard_normal()
-        passed += abs(sar_search(offset, comparator, die)[2]) <= limit_mv
+        passed += abs(sar_search(offset, comparator, die)[-1]) <= limit_mv
     return 100.0 * passed / draws
 
 

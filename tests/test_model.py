@@ -96,25 +96,48 @@ def test_garbled_block_results_fail():
 # ------------------------------------------------------------------
 def test_search_residual_for_known_offsets():
     dac = TrimDac(unit_mv=2.0)
-    # +14 mV is 7 units: the levels sit at 6.5 and 7.5, so 6.5 is kept
-    assert sar_search(14.0, 0.0, dac) == (1, 6, pytest.approx(1.0))
-    assert sar_search(-14.0, 0.0, dac) == (0, 6, pytest.approx(-1.0))
-    # +10 mV is 5 units, so 4.5 units are kept
-    sign, mag, residual = sar_search(10.0, 0.0, dac)
-    assert (sign, mag) == (1, 4) and residual == pytest.approx(1.0)
+    # +10.6 mV is 5.3 units: bits kept while 5.3 - mag > 0 give 5, then
+    # the half cell on the sign side leaves 5.3 - 5.5 = -0.2 units
+    assert sar_search(10.6, 0.0, dac) == (1, 1, 5, pytest.approx(-0.4))
+    assert sar_search(-10.6, 0.0, dac) == (0, 1, 5, pytest.approx(0.4))
+    # +11.4 mV is 5.7 units, also 5 kept, residual +0.2 units
+    assert sar_search(11.4, 0.0, dac) == (1, 1, 5, pytest.approx(0.4))
+
+
+def test_small_offset_keeps_no_bit():
+    # +0.3 units: every trial flips the comparator, and the half cell
+    # leaves -0.2 units
+    dac = TrimDac(unit_mv=2.0)
+    assert sar_search(0.6, 0.0, dac) == (1, 1, 0, pytest.approx(-0.4))
+    assert sar_search(-0.6, 0.0, dac) == (0, 1, 0, pytest.approx(0.4))
+
+
+def test_residual_within_half_lsb_over_the_span():
+    dac = TrimDac(unit_mv=1.0)
+    offsets = np.arange(-31.45, 31.5, 0.1)
+    residuals = [sar_search(offset, 0.0, dac)[-1] for offset in offsets]
+    assert max(abs(value) for value in residuals) <= 0.5 + 1e-9
+    assert min(residuals) < -0.4 and max(residuals) > 0.4
 
 
 def test_comparator_offset_enters_residual():
     dac = TrimDac(unit_mv=2.0)
-    # the comparator reads 3.2 mV high, so the search trims 17.2 mV away
-    assert sar_search(14.0, 3.2, dac) == (1, 8, pytest.approx(-3.0))
-    # reading low, it trims only 10.8 mV
-    assert sar_search(14.0, -3.2, dac) == (1, 4, pytest.approx(5.0))
+    # the comparator reads 3.2 mV high, so it sees 8.6 units and keeps 8
+    assert sar_search(14.0, 3.2, dac) == (1, 1, 8, pytest.approx(14.0 - 17.0))
+    # reading low, it sees 5.4 units and keeps 5
+    assert sar_search(14.0, -3.2, dac) == (1, 1, 5, pytest.approx(14.0 - 11.0))
+
+
+def test_comparator_offset_can_pick_the_sign():
+    # +1 mV read as -2.4 mV: sign low adds, 2 units kept, 3.5 mV left
+    dac = TrimDac(unit_mv=1.0)
+    assert sar_search(1.0, -3.4, dac) == (0, 1, 2, pytest.approx(3.5))
 
 
 def test_offset_beyond_span_ends_at_full_code():
     dac = TrimDac(unit_mv=1.0)
-    assert sar_search(80.0, 0.0, dac) == (1, 31, pytest.approx(80.0 - 31.5))
+    assert sar_search(80.0, 0.0, dac) == (1, 1, 31, pytest.approx(80.0 - 31.5))
+    assert sar_search(-80.0, 0.0, dac) == (0, 1, 31, pytest.approx(-80.0 + 31.5))
 
 
 def test_yield_counts_and_is_repeatable():
