@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.logic import bench_result, dac_plusargs, reset_unknowns  # noqa: E402
+from measure.logic import (bench_result, case_plusargs, dac_plusargs, listed_codes,  # noqa: E402
+                           reset_unknowns)
 from measure.waveform import MeasureError  # noqa: E402
 from model.loifmixer_model import NOMINAL_DAC  # noqa: E402
 
@@ -33,17 +34,35 @@ def run(command, work, log_name):
     return log_path.read_text()
 
 
+def build_bench(work):
+    """Verilator bench, built afresh in work/verilator."""
+    objects = work / "verilator"
+    shutil.rmtree(objects, ignore_errors=True)
+    objects.mkdir(parents=True)
+    run(["verilator", "--binary", "--timing", "-j", "1", "--top-module", "sar_bench",
+         "--Mdir", str(objects), str(BENCH), str(RTL)], work, "verilator.log")
+    return objects / "Vsar_bench"
+
+
+def search_codes(cases, work, dac=NOMINAL_DAC):
+    """(sign, half, mag, cycles) that offset_sar ends on for each (planted, comparator) in mV."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    program = build_bench(work)
+    text = run([str(program), *dac_plusargs(dac), *case_plusargs(cases)], work, "sar_cases.log")
+    values, failed = bench_result(text)
+    if values["cases"] != len(cases):
+        raise MeasureError(f"the bench ran {values['cases']} of {len(cases)} listed cases")
+    return listed_codes(text, len(cases))
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/sar_bench")
     work.mkdir(parents=True, exist_ok=True)
 
-    # Verilator bench, built afresh
-    objects = work / "verilator"
-    shutil.rmtree(objects, ignore_errors=True)
-    objects.mkdir()
-    run(["verilator", "--binary", "--timing", "-j", "1", "--top-module", "sar_bench",
-         "--Mdir", str(objects), str(BENCH), str(RTL)], work, "verilator.log")
-    text = run([str(objects / "Vsar_bench"), *dac_plusargs(NOMINAL_DAC)], work, "sar_bench.log")
+    # Verilator bench
+    program = build_bench(work)
+    text = run([str(program), *dac_plusargs(NOMINAL_DAC)], work, "sar_bench.log")
     values, failed = bench_result(text)
 
     # Icarus reset test

@@ -6,6 +6,8 @@ import re
 from measure.waveform import MeasureError
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+CODE_LINE = re.compile(r"case=(\d+) planted_mv=(\S+) comparator_mv=(\S+) "
+                       r"sign=([01]) half=([01]) mag=(\d+) cycles=(\d+)")
 OUTPUT_BITS = 8
 
 
@@ -58,3 +60,35 @@ def reset_unknowns(text):
     if value > OUTPUT_BITS:
         raise MeasureError(f"reset_unknowns = {value} of {OUTPUT_BITS} output bits")
     return value
+
+
+def case_plusargs(cases):
+    """Plusargs of listed searches, each a planted IF offset and a comparator offset in mV."""
+    if not cases:
+        raise MeasureError("no cases to list")
+    args = []
+    for k, (planted, comparator) in enumerate(cases):
+        args += [f"+planted{k}={float(planted)!r}", f"+comparator{k}={float(comparator)!r}"]
+    return args
+
+
+def listed_codes(text, count):
+    """Final code of each listed search as (sign, half, mag, cycles), in case order."""
+    codes = {}
+    for line in text.splitlines():
+        if not line.startswith("CODE "):
+            continue
+        found = CODE_LINE.search(line)
+        if not found:
+            raise MeasureError(f"unreadable code line: {line.strip()!r}")
+        case = int(found.group(1))
+        if case in codes:
+            raise MeasureError(f"case {case} printed twice")
+        sign, half, mag, cycles = (int(value) for value in found.groups()[3:])
+        if mag > 31:
+            raise MeasureError(f"case {case}: magnitude {mag} beyond five bits")
+        codes[case] = (sign, half, mag, cycles)
+    missing = [k for k in range(count) if k not in codes]
+    if missing or len(codes) != count:
+        raise MeasureError(f"{len(codes)} code lines for {count} cases, missing {missing}")
+    return [codes[k] for k in range(count)]

@@ -198,6 +198,32 @@ module sar_bench;
     endtask
 
     // ------------------------------------------------------------------
+    // Listed cases
+    // ------------------------------------------------------------------
+    // +planted0= +comparator0= and on, one search a pair, each printed as one
+    // CODE line for the model's search to be set against
+    task automatic run_listed();
+        real planted;
+        real offset;
+        int  cycles;
+
+        for (int k = 0; $value$plusargs($sformatf("planted%0d=%%f", k), planted); k++) begin
+            if (!$value$plusargs($sformatf("comparator%0d=%%f", k), offset))
+                $fatal(1, "case %0d has no +comparator%0d", k, k);
+            cases++;
+            comp_offset_mv = offset;
+            planted_mv     = planted;
+            hold_reset(AFTER_RISE);
+            release_reset(AFTER_RISE);
+            count_cycles(AFTER_RISE, cycles);
+            if (cycles > cycles_max)
+                cycles_max = cycles;
+            $display("CODE case=%0d planted_mv=%0.6f comparator_mv=%0.6f sign=%0d half=%0d mag=%0d cycles=%0d",
+                     k, planted, offset, sign, half, mag, cycles);
+        end
+    endtask
+
+    // ------------------------------------------------------------------
     // Sweep
     // ------------------------------------------------------------------
     initial begin
@@ -221,19 +247,23 @@ module sar_bench;
             reach_mv += bit_units[k];
         reach_mv *= unit_mv;
 
-        comp_offsets = '{-3.0, 0.0, 3.0};
+        if ($test$plusargs("planted0=")) begin
+            run_listed();
+        end else begin
+            comp_offsets = '{-3.0, 0.0, 3.0};
 
-        // The sweep lies inside the nominal span, so three offsets beyond
-        // it on each side check the full-code end.
-        beyond_mv = '{reach_mv + 5.0, 1.5 * reach_mv, 3.0 * reach_mv};
+            // The sweep lies inside the nominal span, so three offsets beyond
+            // it on each side check the full-code end.
+            beyond_mv = '{reach_mv + 5.0, 1.5 * reach_mv, 3.0 * reach_mv};
 
-        for (int where = BEFORE_RISE; where <= MID_SEARCH; where++) begin
-            foreach (comp_offsets[o]) begin
-                for (int step = -90; step <= 90; step++)
-                    run_case(0.5 * step, comp_offsets[o], release_t'(where));
-                foreach (beyond_mv[b]) begin
-                    run_case(beyond_mv[b], comp_offsets[o], release_t'(where));
-                    run_case(-beyond_mv[b], comp_offsets[o], release_t'(where));
+            for (int where = BEFORE_RISE; where <= MID_SEARCH; where++) begin
+                foreach (comp_offsets[o]) begin
+                    for (int step = -90; step <= 90; step++)
+                        run_case(0.5 * step, comp_offsets[o], release_t'(where));
+                    foreach (beyond_mv[b]) begin
+                        run_case(beyond_mv[b], comp_offsets[o], release_t'(where));
+                        run_case(-beyond_mv[b], comp_offsets[o], release_t'(where));
+                    end
                 end
             end
         end

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 import pytest
 
-from measure.logic import bench_result, dac_plusargs, reset_unknowns
+from measure.logic import bench_result, case_plusargs, dac_plusargs, listed_codes, reset_unknowns
 from measure.waveform import MeasureError
 from model.loifmixer_model import NOMINAL_DAC, TrimDac
 
@@ -111,3 +111,37 @@ def test_bad_dac_fails():
         dac_plusargs(TrimDac(unit_mv=-1.8))
     with pytest.raises(MeasureError, match="must be positive"):
         dac_plusargs(TrimDac(unit_mv=1.8, half_units=0.0))
+
+
+# ------------------------------------------------------------------
+# Listed cases
+# ------------------------------------------------------------------
+CODES = """\
+CODE case=1 planted_mv=-9.540000 comparator_mv=0.000000 sign=0 half=1 mag=5 cycles=6
+CODE case=0 planted_mv=0.540000 comparator_mv=0.000000 sign=1 half=1 mag=0 cycles=6
+cases = 2
+"""
+
+
+def test_case_plusargs_pair_in_order():
+    assert case_plusargs([(0.54, 0.0), (-9.54, 3)]) == [
+        "+planted0=0.54", "+comparator0=0.0", "+planted1=-9.54", "+comparator1=3.0"]
+    with pytest.raises(MeasureError, match="no cases"):
+        case_plusargs([])
+
+
+def test_codes_come_back_in_case_order():
+    assert listed_codes(CODES, 2) == [(1, 1, 0, 6), (0, 1, 5, 6)]
+
+
+def test_missing_or_garbled_code_fails():
+    with pytest.raises(MeasureError, match="1 code lines for 2 cases, missing \\[0\\]"):
+        listed_codes(CODES.splitlines()[0], 2)
+    with pytest.raises(MeasureError, match="unreadable code line"):
+        listed_codes(CODES.replace("sign=1", "sign=x"), 2)
+    with pytest.raises(MeasureError, match="printed twice"):
+        listed_codes(CODES + CODES.splitlines()[0] + "\n", 2)
+    with pytest.raises(MeasureError, match="beyond five bits"):
+        listed_codes(CODES.replace("mag=5", "mag=32"), 2)
+    with pytest.raises(MeasureError, match="3 cases"):
+        listed_codes(CODES, 3)
