@@ -235,7 +235,7 @@ YIELD_FIGURES = (("comparator_sigma_mv", "comparator offset sigma", "mV"),
                  ("if_offset_sigma_mv", "IF offset sigma before trim", "mV"),
                  ("dac_unit_mv", "DAC unit at the IF", "mV"))
 INSTANCES = re.compile(r"from (\d+) comparators, (\d+) whole circuits and (\d+) DACs .*?"
-                       r"mismatch at seed (\S+), then (\d+) model draws at seed (\d+)")
+                       r"mismatch at seed (\S*), then (\d+) model draws at seed (\d+)")
 
 
 def model_output(folder, corner):
@@ -276,7 +276,8 @@ def offset_yield_rows(folder, corners):
             comparators, circuits, dacs, seed, draws, draw_seed = found.groups()
             rows.append({"corner": corner, "item": "instances behind the sigmas",
                          "value": f"{comparators} comparators, {circuits} circuits, {dacs} DACs",
-                         "note": f"mismatch seed {seed}, then {draws} draws at seed {draw_seed}"})
+                         "note": (f"mismatch seed {seed}" if seed else "no mismatch seed set")
+                                 + f", then {draws} draws at seed {draw_seed}"})
         else:
             rows.append({"corner": corner, "item": "instances behind the sigmas", "verdict": "error",
                          "note": "the bench printed no instance counts"})

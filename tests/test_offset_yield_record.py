@@ -52,3 +52,10 @@ def test_garbled_yield_is_an_error(tmp_path):
     write_corner(tmp_path, "tt", BENCH.format(yield_pct="x"), 0)
     items = by_item(offset_yield_rows(tmp_path, ["tt"]), "tt")
     assert items["residual within 10 mV"]["verdict"] == "error"
+
+
+def test_unset_mismatch_seed_is_named(tmp_path):
+    write_corner(tmp_path, "tt", BENCH.format(yield_pct=100).replace("seed 7,", "seed ,"), 0)
+    items = by_item(offset_yield_rows(tmp_path, ["tt"]), "tt")
+    assert items["instances behind the sigmas"]["value"] == "8 comparators, 4 circuits, 4 DACs"
+    assert "no mismatch seed set" in items["instances behind the sigmas"]["note"]
