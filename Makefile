@@ -194,8 +194,9 @@ offset-yield: deps cosim layout
 	$(PYTHON) -m measure.records offset_yield $(YIELD_DIR) runs/offset_yield.csv \
 	    --corners $(YIELD_CORNERS) --commit "$$(cat $(YIELD_DIR)/commit)"
 
-# Curves for the datasheet: the calibration sequence and IF spectrum of
-# tt sample 1, and the IF offset at 13 trim codes, all on the extracted core.
+# Curves for the datasheet: the calibration sequence, the IF spectrum and the
+# IF offset at 13 trim codes, each for both mismatch samples at tt on the
+# extracted core, with the rows that cal and main gave.
 RECORDS_CONFIG := build/records/records.toml
 
 $(RECORDS_CONFIG): $(CONFIG) Makefile

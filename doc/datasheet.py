@@ -120,6 +120,68 @@ def worst(row, entries):
     return f"{value:.4g}", where
 
 
+def worst_entry(row, entries):
+    """Entry that is worst for the row: least against a minimum, greatest
+    against a maximum, largest in size for a printed row. The first in
+    sample order wins a tie."""
+    if not entries:
+        raise ValueError(f"no entries for {row.get('name', 'a row')}")
+    if "min" in row:
+        key = lambda entry: float(entry["value"])  # noqa: E731
+    elif "max" in row:
+        key = lambda entry: -float(entry["value"])  # noqa: E731
+    else:
+        key = lambda entry: -abs(float(entry["value"]))  # noqa: E731
+    return min(entries, key=key)
+
+
+def sample_name(entry):
+    return f"{entry['corner']} sample {entry['sample']}"
+
+
+def by_sample(rows):
+    """Record rows grouped by corner and sample, in sample order."""
+    groups = {}
+    for row in rows:
+        groups.setdefault((row["corner"], int(row["sample"])), []).append(row)
+    return dict(sorted(groups.items()))
+
+
+def record_figures(spec):
+    """Rows of the records run, each with its worst sample and the sign-off's worst at the same corner."""
+    header, rows = read_record(RUNS / "datasheet_figures.csv")
+    _, signed = signoff_run("loifmixer")
+    by_row = {}
+    for entry in rows:
+        by_row.setdefault(entry["row"], []).append(entry)
+
+    table = []
+    for name, entries in by_row.items():
+        row = spec.get(name, {"name": name})
+        picked = worst_entry(row, entries)
+        corner = picked["corner"]
+        judged = []
+        for entry in signed:
+            parts = entry["where"].split()
+            if entry["row"] == name and parts[0] == corner and len(parts) == 3:
+                judged.append({"value": entry["value"], "corner": parts[0], "sample": parts[2]})
+        other = worst_entry(row, judged) if judged else None
+        table.append((name, f"{float(picked['value']):.4g}", picked["unit"],
+                      "stretch" if row.get("stretch") else bound(row), sample_name(picked),
+                      f"{float(other['value']):.4g} ({sample_name(other)})" if other else "not in the record"))
+    return header, table
+
+
+def worst_sample(spec, name):
+    """Corner and sample of the records run that is worst on one row."""
+    _, rows = read_record(RUNS / "datasheet_figures.csv")
+    entries = [entry for entry in rows if entry["row"] == name]
+    if not entries:
+        sys.exit(f"datasheet: runs/datasheet_figures.csv has no {name} row")
+    picked = worst_entry(spec.get(name, {}), entries)
+    return picked["corner"], int(picked["sample"])
+
+
 def bound(row):
     if "min" in row:
         return f">= {row['min']:g}"
@@ -169,12 +231,16 @@ def plot_gain():
     return save(figure, "gain_vs_rf.png"), header, rows
 
 
-def plot_calibration():
+def plot_calibration(sample):
     header, rows = read_record(RUNS / "cal_sequence.csv")
+    rows = by_sample(rows).get(sample)
+    if not rows:
+        sys.exit(f"datasheet: runs/cal_sequence.csv has no {sample[0]} sample {sample[1]}")
     time = [float(r["time_ns"]) for r in rows]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4), sharex=True)
     top.step(time, [float(r["offset_mv"]) for r in rows], where="pre")
     top.set_ylabel("IF offset (mV)")
+    top.set_title(f"cal, {sample[0]} sample {sample[1]}", fontsize=9)
     top.grid(True)
     signed = [(-1 if int(r["sign"]) else 1) * int(r["mag"]) for r in rows]
     bottom.step(time, signed, where="pre", label="code (sign x mag)")
@@ -189,20 +255,28 @@ def plot_calibration():
 
 def plot_trim():
     header, rows = read_record(RUNS / "trim_codes.csv")
+    samples = by_sample(rows)
     figure, axis = plt.subplots(figsize=(5, 3))
-    axis.plot([int(r["code"]) for r in rows], [float(r["offset_mv"]) for r in rows], "o-")
+    for (corner, sample), entries in samples.items():
+        axis.plot([int(r["code"]) for r in entries], [float(r["offset_mv"]) for r in entries], "o-",
+                  label=f"{corner} sample {sample}")
     axis.set_xlabel("Trim code (positive injects into if_n)")
     axis.set_ylabel("IF offset (mV)")
+    axis.legend(fontsize=7)
     axis.grid(True)
-    return save(figure, "trim_codes.png"), header, rows
+    return save(figure, "trim_codes.png"), header, samples
 
 
-def plot_spectrum():
+def plot_spectrum(sample):
     header, rows = read_record(RUNS / "main_spectrum.csv")
+    rows = by_sample(rows).get(sample)
+    if not rows:
+        sys.exit(f"datasheet: runs/main_spectrum.csv has no {sample[0]} sample {sample[1]}")
     frequency = [float(r["frequency_mhz"]) for r in rows]
     figure, axis = plt.subplots(figsize=(5, 3))
     axis.vlines(frequency, -160, [float(r["amplitude_dbv"]) for r in rows])
     axis.set_ylim(-140, 0)
+    axis.set_title(f"main, {sample[0]} sample {sample[1]}", fontsize=9)
     axis.set_xlabel("Frequency (MHz)")
     axis.set_ylabel("IF differential (dBV peak)")
     axis.grid(True)
@@ -276,6 +350,13 @@ def main():
     out += rst_table(("Item", "Value", "Unit", "Note"),
                      [(r["item"], r["value"] or r["verdict"], r["unit"], r["note"]) for r in rows]) + [""]
 
+    header, table = record_figures(spec)
+    out += ["The curves of sections 6 to 8 come from one run of cal, main and trim_codes",
+            f"with two mismatch samples ({record_line(header)}). The rows that run",
+            "gave are listed below, each as the worst of its samples, beside the worst",
+            "of the same corner in the sign-off above.", ""]
+    out += rst_table(("Row", "Worst", "Unit", "Limit", "Where", "Sign-off"), table) + [""]
+
     # gain against frequency
     image, header, rows = plot_gain()
     band = next((r for r in rows if r["item"] == "1 dB bandwidth"), None)
@@ -286,27 +367,31 @@ def main():
             f".. image:: {image}", ""]
 
     # calibration
-    image, header, rows = plot_calibration()
+    corner, sample = worst_sample(spec, "residual_offset")
+    image, header, rows = plot_calibration((corner, sample))
     out += heading("6. Calibration timing", "-")
     out += ["Supply, reference current and LO are valid at 3 ns and reset is held for",
             "100 ns. The search then takes one decision per 20 ns clock cycle and",
             "raises done at the sixth falling edge. The sequence below is the cal bench",
-            f"at tt, mismatch sample 1, on the extracted core ({record_line(header)}).", "",
+            f"at {corner}, mismatch sample {sample}, on the extracted core, the sample with the",
+            f"larger residual ({record_line(header)}).", "",
             f".. image:: {image}", ""]
 
     # trim
-    image, header, rows = plot_trim()
+    image, header, samples = plot_trim()
+    names = " and ".join(f"{corner} sample {sample}" for corner, sample in samples)
     out += heading("7. IF offset against trim code", "-")
-    out += ["The IF offset at 13 trim codes with the LO running and RF off, at tt on the",
-            f"extracted core, is plotted below ({record_line(header)}).", "",
+    out += ["The IF offset at 13 trim codes with the LO running and RF off, on the",
+            f"extracted core, is plotted below for {names} ({record_line(header)}).", "",
             f".. image:: {image}", ""]
 
     # spectrum
-    image, header, rows = plot_spectrum()
+    corner, sample = worst_sample(spec, "supply_rejection")
+    image, header, rows = plot_spectrum((corner, sample))
     out += heading("8. IF spectrum", "-")
-    out += ["The differential IF spectrum of the main bench at tt, mismatch sample 1,",
-            "shows the 20 MHz IF and the 30 MHz supply tone on the bins of the 100 ns",
-            f"window ({record_line(header)}).", "",
+    out += [f"The differential IF spectrum of the main bench at {corner}, mismatch sample {sample},",
+            "the sample with the lower supply rejection, shows the 20 MHz IF and the",
+            f"30 MHz supply tone on the bins of the 100 ns window ({record_line(header)}).", "",
             f".. image:: {image}", ""]
 
     # layout

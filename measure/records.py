@@ -335,32 +335,87 @@ def trim_code_rows(text):
     return sorted(rows, key=lambda row: row["code"])
 
 
+SAMPLE_FOLDER = re.compile(r"(\w+?)_sample_(\d+)")
+FIGURE_COLUMNS = ("row", "corner", "sample", "value", "unit")
+
+
+def sample_runs(folder, bench):
+    """(corner, sample, run folder) of every mismatch sample a bench ran, in sample order."""
+    runs = []
+    for path in sorted((Path(folder) / "spec" / bench).glob("*_sample_*")):
+        found = SAMPLE_FOLDER.fullmatch(path.name)
+        if found and path.is_dir():
+            runs.append((found.group(1), int(found.group(2)), path))
+    if not runs:
+        raise MeasureError(f"{bench} ran no mismatch sample under {folder}")
+    return sorted(runs, key=lambda run: (run[0], run[1]))
+
+
+def tagged(rows, corner, sample):
+    return [{"corner": corner, "sample": sample} | row for row in rows]
+
+
+def sample_figures(folder):
+    """Rows of the records run as signoff judged them, one a corner and sample."""
+    path = Path(folder) / "spec/values.csv"
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    rows = []
+    for entry in csv.DictReader(path.read_text().splitlines()):
+        found = re.fullmatch(r"(\w+) sample (\d+)", entry.get("where") or "")
+        if not found:
+            continue
+        try:
+            value = float(entry["value"])
+        except (TypeError, ValueError):
+            raise MeasureError(f"{path}: unreadable value of {entry.get('row')}: {entry.get('value')!r}") from None
+        rows.append({"row": entry["row"], "corner": found.group(1), "sample": int(found.group(2)),
+                     "value": f"{value:.6g}", "unit": entry["unit"]})
+    if not rows:
+        raise MeasureError(f"{path} holds no row of a mismatch sample")
+    return rows
+
+
 def datasheet_records(folder, output, command):
     folder, output = Path(folder), Path(output)
     head = [f"command: {command}", f"commit: {commit()}"]
     written = []
 
-    path = folder / "spec/cal/tt_sample_1/cal.dat"
+    rows = []
+    for corner, sample, path in sample_runs(folder, "cal"):
+        rows += tagged(cal_sequence_rows(path / "cal.dat"), corner, sample)
     write(output / "cal_sequence.csv", ["cal_sequence.csv  written by measure/records.py", *head,
-          f"cal bench at tt, mismatch sample 1, extracted core, from {path.name}; "
+          "cal bench, every mismatch sample, extracted core, from cal.dat; "
           "offset is the mean over the 10 ns before time_ns, levels are read at time_ns"],
-          cal_sequence_rows(path), ("time_ns", "offset_mv", "rst_n", "done", "sign", "half", "mag"))
+          rows, ("corner", "sample", "time_ns", "offset_mv", "rst_n", "done", "sign", "half", "mag"))
     written.append("cal_sequence.csv")
 
-    path = folder / "spec/main/tt_sample_1/main.dat"
+    rows = []
+    for corner, sample, path in sample_runs(folder, "main"):
+        rows += tagged(spectrum_rows(path / "main.dat"), corner, sample)
     write(output / "main_spectrum.csv", ["main_spectrum.csv  written by measure/records.py", *head,
-          "main bench measured run at tt, mismatch sample 1, extracted core; differential IF peak "
+          "main bench measured run, every mismatch sample, extracted core; differential IF peak "
           "amplitude on the bins of the 20 to 120 ns window"],
-          spectrum_rows(path), ("frequency_mhz", "amplitude_dbv"))
+          rows, ("corner", "sample", "frequency_mhz", "amplitude_dbv"))
     written.append("main_spectrum.csv")
 
-    log = folder / "spec/trim_codes/tt_sample_1/command.log"
-    text = log.read_text(errors="replace") if log.is_file() else ""
+    rows = []
+    for corner, sample, path in sample_runs(folder, "trim_codes"):
+        log = path / "command.log"
+        if not log.is_file():
+            raise MeasureError(f"{log} is missing")
+        rows += tagged(trim_code_rows(log.read_text(errors="replace")), corner, sample)
     write(output / "trim_codes.csv", ["trim_codes.csv  written by measure/records.py", *head,
-          "trim_codes bench at tt, mismatch sample 1, extracted core, LO running, RF off; offset is if_p - if_n "
-          "averaged from 40 to 60 ns, half cell off"],
-          trim_code_rows(text), ("code", "offset_mv"))
+          "trim_codes bench, every mismatch sample, extracted core, LO running, RF off; offset is "
+          "if_p - if_n averaged from 40 to 60 ns, half cell off"],
+          rows, ("corner", "sample", "code", "offset_mv"))
     written.append("trim_codes.csv")
+
+    write(output / "datasheet_figures.csv", ["datasheet_figures.csv  written by measure/records.py", *head,
+          "rows of the specification that cal and main gave in the same run, one a corner and "
+          "mismatch sample, as signoff sim judged them (spec/values.csv)"],
+          sample_figures(folder), FIGURE_COLUMNS)
+    written.append("datasheet_figures.csv")
     return written
 
 

@@ -177,7 +177,8 @@ results under runs/, failures included.
 | `make crossings` | main, cal, trim, cal_offset and cmfb at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs, ff 85 C 1.08 V bcs and ss -40 C 1.08 V bcs | runs/crossings.csv |
 | `make mismatch` | cal at tt and ss_cold over mismatch seeds 1 to 20 | runs/mismatch_cal.csv |
 | `make two-tone` | tones at 5.52 and 5.54 GHz at -35, -30 and -25 dBm on the extracted core at tt, and the model bench at tt | runs/two_tone.csv |
-| `make datasheet-records` | cal and main at tt (sample 1 kept), IF offset at 13 trim codes | runs/cal_sequence.csv, runs/main_spectrum.csv, runs/trim_codes.csv |
+| `make datasheet-records` | cal, main and the IF offset at 13 trim codes at tt, both mismatch samples, and the rows cal and main gave | runs/cal_sequence.csv, runs/main_spectrum.csv, runs/trim_codes.csv, runs/datasheet_figures.csv |
+| `make offset-yield` | the model bench at tt, ss_cold and ff_hot, three at once | runs/offset_yield.csv |
 | `make sar-bench` | the offset search's own Verilator bench and Icarus reset test | none |
 | `make flow` | the OpenROAD flow of offset_sar and OpenSTA at slow and fast | none |
 | `make signoff-record SOURCE=DIR` | copies the sign-off tables of a checkout whose `make signoff` has run | runs/signoff/ |
