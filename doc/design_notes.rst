@@ -12,9 +12,9 @@ transistors at tt unless a corner or the extracted core is named.
 Sections 1.1 to 1.8 and 1.11 come from block testbenches (core with bias and
 common-mode loop, DAC into rppd loads, comparator with rppd sources) that
 were run during design and are not part of the repository, as is the
-Icarus smoke bench of section 2.1. Sections 1.9, 1.10 and 3.2 name the
-project bench that showed them, and section 3.1 a 20 ns transient of the whole
-circuit.
+Icarus smoke bench of section 2.1. Sections 1.9, 1.10, 2.3, 2.4 and 3.2
+name the project bench that showed them, and section 3.1 a 20 ns transient
+of the whole circuit.
 
 1. Analog blocks
 ================
@@ -203,6 +203,39 @@ and -0.05 LSB after the change.
 
 Given only .sv files, vlnggen writes a library named .so, and it returns 0
 even when the build fails. The make rule checks for the file and renames it.
+
+2.3 The model's search ran a different sequence from the logic
+---------------------------------------------------------------
+
+sar_search in the model turned the half-unit cell on with the sign and tried
+every bit against levels already shifted by half an LSB, while offset_sar
+turns the cell on with done. For offsets whose fraction of an LSB is under
+one half the model kept one bit less than the logic. Called at 5.3 LSB
+with a 2 mV unit, the old model function ended at magnitude 4 with 1.6 mV
+left, where the logic ends at 5 with -0.4 mV, so the yield row was computed for a search
+that the logic does not run. The model now takes the sign at code zero,
+tries the bits with the half cell off and adds the cell after the last
+decision. tests/test_sar_model.py runs the RTL in the listed-case mode of
+tb/sar_bench.sv (Verilator) on offsets of 0.3, 5.3, 5.7, 12.4, 30.2 and 40
+LSB of both signs, some with a comparator offset, and compares the final
+sign, half and magnitude with the model's. All 18 agree. With the planted
+fault sar_keep_polarity applied to a copy, that test fails and sar_bench
+reports 2805 failures in 2805 cases.
+
+``make offset-yield`` on commit 6912bc1 gave 100% of 1000 draws within
+10 mV at tt, ss_cold and ff_hot (runs/offset_yield.csv, model fitted to
+block runs with the extracted core). The sigmas behind it come from 8
+comparators, 4 whole circuits and 4 DACs: comparator offset 1.13 to 1.45 mV
+and IF offset before trim 3.68 to 4.91 mV. The fitted DAC unit is 1.58 to
+1.69 mV at the IF, below the 1.8 mV design value.
+
+2.4 The yield record refused a run without a mismatch seed
+-----------------------------------------------------------
+
+The model bench names its mismatch seed in its closing note, and a run
+without samples leaves SIGNOFF_SEED empty, so the first pass of
+``make offset-yield`` could not read the instance counts at any corner and
+recorded an error. The record now reads an empty seed as none set.
 
 3. Simulation
 =============
