@@ -135,11 +135,13 @@ CORE_PNG       := doc/img/mixer_core.png
 TANK_CONFIG    := build/tank/mixer_core_tank.toml
 
 # The netlist is removed first so that a failed extraction can't leave an
-# old one to be measured.
+# old one to be measured. The kit's antenna deck runs from the record on
+# one thread, since the sign-off DRC leaves antennas out.
 layout-report: layout
 	rm -f $(CORE_EXTRACTED)
 	-$(SIGNOFF) extract $(CORE_CONFIG) mixer_core
-	$(PYTHON) -m measure.records layout $(CORE_GDS) $(CORE_EXTRACTED) runs/layout.csv
+	$(PYTHON) -m measure.records layout $(CORE_GDS) $(CORE_EXTRACTED) runs/layout.csv \
+	    --antenna-folder build/antenna --kit-python $(PYTHON_EXE)
 
 layout-png: layout
 	$(PYTHON) layout/plot.py $(CORE_GDS) $(CORE_PNG) --cell mixer_core

@@ -328,6 +328,38 @@ The same change in cmfb first stopped with "no such vector gate_split" at
 ff_hot, because the deck's .save line dropped the gate nets before the
 operating point was read. They are now saved as well.
 
+4.7 The input blocks broke the antenna ratio of the transconductor gates
+-------------------------------------------------------------------------
+
+The first run of the kit's antenna deck (antenna.drc, from ``make
+layout-report``) found 96 violations, one on each of the 32 transconductor
+fingers in each of Ant.b_Metal5, Ant.b_TopMetal1 and Ant.b_TopMetal2. Each
+gate line reached the Metal5 bottom plate of its 4.5 pF input block through
+a via stack, and the plate alone gave a Metal5 ratio of 213.6 against the
+limit of 200 (216.1 cumulative). The plate now joins the gate line only
+through a short TopMetal1 jumper beside the block, so that it is not
+connected to the gate while Metal1 to Metal5 are etched. The rerun found no
+violation, and DRC and LVS of the core still pass. The quad's gates, on the
+18 um LO blocks, stayed below the limit before and after.
+
+4.8 The quad rows ended in open diffusion
+-----------------------------------------
+
+The outer halves of each quad row had no poly beside their outer fingers,
+while every inner half faced a neighbour, which gives the switches a
+systematic threshold difference that mismatch samples do not show. Each
+quad row now has a dummy poly finger at each end, 0.34 um from the Activ
+edge as in the transconductor row, and every dummy of both arrays is tied
+through a poly contact to the Metal1 of its substrate ring. The
+transconductor's two dummies were floating poly before and are tied the
+same way now. The dummies lie on field oxide, so LVS sees no device and the
+schematic is unchanged. The top-row dummies are tied upwards and the bottom
+row's downwards, so each row's dummies cross the lines of that row only and
+the twins stay balanced. The transconductor's left dummy is tied above the
+axis and the right one below, so each gate line crosses one. After the
+change the largest twin difference in the extracted netlist is 0.25 fF (d),
+as before.
+
 5. Model
 ========
 

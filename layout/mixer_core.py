@@ -289,6 +289,21 @@ def draw_half(top, device, mos, x0, edge_y, flip, drain_lines, gate_line, source
 
 
 # ------------------------------------------------------------------
+# End dummy, a poly finger tied to the ring
+# ------------------------------------------------------------------
+def draw_dummy(top, x, length, near, ring_y):
+    """Poly finger of the row's gate length at x, from near (signed y) to a
+    contact below the ring's inner edge ring_y (signed), tied to its Metal1."""
+    sign = 1 if ring_y > near else -1
+    middle = x + length / 2
+    pad = max(length, 0.3) / 2
+    box(top, GATPOLY, x, near, x + length, ring_y - sign * 0.45)
+    box(top, GATPOLY, middle - pad, ring_y - sign * 0.75, middle + pad, ring_y - sign * 0.45)
+    box(top, CONT, middle - 0.08, ring_y - sign * 0.68, middle + 0.08, ring_y - sign * 0.52)
+    box(top, METAL1, middle - 0.16, ring_y - sign * 0.78, middle + 0.16, ring_y + sign * 0.4)
+
+
+# ------------------------------------------------------------------
 # Input blocks and gate feeds
 # ------------------------------------------------------------------
 def draw_input(top, cells, gate_lines):
@@ -303,10 +318,17 @@ def draw_input(top, cells, gate_lines):
         box(top, TOPMETAL1, 0.0, middle - 2.5, INPUT_CAP_X + 5.0, middle + 2.5)
         label(top, TOPMETAL1, rf, 0.5, middle)
 
-        # bottom plate down to the gate line
+        # bottom plate to the gate line through a TopMetal1 jumper
+        # The plate's Metal5 is over 200 times the gate area of its half
+        # (Ant.b), so it meets the gate only once TopMetal1 is etched.
         edge = INPUT_CAP_X + INPUT_CAP + 0.6
-        stack(top, edge - 0.2, sign * (plate + 1.2), edge + 1.6, sign * (plate + 3.0), M2, M5)
-        box(top, METAL5, edge - 0.6, sign * (plate + 1.2), edge, sign * (plate + 3.0))
+        jumper = (edge + 0.7, edge + 2.6)
+        gate_pad = (sign * (plate + 1.2), sign * (plate + 3.0))
+        plate_tab = (sign * (plate + 3.8), sign * (plate + 5.8))
+        box(top, METAL5, edge - 0.6, plate_tab[0], jumper[1], plate_tab[1])
+        stack(top, jumper[0], plate_tab[0], jumper[1], plate_tab[1], M5, TM1)
+        stack(top, jumper[0], gate_pad[0], jumper[1], gate_pad[1], M2, TM1)
+        box(top, TOPMETAL1, jumper[0], gate_pad[0], jumper[1], plate_tab[1])
 
         # gate feed, far end to the gate line
         feed = cells["res_gm"]
@@ -353,9 +375,12 @@ def draw_gm(top, cells):
                               [bus], gate_n, source_end)
         stack(top, strap[0], bus[0], strap[1], bus[1], M3, M5)
 
-    # end dummies, a bare poly finger beside each end
-    for x in (GM_ROW_X - 0.34 - mos["length"], row_right + 0.34):
-        box(top, GATPOLY, x, -GM_EDGE_Y - 0.18, x + mos["length"], GM_EDGE_Y + 0.18)
+    # end dummies
+    # The left one is tied above the axis and the right one below it, so
+    # that each gate line crosses one dummy.
+    ring_y = GM_RING_INNER[2]
+    for x, sign in ((GM_ROW_X - 0.34 - mos["length"], 1), (row_right + 0.34, -1)):
+        draw_dummy(top, x, mos["length"], -sign * (GM_EDGE_Y + 0.18), sign * ring_y)
 
     # gate lines from the input blocks
     for bottom, upper in (gate_p, gate_n):
@@ -447,6 +472,13 @@ def draw_quad(top, cells):
             drain, gate, source = switches[switch]
             draw_half(top, cells["quad_half"], mos, QUAD_X + column * pitch, edge_y, flip,
                       [row_lines[drain]], row_lines[gate], source_end)
+
+        # end dummies, tied to the ring beside the row
+        row_right = QUAD_X + 3 * pitch + mos["width"]
+        near = edge_y - (0.18 if not flip else -0.18)
+        ring_y = -QUAD_RING_INNER[2] if flip else QUAD_RING_INNER[2]
+        for x in (QUAD_X - 0.34 - mos["length"], row_right + 0.34):
+            draw_dummy(top, x, mos["length"], near, ring_y)
 
         # horizontal lines across the array
         for net in ("if_p", "if_n"):

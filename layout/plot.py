@@ -13,9 +13,10 @@ import klayout.lay as lay
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from measure.kit import KLAYOUT_TECH, kit_path  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
-LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+LAYER_PROPERTIES = KLAYOUT_TECH + "/sg13g2.lyp"
 WIDTH = 900
 MAX_BYTES = 200_000
 
@@ -30,10 +31,7 @@ def scale_length(width_um):
 def plot(gds, png, cell=None, pdk_root=None):
     if not os.path.isfile(gds):
         raise MeasureError(f"{gds}: no such layout")
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    properties = Path(root or "") / LAYER_PROPERTIES
-    if not root or not properties.is_file():
-        raise MeasureError(f"{properties}: no layer properties (is PDK_ROOT set?)")
+    properties = kit_path(LAYER_PROPERTIES, pdk_root)
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")

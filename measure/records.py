@@ -10,8 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from layout import rules
-from measure import twins
+from measure import antenna, rules, twins
 from measure.two_tone import LEVELS_DBM, level_tag
 from measure.bench import CAL_VECTORS, CODE_PINS, GAIN_VECTORS, WINDOW, check_stop, supply_level
 from measure.calibration import offset_mv
@@ -60,7 +59,7 @@ def number(value, digits=4):
 # ------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------
-def layout_rows(gds, netlist):
+def layout_rows(gds, netlist, antenna_folder, kit_python=None):
     rows = []
     try:
         for entry in rules.measure(gds):
@@ -79,6 +78,11 @@ def layout_rows(gds, netlist):
                          "note": f"{p} {entry['c_p'] * 1e15:.3f} fF, {n} {entry['c_n'] * 1e15:.3f} fF"})
     except MeasureError as error:
         rows.append({"item": "twin capacitance", "verdict": "error", "note": str(error)})
+
+    try:
+        rows += antenna.rows(antenna.run(gds, antenna_folder, python=kit_python))
+    except MeasureError as error:
+        rows.append({"item": "antenna", "verdict": "error", "note": str(error)})
     return rows
 
 
@@ -316,6 +320,8 @@ def main(argv=None):
     layout.add_argument("gds")
     layout.add_argument("netlist")
     layout.add_argument("output")
+    layout.add_argument("--antenna-folder", default="build/antenna")
+    layout.add_argument("--kit-python")
     layout.add_argument("--command", default="make layout-report")
 
     tank = commands.add_parser("tank")
@@ -348,8 +354,9 @@ def main(argv=None):
     name = Path(args.output).name
     header = [f"{name}  written by measure/records.py", f"command: {args.command}", f"commit: {commit()}"]
     if args.record == "layout":
-        header.append(f"layout: {args.gds}, extracted netlist: {args.netlist}")
-        rows = layout_rows(args.gds, args.netlist)
+        header.append(f"layout: {args.gds}, extracted netlist: {args.netlist}, "
+                      f"antenna run: {args.antenna_folder}")
+        rows = layout_rows(args.gds, args.netlist, args.antenna_folder, args.kit_python)
     elif args.record == "two_tone":
         header.append("simulated: extracted core at tt (two_tone bench of signoff/mixer_core.toml), "
                       "model bench of signoff/loifmixer.toml at tt")

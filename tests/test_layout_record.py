@@ -27,24 +27,36 @@ def layout(tmp_path, gap):
 
 
 def test_rows_from_layout_and_netlist(tmp_path):
-    rows = {entry["item"]: entry for entry in records.layout_rows(layout(tmp_path, 15), CASE)}
+    rows = {entry["item"]: entry for entry in records.layout_rows(layout(tmp_path, 15), CASE,
+                                                                  tmp_path / "antenna")}
     assert rows["LU.b"]["verdict"] == "pass"
     assert float(rows["LU.b"]["value"]) == pytest.approx(17, abs=0.02)
     assert (rows["M1.e"]["verdict"], rows["M1.e"]["value"]) == ("pass", "")
     assert rows["M2.e"]["verdict"] == "none"
     assert rows["d_p/d_n"]["value"] == "0.800"
     assert rows["if_p/if_n"]["verdict"] == "fail"
+    # no gate in the layout, so nothing for the antenna deck to find
+    assert (rows["antenna"]["value"], rows["antenna"]["verdict"]) == ("0", "pass")
 
 
 def test_missing_netlist_is_an_error_row(tmp_path):
-    rows = records.layout_rows(layout(tmp_path, 15), tmp_path / "absent.spice")
-    assert rows[-1]["item"] == "twin capacitance"
+    rows = records.layout_rows(layout(tmp_path, 15), tmp_path / "absent.spice", tmp_path / "antenna")
+    errors = [entry["item"] for entry in rows if entry["verdict"] == "error"]
+    assert errors == ["twin capacitance"]
+
+
+def test_antenna_failure_is_an_error_row(tmp_path):
+    rows = records.layout_rows(layout(tmp_path, 15), CASE, tmp_path / "antenna",
+                               kit_python=str(tmp_path / "nopython"))
+    assert rows[-1]["item"] == "antenna"
     assert rows[-1]["verdict"] == "error"
+    assert "did not start" in rows[-1]["note"]
 
 
 def test_record_file(tmp_path):
     output = tmp_path / "layout.csv"
-    status = records.main(["layout", str(layout(tmp_path, 15)), str(CASE), str(output)])
+    status = records.main(["layout", str(layout(tmp_path, 15)), str(CASE), str(output),
+                           "--antenna-folder", str(tmp_path / "antenna")])
     lines = output.read_text().splitlines()
     assert lines[1] == "# command: make layout-report"
     assert lines[2].startswith("# commit: ")
@@ -55,8 +67,11 @@ def test_record_file(tmp_path):
 
 def test_missing_layout_record_fails(tmp_path):
     output = tmp_path / "layout.csv"
-    assert records.main(["layout", str(tmp_path / "absent.gds"), str(CASE), str(output)]) == 1
-    assert "no such layout" in output.read_text()
+    assert records.main(["layout", str(tmp_path / "absent.gds"), str(CASE), str(output),
+                         "--antenna-folder", str(tmp_path / "antenna")]) == 1
+    text = output.read_text()
+    assert "no such layout" in text
+    assert "antenna,,,,error" in text
 
 
 def test_picture(tmp_path):

@@ -4,7 +4,7 @@
 import gdstk
 import pytest
 
-from layout import rules
+from measure import rules
 from measure.waveform import MeasureError
 
 ACTIV, CONT, NSD_BLOCK, METAL1, METAL2, PSD, NWELL, TOPMETAL2 = (
@@ -189,7 +189,7 @@ def test_garbled_layout_fails(tmp_path):
 
 def test_missing_kit_fails(tmp_path):
     path = write(tmp_path, nplus_and_tie(15))
-    with pytest.raises(MeasureError, match="no KLayout rule decks"):
+    with pytest.raises(MeasureError, match="no such folder in the kit"):
         rules.measure(path, pdk_root=tmp_path / "nokit")
 
 

@@ -12,11 +12,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.kit import KLAYOUT_TECH, kit_path
+from measure.waveform import MeasureError
 
-from measure.waveform import MeasureError  # noqa: E402
-
-KIT_DECKS = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks"
+KIT_DECKS = KLAYOUT_TECH + "/drc/rule_decks"
 
 # a circle of this many sides, vertices on the circle, so distances read high
 CIRCLE_SIDES = 64
@@ -30,13 +29,7 @@ REACH_UM = {"e": 1.0, "f": 2.0, "bR": 10.0}
 # Kit data
 # ------------------------------------------------------------------
 def kit_folder(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise MeasureError("PDK_ROOT is not set")
-    folder = Path(root) / KIT_DECKS
-    if not folder.is_dir():
-        raise MeasureError(f"{folder}: no KLayout rule decks")
-    return folder
+    return kit_path(KIT_DECKS, pdk_root, kind="folder")
 
 
 def kit_layers(folder):
