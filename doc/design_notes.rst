@@ -331,8 +331,9 @@ operating point was read. They are now saved as well.
 4.7 The input blocks broke the antenna ratio of the transconductor gates
 -------------------------------------------------------------------------
 
-The first run of the kit's antenna deck (antenna.drc, from ``make
-layout-report``) found 96 violations, one on each of the 32 transconductor
+The kit's antenna deck (antenna.drc on one thread, with the options that
+``make layout-report`` now uses) found 96 violations in the layout of commit
+81dd4ad, one on each of the 32 transconductor
 fingers in each of Ant.b_Metal5, Ant.b_TopMetal1 and Ant.b_TopMetal2. Each
 gate line reached the Metal5 bottom plate of its 4.5 pF input block through
 a via stack, and the plate alone gave a Metal5 ratio of 213.6 against the

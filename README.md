@@ -115,11 +115,15 @@ The signal runs from the RF pins on the left to the IF pins on the right,
 with every p net above the axis and its n twin below. The transconductor
 pair is interleaved ABBA in one row, and each row of the quad holds the two
 switches on one source in ABBA order, so each LO phase and each IF output
-has its centroid at the array centre. The LO pair enters from the bottom
-edge, and each phase crosses the axis to both quad rows in its own vertical
-connector, with the same layers and vias on both nets. The layout is drawn by
-`layout/mixer_core.py` from the kit's PCells and is rebuilt by `make
-layout`.
+has its centroid at the array centre. Every matched row (the
+transconductor row and both quad rows) ends in a dummy poly finger at each
+end, tied to the Metal1 of its substrate ring. The LO pair enters from the
+bottom edge, and each phase crosses the axis to both quad rows in its own
+vertical connector, with the same layers and vias on both nets. Each input
+block's bottom plate reaches its gate line through a TopMetal1 jumper, which
+keeps the plate off the gate until the last metal is etched. The layout is
+drawn by `layout/mixer_core.py` from the kit's PCells and is rebuilt by
+`make layout`.
 
 The table below gives the records of the drawn core that CI does not make.
 Each record under runs/ states the command and commit that wrote it.
@@ -127,12 +131,16 @@ Each record under runs/ states the command and commit that wrote it.
 | Record | Figure | Value |
 |---|---|---|
 | runs/layout.csv | largest distance from N+ outside a well to a substrate tie (LU.b, at most 20 um) | 7 um |
-| runs/layout.csv | smallest space beside a wide line, Metal1 to Metal5 | 1, 0.5, 0.45, 0.3 and 1 um against 0.22 and 0.24 um; no line on TopMetal2 is wide enough to judge |
-| runs/layout.csv | largest twin difference of d, s, lo and if (at most 2% or 1 fF) | 0.25 fF (d) |
+| runs/layout.csv | smallest space beside a wide line, Metal1 to Metal5 | 1, 0.5, 0.45, 0.3 and 0.7 um against 0.22 and 0.24 um; no line on TopMetal2 is wide enough to judge |
+| runs/layout.csv | largest twin difference of d, s, lo and if in the extracted core (at most 2% or 1 fF) | 0.25 fF (d) |
+| runs/layout.csv | violations of the kit's antenna deck (antenna.drc, 31 rules) | none |
 | runs/tank.csv | tank resonance with 7 nH coils, extracted core at tt (5.225 to 5.775 GHz) | 5.494 GHz |
 | runs/tank.csv | conversion gain at 5.5 GHz and 1 dB band, extracted core at tt | 15.0 dB, 4.67 GHz to beyond 6.5 GHz |
 
-Antenna rules are not run by the sign-off and were not checked.
+The sign-off DRC leaves antennas out, so `make layout-report` also runs the
+kit's antenna deck on one thread and fails when it cannot run or its report
+cannot be read. With this layout the core bench on the extracted core
+(`signoff sim signoff/mixer_core.toml core --corner tt`) gave 15.04 dB.
 
 ## 4. Start-up
 
