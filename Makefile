@@ -10,7 +10,7 @@ JOBS       ?= 4
 
 .PHONY: all deps tables cosim layout test main bench signoff results clean \
         layout-report layout-png tank crossings mismatch flow sar-bench \
-        two-tone datasheet-records signoff-record datasheet offset-yield
+        two-tone two-tone-held datasheet-records signoff-record datasheet offset-yield
 
 all: deps cosim layout
 
@@ -164,20 +164,33 @@ tank: $(TANK_CONFIG) $(if $(SCHEMATIC),,layout)
 	    --simulated $(TANK_CORE) --command "make tank$(if $(SCHEMATIC), SCHEMATIC=1)"
 
 # The two-tone bench runs on the extracted core of the analog
-# configuration, and the model bench at tt gives the IIP3 it is set against.
+# configuration, and the model bench at the same corner gives the IIP3 it
+# is set against. two-tone-held adds the diagnostic runs with vb_lo held.
 TWO_TONE_CONFIG := build/two_tone/mixer_core_two_tone.toml
+TWO_TONE_DIR     = build/two_tone/$(CORNER)$(if $(HELD),_held)
 
 $(TWO_TONE_CONFIG): $(CORE_CONFIG) Makefile
 	mkdir -p $(@D)
-	printf '%s\n' 'include = "$(CORE_CONFIG)"' '' '[[bench]]' 'name    = "two_tone"' \
-	    'command = "python3 benches/two_tone.py"' 'cell    = "mixer_core"' 'minutes = 30' > $@
+	printf '%s\n' 'include = "$(CORE_CONFIG)"' '' \
+	    '[[bench]]' 'name    = "two_tone"' 'command = "python3 benches/two_tone.py"' \
+	    'cell    = "mixer_core"' 'minutes = 40' '' \
+	    '[[bench]]' 'name    = "two_tone_held"' 'command = "python3 benches/two_tone.py --held"' \
+	    'cell    = "mixer_core"' 'minutes = 60' > $@
 
 two-tone: $(TWO_TONE_CONFIG) deps cosim layout
-	$(SIGNOFF) sim $(TWO_TONE_CONFIG) two_tone --corner tt > build/two_tone/sim.log 2>&1; \
-	echo $$? > build/two_tone/sim.status
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/two_tone/model > build/two_tone/model.log 2>&1; \
-	echo $$? > build/two_tone/model.status
-	$(PYTHON) -m measure.records two_tone build/two_tone runs/two_tone.csv
+	rm -rf $(TWO_TONE_DIR)
+	mkdir -p $(TWO_TONE_DIR)
+	$(SIGNOFF) sim $(TWO_TONE_CONFIG) two_tone$(if $(HELD),_held) --corner $(CORNER) \
+	    --out $(TWO_TONE_DIR)/run > $(TWO_TONE_DIR)/sim.log 2>&1; \
+	echo $$? > $(TWO_TONE_DIR)/sim.status
+	$(if $(HELD),,$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(TWO_TONE_DIR)/model \
+	    > $(TWO_TONE_DIR)/model.log 2>&1; echo $$? > $(TWO_TONE_DIR)/model.status)
+	$(PYTHON) -m measure.records two_tone $(TWO_TONE_DIR) \
+	    runs/two_tone$(if $(HELD),_held)_$(CORNER).csv --corner $(CORNER) $(if $(HELD),--held) \
+	    --command "make two-tone CORNER=$(CORNER)$(if $(HELD), HELD=1)"
+
+two-tone-held:
+	$(MAKE) two-tone HELD=1 CORNER=$(CORNER)
 
 # The model bench at the three corners, one thread each, for the 1000-draw
 # offset yield. A corner that fails is recorded with its error.

@@ -8,7 +8,9 @@ loifmixer common-mode loop bench, loop gain and LO start step
 * it at AC, and the common-mode test signal enters through 1 F. Both are
 * bench elements of the measurement only.
 *
-* The loop gain is taken with the LO off and at the two frozen LO states.
+* The LO start step runs past the 100 ns start-up wait, where the settling
+* is read. The loop gain is taken with the LO off and at the two frozen LO
+* states.
 * ngspice has no periodic AC analysis, so the quad gates of the broken copy
 * are frozen by DC currents of 125 uA into their bias nodes, which move
 * them 0.25 V either side of vb_lo through the 2 kohm gate feeds.
@@ -68,8 +70,10 @@ Vinject  inject 0 DC 0 AC 1
 Ifreeze_p 0 xcore_a.xq_g_p DC {125u * freeze}
 Ifreeze_n xcore_a.xq_g_n 0 DC {125u * freeze}
 
-.save v(if_p) v(if_n) v(xdut.vb_lo) v(a_if_p) v(a_if_n) v(inject)
+* saturation voltages of the OTA's two output devices, for its swing margin
+.save v(if_p) v(if_n) v(xdut.vb_lo) v(a_if_p) v(a_if_n) v(inject) v(vdd)
 + v(xcore_a.xq_g_p) v(xcore_a.xq_g_n)
++ @n.xdut.xcm.xmno.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmpao.nsg13_lv_pmos[vdss]
 
 .control
 set wr_singlescale
@@ -111,9 +115,11 @@ wrdata cmfb_ac_b.dat loop_re loop_im
 alterparam freeze=0
 reset
 
-tran 10p 80n 0 10p
+tran 10p 165n 0 10p
 let cm = (v(if_p) + v(if_n)) / 2
 let vb_lo = v(xdut.vb_lo)
-wrdata cmfb_step.dat cm vb_lo
+let vdsat_low = @n.xdut.xcm.xmno.nsg13_lv_nmos[vdss]
+let vdsat_high = @n.xdut.xcm.xmpao.nsg13_lv_pmos[vdss]
+wrdata cmfb_step.dat cm vb_lo v(vdd) vdsat_low vdsat_high
 .endc
 .end

@@ -17,21 +17,26 @@ from measure.waveform import MeasureError  # noqa: E402
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
 
 
-def expand(path):
-    """Deck text with project includes inlined and $ROOT resolved."""
+def expand(path, skip=None):
+    """Deck text with project includes inlined and $ROOT resolved.
+
+    Lines that match skip are dropped, at every level of inclusion.
+    """
     lines = []
     for line in Path(path).read_text().splitlines():
+        if skip is not None and skip.match(line):
+            continue
         found = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if found and not Path(found.group(1).strip('"')).is_absolute():
-            lines.extend(expand(ROOT / found.group(1).strip('"')))
+            lines.extend(expand(ROOT / found.group(1).strip('"'), skip))
         else:
             lines.append(line.replace("$ROOT", str(ROOT)))
     return lines
 
 
-def body(path):
+def body(path, skip=None):
     """A deck without its title line and .end, for appending to the header."""
-    lines = expand(path)[1:]
+    lines = expand(path, skip)[1:]
     return [line for line in lines if line.strip().lower() != ".end"]
 
 

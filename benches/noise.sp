@@ -58,7 +58,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-tran 10p 120n 0 10p
+tran 10p 200n 0 10p
 wrdata noise_gain.dat v(if_p) v(if_n) v(rf_src_p)
 
 alterparam freeze=1

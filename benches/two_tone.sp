@@ -6,7 +6,8 @@ loifmixer two-tone bench, IM3 at code zero
 * the neighbouring blocks as schematics itself. Tones at 5.52 and 5.54 GHz
 * with the LO at 5.48 GHz put the IF tones at 40 and 60 MHz and the
 * third-order products at 20 and 80 MHz, so the 100 ns window holds whole
-* periods of every product.
+* periods of every product. The window opens after the 100 ns start-up
+* wait of the common-mode loop.
 
 .include spice/strongarm.sp
 .include spice/trim_dac.sp
@@ -53,13 +54,13 @@ Vlo_n lo_src_n 0 SIN(0 {-lo_half} {f_lo})
 Rlo_p lo_src_p lo_p 50
 Rlo_n lo_src_n lo_n 50
 
-.save v(if_p) v(if_n) v(rf_p) v(rf_n)
+.save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.vb_lo)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5p 120n 0 5p
-wrdata two_tone.dat v(if_p) v(if_n) v(rf_p) v(rf_n)
+tran 5p 200n 0 5p
+wrdata two_tone.dat v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.vb_lo)
 .endc
 .end

@@ -13,8 +13,11 @@ from measure.waveform import MeasureError, read_table
 
 CLOCK_PERIOD = 20e-9
 F_IF, F_RF, F_TONE = 20e6, 5.50e9, 30e6
-WINDOW = (20e-9, 120e-9)
-CMFB_LO_START, CMFB_STOP = 5e-9, 80e-9
+# The LO starts at 0 in every bench, and the common-mode loop needs the
+# start-up wait to recover before anything is read.
+START_UP = 100e-9
+WINDOW = (START_UP, START_UP + 100e-9)
+CMFB_LO_START, CMFB_STOP = 5e-9, 165e-9
 CAL_STOP = 270e-9
 
 
@@ -151,12 +154,16 @@ def cmfb_figures(folder):
     figures["phase_margin_deg"] = min(figures.values())
 
     step_path = os.path.join(folder, "cmfb_step.dat")
-    step = read_table(step_path, required=("time", "cm", "vb_lo"))
+    step = read_table(step_path, required=("time", "cm", "vb_lo", "v(vdd)", "vdsat_low", "vdsat_high"))
     check_stop(step, step_path, CMFB_STOP)
+    settled = (CMFB_STOP - 20e-9, CMFB_STOP)
     figures["cm_settle_pct"] = loop.settling_error_pct(step["time"], step["cm"], CMFB_LO_START,
-                                                       CMFB_LO_START + 20e-9, CMFB_STOP - 20e-9,
-                                                       CMFB_STOP)
-    figures["vb_lo_v"] = mean(step["time"], step["vb_lo"], CMFB_STOP - 20e-9, CMFB_STOP)
+                                                       CMFB_LO_START + START_UP, *settled)
+    levels = {name: mean(step["time"], step[name], *settled)
+              for name in ("vb_lo", "v(vdd)", "vdsat_low", "vdsat_high")}
+    figures["vb_lo_v"] = levels["vb_lo"]
+    figures["ota_margin_mv"] = 1e3 * loop.swing_margin(levels["vb_lo"], levels["v(vdd)"],
+                                                       levels["vdsat_low"], abs(levels["vdsat_high"]))
     return figures
 
 

@@ -30,6 +30,18 @@ def phase_margin_deg(frequency, loop_gain):
     return float(180.0 + np.degrees(phase_at_unity))
 
 
+def swing_margin(output, supply, saturation_low, saturation_high):
+    """Distance of an output from the nearer end of its swing, each end one
+    saturation voltage inside a rail. Negative where an output device is in
+    triode."""
+    if not (saturation_low > 0 and saturation_high > 0):
+        raise MeasureError(f"saturation voltages must be positive, got {saturation_low:g} "
+                           f"and {saturation_high:g}")
+    if not 0 < output < supply:
+        raise MeasureError(f"output {output:g} V lies outside the supply 0 to {supply:g} V")
+    return float(min(output - saturation_low, supply - saturation_high - output))
+
+
 def settling_error_pct(t, x, t_event, t_check, t_final_start, t_final_stop, average=1e-9):
     """Error left at t_check as a share of the largest excursion after the event.
 

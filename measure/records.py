@@ -189,46 +189,76 @@ def run_errors(text, status, item):
     return rows
 
 
-def two_tone_rows(folder):
-    tone_text, tone_status = run_text(folder, "sim")
-    model_text, model_status = run_text(folder, "model")
-    tone, model, rows = figures(tone_text), figures(model_text), []
+SLOPE_RANGE = (2.5, 3.5)
+AGREEMENT_DB = 1.0
+TWO_TONE_ITEMS = (("if_low", "IF tone at 40 MHz", "differential peak"),
+                  ("if_high", "IF tone at 60 MHz", "differential peak"),
+                  ("im3_low", "IM3 at 20 MHz", "differential peak"),
+                  ("im3_high", "IM3 at 80 MHz", "differential peak"),
+                  ("cm_beat", "IF common mode at the 20 MHz beat", "peak"),
+                  ("vb_lo_beat", "vb_lo at the 20 MHz beat", "peak"))
 
+
+def two_tone_variant_rows(tone, variant, title):
+    """Rows of one variant of the two-tone bench, prefix variant in its figure names."""
+    rows = []
     for level in LEVELS_DBM:
         tag = level_tag(level)
-        for name, item in ((f"if_tone_{tag}_mv", "IF tone, weaker of 40 and 60 MHz"),
-                           (f"im3_{tag}_mv", "IM3, stronger of 20 and 80 MHz")):
-            entry = {"item": f"{item} at {level:g} dBm a tone", "unit": "mV", "note": "differential peak"}
-            if name in tone:
-                entry["value"] = f"{tone[name]:.4g}"
-            else:
-                entry |= {"verdict": "error", "note": "not measured"}
+        for name, item, note in TWO_TONE_ITEMS:
+            entry = {"item": f"{title}: {item}, {level:g} dBm a tone", "unit": "mV", "note": note}
+            value = tone.get(f"{variant}{name}_{tag}_mv")
+            entry |= {"value": f"{value:.4g}"} if value is not None else {"verdict": "error",
+                                                                          "note": "not measured"}
             rows.append(entry)
-        name = f"iip3_{tag}_dbm"
-        if name in tone:
-            rows.append({"item": f"IIP3 from {level:g} dBm a tone", "value": f"{tone[name]:.2f}", "unit": "dBm"})
+        value = tone.get(f"{variant}iip3_{tag}_dbm")
+        if value is not None:
+            rows.append({"item": f"{title}: IIP3 from {level:g} dBm a tone", "value": f"{value:.2f}",
+                         "unit": "dBm"})
 
-    if "im3_slope" in tone:
-        rows.append({"item": "IM3 slope", "value": f"{tone['im3_slope']:.3f}", "unit": "dB/dB",
-                     "note": "3 for a third-order product"})
-    measured = tone.get("iip3_dbm")
-    if measured is None:
-        rows.append({"item": "IIP3, two-tone", "verdict": "error", "note": "not measured"})
+    slope = tone.get(f"{variant}im3_slope")
+    if slope is None:
+        rows.append({"item": f"{title}: IM3 slope", "verdict": "error", "note": "not measured"})
     else:
-        rows.append({"item": "IIP3, two-tone", "value": f"{measured:.2f}", "limit": ">= -8", "unit": "dBm",
-                     "verdict": "pass" if measured >= -8 else "fail",
+        inside = SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]
+        rows.append({"item": f"{title}: IM3 slope", "value": f"{slope:.3f}",
+                     "limit": f"{SLOPE_RANGE[0]:g} to {SLOPE_RANGE[1]:g}", "unit": "dB/dB",
+                     "verdict": "pass" if inside else "fail",
+                     "note": "3 for a third-order product, so the levels lie in its region"})
+    measured = tone.get(f"{variant}iip3_dbm")
+    if measured is None:
+        rows.append({"item": f"{title}: IIP3, two-tone", "verdict": "error", "note": "not measured"})
+    else:
+        rows.append({"item": f"{title}: IIP3, two-tone", "value": f"{measured:.2f}", "limit": ">= -8",
+                     "unit": "dBm", "verdict": "pass" if measured >= -8 else "fail",
                      "note": "extracted core, fitted over every level with slopes 1 and 3"})
+    return rows, measured
 
-    predicted = model.get("iip3_dbm")
+
+def two_tone_rows(folder, corner, held=False):
+    """Two-tone record of one corner: the run as it stands and the model, or
+    the run beside the same run with vb_lo held."""
+    tone_text, tone_status = run_text(folder, "sim")
+    tone = figures(tone_text)
+    rows, measured = two_tone_variant_rows(tone, "", "as built")
+    errors = run_errors(tone_text, tone_status, "two-tone run")
+    if held:
+        held_rows, _ = two_tone_variant_rows(tone, "held_", "vb_lo held")
+        return rows + held_rows + errors
+
+    model_text, model_status = run_text(folder, "model")
+    predicted = figures(model_text).get("iip3_dbm")
     if predicted is None:
-        rows.append({"item": "IIP3, model", "verdict": "error", "note": "model bench at tt gave no iip3_dbm"})
+        rows.append({"item": "IIP3, model", "verdict": "error",
+                     "note": f"model bench at {corner} gave no iip3_dbm"})
     else:
         rows.append({"item": "IIP3, model", "value": f"{predicted:.2f}", "unit": "dBm",
-                     "note": "model bench at tt, gate over source as the input reference"})
+                     "note": f"model bench at {corner}, gate over source as the input reference"})
     if measured is not None and predicted is not None:
-        rows.append({"item": "IIP3, model less two-tone", "value": f"{predicted - measured:+.2f}", "unit": "dB"})
-
-    return rows + run_errors(tone_text, tone_status, "two-tone run") + run_errors(model_text, model_status, "model run")
+        gap = predicted - measured
+        rows.append({"item": "IIP3, model less two-tone", "value": f"{gap:+.2f}",
+                     "limit": f"within +/-{AGREEMENT_DB:g}", "unit": "dB",
+                     "verdict": "pass" if abs(gap) <= AGREEMENT_DB else "fail"})
+    return rows + errors + run_errors(model_text, model_status, "model run")
 
 
 # ------------------------------------------------------------------
@@ -448,6 +478,8 @@ def main(argv=None):
     two_tone = commands.add_parser("two_tone")
     two_tone.add_argument("folder")
     two_tone.add_argument("output")
+    two_tone.add_argument("--corner", required=True)
+    two_tone.add_argument("--held", action="store_true")
     two_tone.add_argument("--command", default="make two-tone")
 
     spread = commands.add_parser("offset_yield")
@@ -486,11 +518,14 @@ def main(argv=None):
                       f"antenna run: {args.antenna_folder}")
         rows = layout_rows(args.gds, args.netlist, args.antenna_folder, args.kit_python)
     elif args.record == "two_tone":
-        header.append("simulated: extracted core at tt (two_tone bench of signoff/mixer_core.toml), "
-                      "model bench of signoff/loifmixer.toml at tt")
-        header.append("tones 5.52 and 5.54 GHz, LO 5.48 GHz 0 dBm, window 20 to 120 ns; "
-                      "levels are available power a tone from 100 ohm differential")
-        rows = two_tone_rows(args.folder)
+        bench = "two_tone_held" if args.held else "two_tone"
+        simulated = f"extracted core at {args.corner} ({bench} bench beside signoff/mixer_core.toml)"
+        if not args.held:
+            simulated += f", model bench of signoff/loifmixer.toml at {args.corner}"
+        header.append(f"simulated: {simulated}")
+        header.append(f"tones 5.52 and 5.54 GHz, LO 5.48 GHz 0 dBm, window {WINDOW[0] * 1e9:g} to "
+                      f"{WINDOW[1] * 1e9:g} ns; levels are available power a tone from 100 ohm differential")
+        rows = two_tone_rows(args.folder, args.corner, args.held)
     else:
         text = sim_output(args.log)
         said = re.search(r"(?m)^.*\b(?:Schematic|Extracted)\b.*\bruns in\b.*$", text)

@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------
 import numpy as np
 
-from measure.spectrum import amplitude
+from measure.spectrum import phasor
 from measure.waveform import MeasureError
 
 # available power a tone, low enough that the products rise at 3 dB/dB
@@ -30,15 +30,38 @@ def products(f_one, f_two, f_lo):
     return {"tones": (low, high), "im3": (2 * low - high, 2 * high - low)}
 
 
-def tone_amplitudes(t, signal, f_one, f_two, f_lo, t_start, t_stop):
-    """IF tones and products of one run, worst of each pair: the lower
-    fundamental and the higher product."""
+def tone_phasors(t, signal, f_one, f_two, f_lo, t_start, t_stop):
+    """IF phasors of the lower and upper tone and of the products below and above them."""
     plan = products(f_one, f_two, f_lo)
     if min(plan["im3"]) <= 0:
         raise MeasureError("a third-order product falls at or below DC")
-    tones = [amplitude(t, signal, f, t_start, t_stop) for f in plan["tones"]]
-    im3 = [amplitude(t, signal, f, t_start, t_stop) for f in plan["im3"]]
-    return min(tones), max(im3)
+    names = ("tone_low", "tone_high", "im3_low", "im3_high")
+    frequencies = plan["tones"] + plan["im3"]
+    return {name: phasor(t, signal, f, t_start, t_stop) for name, f in zip(names, frequencies)}
+
+
+def tone_amplitudes(t, signal, f_one, f_two, f_lo, t_start, t_stop):
+    """IF tones and products of one run, worst of each pair: the lower
+    fundamental and the higher product."""
+    found = tone_phasors(t, signal, f_one, f_two, f_lo, t_start, t_stop)
+    return (min(abs(found["tone_low"]), abs(found["tone_high"])),
+            max(abs(found["im3_low"]), abs(found["im3_high"])))
+
+
+def cubic_ratios(found):
+    """Each product over its tones, with the phase that an ideal cubic gives it removed.
+
+    y = b1 x + b3 x^3 gives (3/4) b3 / b1^3 for both, so a compressive stage
+    has negative real ratios.
+    """
+    low, high = found["tone_low"], found["tone_high"]
+    if abs(low) == 0 or abs(high) == 0:
+        raise MeasureError("a tone is missing, so its products have no reference")
+    ratio_low = (found["im3_low"] * np.exp(-1j * (2 * np.angle(low) - np.angle(high)))
+                 / (abs(low) ** 2 * abs(high)))
+    ratio_high = (found["im3_high"] * np.exp(-1j * (2 * np.angle(high) - np.angle(low)))
+                  / (abs(high) ** 2 * abs(low)))
+    return complex(ratio_low), complex(ratio_high)
 
 
 def intercept_dbm(levels_dbm, fundamental, im3):

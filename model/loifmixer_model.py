@@ -140,43 +140,55 @@ def odd_fit(x, y):
     return float(c1), float(c3)
 
 
-def compression_fit(amplitudes, transfers):
-    """b1 and b3 of v = b1 i + b3 i^3 from the fundamental transfer at several amplitudes.
-
-    A cubic gives a fundamental transfer of b1 + (3/4) b3 I^2 at amplitude I.
-    """
-    amplitudes = np.asarray(amplitudes, dtype=float)
-    transfers = np.asarray(transfers, dtype=float)
-    if amplitudes.size < 2 or amplitudes.size != transfers.size:
-        raise ModelError("compression fit needs two or more amplitudes")
-    if len(set(amplitudes)) != amplitudes.size:
-        raise ModelError("compression fit needs distinct amplitudes")
-    basis = np.column_stack([np.ones_like(amplitudes), 0.75 * amplitudes**2])
-    b1, b3 = np.linalg.lstsq(basis, transfers, rcond=None)[0]
-    return float(b1), float(b3)
-
-
-def cascade_cubic(a1, a3, b1, b3):
-    """c1 and c3 of y = b(a(x)) with a(x) = a1 x + a3 x^3 and b(u) = b1 u + b3 u^3."""
-    return a1 * b1, b1 * a3 + b3 * a1**3
-
-
-def iip3_amplitude(c1, c3):
-    """Input amplitude where the extrapolated third-order product meets the fundamental."""
-    if c3 == 0 or c1 == 0:
-        raise ModelError("IIP3 needs non-zero first and third-order coefficients")
-    return float(np.sqrt(4 / 3 * abs(c1 / c3)))
-
-
 def available_dbm(emf_amplitude, source_ohm=100.0):
     """Available power of a differential EMF amplitude from source_ohm."""
     return float(10 * np.log10(emf_amplitude**2 / (8 * source_ohm) / 1e-3))
 
 
-def iip3_dbm(gm1, gm3, b1, b3, gate_over_source):
+@dataclass(frozen=True)
+class ThirdOrder:
+    """Two-tone third order of the cascade from the gates to the IF.
+
+    gm1, gm3         transconductor, i = gm1 v + gm3 v^3 (DC sweep)
+    gain_low         gate to IF gain at the lower IF tone
+    gain_high        gate to IF gain at the upper IF tone
+    ratio_low        quad side's lower product over its tones,
+                     P / (|F_low|^2 |F_high|), phase taken from 2 phi_low - phi_high
+    ratio_high       the same for the upper product, from 2 phi_high - phi_low
+
+    An ideal cubic y = b1 x + b3 x^3 gives both ratios as (3/4) b3 / b1^3, so
+    a compressive quad side has negative real ratios. The quad side's ratios
+    come from a two-tone test current, which carries the beat of the tones
+    into the quad's mean current, the load and the common-mode loop.
+    """
+
+    gm1: float
+    gm3: float
+    gain_low: float
+    gain_high: float
+    ratio_low: complex
+    ratio_high: complex
+
+    def products(self, gate_amplitude):
+        """Output tones and products for equal tones of gate_amplitude."""
+        v = gate_amplitude
+        tone_low, tone_high = self.gain_low * v, self.gain_high * v
+        transconductor = 0.75 * (self.gm3 / self.gm1) * v**2
+        low = abs(transconductor * tone_low + self.ratio_low * tone_low**2 * tone_high)
+        high = abs(transconductor * tone_high + self.ratio_high * tone_high**2 * tone_low)
+        return (tone_low, tone_high), (low, high)
+
+    def iip3_gate(self):
+        """Gate amplitude of the intercept, weaker tone against stronger product."""
+        tones, products = self.products(1.0)
+        if min(tones) <= 0 or max(products) <= 0:
+            raise ModelError("third order needs non-zero gains and products")
+        return float(np.sqrt(min(tones) / max(products)))
+
+
+def iip3_dbm(third_order, gate_over_source):
     """IIP3 in available dBm, with gate over source EMF as the input reference."""
-    c1, c3 = cascade_cubic(gm1, gm3, b1, b3)
-    return available_dbm(iip3_amplitude(c1, c3) / gate_over_source)
+    return available_dbm(third_order.iip3_gate() / gate_over_source)
 
 
 # ------------------------------------------------------------------

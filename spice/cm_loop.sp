@@ -25,4 +25,11 @@ XMPBO   dc  db  vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 XMNC    dc  dc  vss vss sg13_lv_nmos w=3u l=1u ng=4
 XMNO    vb_lo dc vss vss sg13_lv_nmos w=3u l=1u ng=4
 
+* loop compensation, 4 pF on the dominant pole
+* A 20 MHz beat of two RF tones moves the quad's mean current, and a fast
+* loop answered it through the quad gates. This cap keeps the loop gain
+* under one at the beat, and still lets the loop recover from the LO start
+* within the 100 ns start-up wait at ss_cold.
+XCC     vb_lo vss cap_cmim w=51.6u l=51.6u
+
 .ends cm_loop

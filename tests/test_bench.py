@@ -108,11 +108,12 @@ def loop_table(path, second_pole):
                        "loop_im": loop_gain.imag})
 
 
-def step_table(path):
-    t = np.linspace(0, 80e-9, 8001)
+def step_table(path, vb_lo=0.25, vdsat_low=0.1, vdsat_high=-0.15):
+    t = np.linspace(0, 165e-9, 16501)
     after = np.clip(t - 5e-9, 0, None)
     cm = 0.76 - 0.1 * after / 2e-9 * np.exp(1 - after / 2e-9)
-    write_table(path, {"time": t, "cm": cm, "vb_lo": 0.25 + 0 * t})
+    write_table(path, {"time": t, "cm": cm, "vb_lo": vb_lo + 0 * t, "v(vdd)": 1.2 + 0 * t,
+                       "vdsat_low": vdsat_low + 0 * t, "vdsat_high": vdsat_high + 0 * t})
 
 
 def split_table(path, split):
@@ -138,6 +139,19 @@ def test_worst_margin_in_any_state(tmp_path, poles, worst):
     assert figures["phase_margin_deg"] == figures[f"phase_margin_{worst}_deg"]
     assert max(margins) - min(margins) > 30
     assert figures["vb_lo_v"] == pytest.approx(0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("vb_lo, expected_mv", [(0.25, 150.0), (0.9, 150.0), (0.5, 400.0)])
+def test_ota_margin_to_the_nearer_end(tmp_path, vb_lo, expected_mv):
+    loop_folder(tmp_path, (3e7, 1e8, 4e6))
+    step_table(tmp_path / "cmfb_step.dat", vb_lo=vb_lo)
+    assert bench.cmfb_figures(tmp_path)["ota_margin_mv"] == pytest.approx(expected_mv, abs=1e-3)
+
+
+def test_ota_output_in_triode_gives_a_negative_margin(tmp_path):
+    loop_folder(tmp_path, (3e7, 1e8, 4e6))
+    step_table(tmp_path / "cmfb_step.dat", vb_lo=0.18, vdsat_low=0.2)
+    assert bench.cmfb_figures(tmp_path)["ota_margin_mv"] == pytest.approx(-20.0, abs=1e-3)
 
 
 def test_margin_value_of_one_state(tmp_path):

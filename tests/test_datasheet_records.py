@@ -33,7 +33,7 @@ def test_cal_sequence_slots_and_code(tmp_path):
 
 
 def test_spectrum_line_on_its_bin(tmp_path):
-    t = np.linspace(0, 120e-9, 24001)
+    t = np.linspace(0, 200e-9, 40001)
     if_p = 0.8 + 0.05 * np.sin(2 * np.pi * 20e6 * t)
     columns = {"time": t, "v(if_p)": if_p, "v(if_n)": 1.6 - if_p, "v(rf_p)": 0 * t, "v(rf_n)": 0 * t}
     write_table(tmp_path / "main.dat", columns)

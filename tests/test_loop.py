@@ -69,3 +69,18 @@ def test_no_excursion_fails():
     t = np.linspace(0, 100e-9, 1001)
     with pytest.raises(MeasureError):
         settling_error_pct(t, 0.78 + 0 * t, 5e-9, 25e-9, 60e-9, 100e-9)
+
+
+def test_swing_margin_takes_the_nearer_end():
+    from measure.loop import swing_margin
+    assert swing_margin(0.3, 1.2, 0.1, 0.2) == pytest.approx(0.2)
+    assert swing_margin(0.9, 1.2, 0.2, 0.1) == pytest.approx(0.2)
+    assert swing_margin(0.15, 1.2, 0.2, 0.1) == pytest.approx(-0.05)
+
+
+def test_swing_margin_refuses_garbled_levels():
+    from measure.loop import swing_margin
+    with pytest.raises(MeasureError):
+        swing_margin(0.3, 1.2, 0.0, 0.2)
+    with pytest.raises(MeasureError):
+        swing_margin(1.5, 1.2, 0.1, 0.1)

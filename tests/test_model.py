@@ -4,9 +4,9 @@
 import numpy as np
 import pytest
 
-from model.loifmixer_model import (GainChain, ModelError, TrimDac, available_dbm, cascade_cubic,
-                                   compression_fit, gain_error_db, iip3_amplitude, iip3_dbm,
-                                   odd_fit, offset_yield_pct, sar_search, supply_rejection_db)
+from model.loifmixer_model import (GainChain, ModelError, ThirdOrder, TrimDac, available_dbm,
+                                   gain_error_db, iip3_dbm, odd_fit, offset_yield_pct, sar_search,
+                                   supply_rejection_db)
 
 
 def test_dac_sign_low_raises_if_p():
@@ -52,43 +52,60 @@ def test_unread_gain_fails():
 # ------------------------------------------------------------------
 # Third order
 # ------------------------------------------------------------------
-def test_known_cubic_gives_known_iip3():
-    # y = x - x^3 / 3 meets its IM3 at amplitude 2
+def test_odd_fit_recovers_a_cubic():
     x = np.linspace(-0.15, 0.15, 31)
     c1, c3 = odd_fit(x, x - x**3 / 3)
     assert c1 == pytest.approx(1.0, rel=1e-6)
     assert c3 == pytest.approx(-1 / 3, rel=1e-6)
-    assert iip3_amplitude(c1, c3) == pytest.approx(2.0, rel=1e-6)
+
+
+def third_order(gm3=0.0, ratio_low=0.0, ratio_high=0.0, gain=1.0):
+    return ThirdOrder(gm1=1.0, gm3=gm3, gain_low=gain, gain_high=gain,
+                      ratio_low=ratio_low, ratio_high=ratio_high)
+
+
+def test_transconductor_cubic_gives_its_intercept():
+    # y = x - x^3 / 3 meets its IM3 at amplitude 2
+    assert third_order(gm3=-1 / 3).iip3_gate() == pytest.approx(2.0, rel=1e-9)
+
+
+def test_quad_ratio_is_referred_through_the_gain():
+    # b1 = 1, b3 = -1/3 gives the ratio (3/4) b3 / b1^3 = -0.25
+    assert third_order(ratio_low=-0.25, ratio_high=-0.25).iip3_gate() == pytest.approx(2.0)
+    # twice the gain ahead of the same quad side halves the intercept at the gate
+    doubled = third_order(ratio_low=-0.25, ratio_high=-0.25, gain=2.0)
+    assert doubled.iip3_gate() == pytest.approx(1.0, rel=1e-9)
+
+
+def test_both_third_orders_add_with_their_signs():
+    same = third_order(gm3=-1 / 3, ratio_low=-0.25, ratio_high=-0.25)
+    assert same.iip3_gate() == pytest.approx(np.sqrt(2.0))
+    opposed = third_order(gm3=-1 / 3, ratio_low=0.25 + 0.05j, ratio_high=0.25 + 0.05j)
+    assert opposed.iip3_gate() == pytest.approx(np.sqrt(1 / 0.05))
+
+
+def test_stronger_product_sets_the_intercept_in_both_orders():
+    one = third_order(ratio_low=-0.25, ratio_high=-1.0).iip3_gate()
+    other = third_order(ratio_low=-1.0, ratio_high=-0.25).iip3_gate()
+    assert one == pytest.approx(1.0) and other == pytest.approx(1.0)
 
 
 def test_iip3_in_available_dbm_from_100_ohm():
     # 0.8944 V differential EMF is 0 dBm from 100 ohm
     assert available_dbm(0.894427) == pytest.approx(0.0, abs=1e-4)
     # gate at half the EMF: the source needs twice the amplitude, 6 dB more
-    plain = iip3_dbm(1.0, -1 / 3, 1.0, 0.0, gate_over_source=1.0)
-    halved = iip3_dbm(1.0, -1 / 3, 1.0, 0.0, gate_over_source=0.5)
+    plain = iip3_dbm(third_order(gm3=-1 / 3), gate_over_source=1.0)
+    halved = iip3_dbm(third_order(gm3=-1 / 3), gate_over_source=0.5)
     assert halved - plain == pytest.approx(6.0206, abs=1e-3)
-
-
-def test_compression_fit_recovers_cubic():
-    b1, b3 = 400.0, -2e7
-    amplitudes = np.array([1e-4, 3e-4, 5e-4])
-    transfers = b1 + 0.75 * b3 * amplitudes**2
-    assert compression_fit(amplitudes, transfers) == pytest.approx((b1, b3), rel=1e-6)
-    assert compression_fit(amplitudes[::-1], transfers[::-1]) == pytest.approx((b1, b3), rel=1e-6)
-
-
-def test_cascade_adds_both_third_orders():
-    assert cascade_cubic(2.0, 0.5, 3.0, -1.0) == pytest.approx((6.0, 3.0 * 0.5 - 8.0))
 
 
 def test_garbled_block_results_fail():
     with pytest.raises(ModelError):
         odd_fit([0.0, 0.1], [0.0, 0.1])
     with pytest.raises(ModelError):
-        compression_fit([1e-4, 1e-4], [400.0, 400.0])
+        third_order().iip3_gate()
     with pytest.raises(ModelError):
-        iip3_amplitude(1.0, 0.0)
+        third_order(gm3=-1 / 3, gain=0.0).iip3_gate()
 
 
 # ------------------------------------------------------------------

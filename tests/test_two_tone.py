@@ -79,3 +79,31 @@ def test_level_tag_matches_the_printed_names():
     assert level_tag(-35.0) == "m35"
     assert level_tag(-27.5) == "m27.5"
     assert level_tag(3.0) == "p3"
+
+
+def phased_cubic(b1, b3, amplitude, phase_low, phase_high):
+    t = np.linspace(0, 120e-9, 24001)
+    x = amplitude * (np.cos(2 * np.pi * 40e6 * t + phase_low)
+                     + np.cos(2 * np.pi * 60e6 * t + phase_high))
+    return t, b1 * x + b3 * x**3
+
+
+def test_cubic_ratios_recover_the_cubic_with_its_sign():
+    from measure.two_tone import cubic_ratios, tone_phasors
+    b1, b3, amplitude = 2.0, -40.0, 1e-3
+    expected = 0.75 * b3 / b1**3
+    for phases in ((0.0, 0.0), (1.1, -2.3), (-2.3, 1.1)):
+        t, y = phased_cubic(b1, b3, amplitude, *phases)
+        low, high = cubic_ratios(tone_phasors(t, y, F_ONE, F_TWO, F_LO, *WINDOW))
+        assert low.real == pytest.approx(expected, rel=1e-3)
+        assert high.real == pytest.approx(expected, rel=1e-3)
+        assert abs(low.imag) < 1e-3 * abs(expected) and abs(high.imag) < 1e-3 * abs(expected)
+    t, y = phased_cubic(b1, -b3, amplitude, 0.4, 0.9)
+    low, _ = cubic_ratios(tone_phasors(t, y, F_ONE, F_TWO, F_LO, *WINDOW))
+    assert low.real == pytest.approx(-expected, rel=1e-3)
+
+
+def test_cubic_ratios_need_both_tones():
+    from measure.two_tone import cubic_ratios
+    with pytest.raises(MeasureError):
+        cubic_ratios({"tone_low": 0j, "tone_high": 1.0, "im3_low": 1e-3, "im3_high": 1e-3})
