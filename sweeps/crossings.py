@@ -3,7 +3,9 @@
 # crossings.py  shortest benches at the crossing corners
 # ------------------------------------------------------------------
 import argparse
+import re
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -14,7 +16,7 @@ CONFIG = "signoff/loifmixer.toml"
 WORK = ROOT / "build/crossings"
 RECORD = ROOT / "runs/crossings.csv"
 BENCHES = ("main", "cal", "trim", "cal_offset", "cmfb")
-SAMPLED = ("main", "cal")
+SAMPLES = 2
 
 # ------------------------------------------------------------------
 # Crossing corners
@@ -29,10 +31,42 @@ COLUMNS = ("bench", "crossing", "process", "vdd", "temp", "passives", "status", 
            "figures", "command")
 
 
-def configuration():
-    """The project configuration with the crossings added as corners, under build/."""
+def sampled_rows(text, benches):
+    """The [[spec]] rows of benches given SAMPLES mismatch samples where they have none.
+
+    The limits are left as they stand. The samples line goes under the
+    figure line, so the row keeps its place and its comments.
+    """
+    parts = re.split(r"(?m)^(?=\[)", text)
+    for index, part in enumerate(parts):
+        if not part.startswith("[[spec]]"):
+            continue
+        row = tomllib.loads(part.removeprefix("[[spec]]"))
+        if row["figure"].split(".")[0] in benches and "samples" not in row:
+            parts[index] = re.sub(r"(?m)^(figure\s*=.*\n)", rf"\1samples = {SAMPLES}\n", part,
+                                  count=1)
+    return "".join(parts)
+
+
+def configuration(benches=BENCHES):
+    """The project configuration under build/, every row of benches sampled and the crossings added.
+
+    Rows of the locked limits can be given samples only in a copy, so the
+    copy holds the limits file and the project file in one, and includes
+    neither.
+    """
+    project = (ROOT / CONFIG).read_text()
+    includes = re.findall(r'(?m)^include\s*=\s*"([^"]+)"\s*\n', project)
+    if len(includes) != 1:
+        raise MeasureError(f"{CONFIG}: expected one include line, found {len(includes)}")
+    limits = (ROOT / includes[0]).read_text()
+    body = re.sub(r'(?m)^include\s*=.*\n', "", project, count=1)
+
     lines = ["# written by sweeps/crossings.py, not part of the sign-off",
-             f'include = "{CONFIG}"']
+             f"# {includes[0]} and {CONFIG}, with {SAMPLES} samples on every row of "
+             + ", ".join(benches), "",
+             sampled_rows(limits, benches).rstrip("\n"), "",
+             sampled_rows(body, benches).rstrip("\n")]
     for name, process, vdd, temp, passives in CROSSINGS:
         lines += ["", "[[corner]]",
                   f'name    = "{name}"',
@@ -42,16 +76,23 @@ def configuration():
                   f'res     = "{passives}"',
                   f'cap     = "{passives}"',
                   f'hbt     = "{passives}"']
+    text = "\n".join(lines) + "\n"
+
+    unsampled = [row["name"] for row in tomllib.loads(text).get("spec", [])
+                 if row["figure"].split(".")[0] in benches and row.get("samples") != SAMPLES]
+    if unsampled:
+        raise MeasureError(f"rows left without {SAMPLES} samples: {', '.join(unsampled)}")
+
     path = WORK / "loifmixer.toml"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text(text)
     return path.relative_to(ROOT)
 
 
 def figure_logs(out, bench):
     """The logs that hold the bench's printed figures, one for each run folder."""
     name = "command.log" if bench == "main" else "post.log"
-    expected = 2 if bench in SAMPLED else 1
+    expected = SAMPLES
     found = sorted((out / "spec" / bench).glob(f"*/{name}"))
     if len(found) != expected:
         raise MeasureError(f"{out}: expected {expected} {name} for {bench}, found {len(found)}")
@@ -59,12 +100,14 @@ def figure_logs(out, bench):
 
 
 def joined_figures(logs):
-    """Figures of every run, with the sample folder's suffix when there are several."""
+    """Figures of every run, each with its sample number."""
     figures = {}
     for log in logs:
-        suffix = log.parent.name.rpartition("_sample_")[2] if len(logs) > 1 else ""
+        head, marker, sample = log.parent.name.rpartition("_sample_")
+        if not marker or not sample.isdigit():
+            raise MeasureError(f"{log.parent}: not a sample folder")
         for key, value in read_figures(log).items():
-            figures[f"{key}@{suffix}" if suffix else key] = value
+            figures[f"{key}@{sample}"] = value
     return figures
 
 
@@ -72,8 +115,7 @@ def run_one(config, bench, crossing):
     name, process, vdd, temp, passives = crossing
     out = WORK / "runs" / f"{bench}_{name}"
 
-    # signoff takes no single sample, so sampled benches run CI's two
-    arguments = [str(config), bench, "--corner", name, "-j", "1",
+    arguments = [str(config), bench, "--corner", name, "--samples", str(SAMPLES), "-j", "1",
                  "--out", str(out.relative_to(ROOT))]
     code, text = run_signoff(arguments, WORK / "logs" / f"{bench}_{name}.log")
     verdicts = row_verdicts(text)
@@ -112,15 +154,16 @@ def main(argv=None):
         "crossings_" + "_".join(benches) + ".csv")
 
     commit = commit_id()
-    config = configuration()
+    config = configuration(benches)
     jobs = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
     rows = [{"bench": bench, "crossing": crossing[0], "status": "not run"}
             for bench, crossing in jobs]
     header = ["written by: make crossings (python3 -m sweeps.crossings "
               f"{' '.join(benches)} --jobs {args.jobs})",
               f"commit: {commit}",
-              f"configuration: {config}, which adds the crossing corners to {CONFIG}",
-              "main and cal run mismatch samples 1 and 2 (figure@sample), the others one nominal run"]
+              f"configuration: {config}, {CONFIG} with the crossing corners added and "
+              f"{SAMPLES} samples on every row of the benches run",
+              f"every bench runs mismatch samples 1 to {SAMPLES} (figure@sample) and no nominal die"]
 
     # the record is rewritten as each run ends, so a stopped sweep still leaves one
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -2,11 +2,13 @@
 # test_sweeps.py  figures and verdicts of recorded sweeps
 # ------------------------------------------------------------------
 import csv
+import tomllib
 
 import pytest
 
 from measure.waveform import MeasureError
 from sweeps import crossings, mismatch
+from sweeps.record import ROOT as PROJECT_ROOT
 from sweeps.record import read_figures, row_verdicts, write_record
 
 SIM_OUTPUT = """cal ss_hot: cycles=6, residual_mv=2.1, offset_before_mv=1.2
@@ -60,18 +62,98 @@ def test_record_header_and_columns(tmp_path):
     assert rows[1]["value"] == "2"
 
 
-def test_crossing_configuration_holds_every_crossing(tmp_path, monkeypatch):
+LIMITS = """kind = "models"
+
+[[spec]]
+name    = "trim_span"
+figure  = "trim.span_mv"
+min     = 40
+unit    = "mV"
+
+[[spec]]
+name    = "residual_offset"
+figure  = "cal.residual_mv"
+max     = 10
+samples = 2
+"""
+
+PROJECT = """include = "signoff/test.limits.toml"
+
+[library]
+cells = ["trim_dac"]
+
+[[spec]]
+name   = "trim_headroom"
+figure = "trim.headroom_mv"
+min    = 50
+
+[[spec]]
+name   = "common_mode_settling"
+figure = "cmfb.cm_settle_pct"
+max    = 3
+"""
+
+
+def crossing_rows(tmp_path, monkeypatch, project=PROJECT, benches=("trim", "cal")):
     monkeypatch.setattr(crossings, "ROOT", tmp_path)
     monkeypatch.setattr(crossings, "WORK", tmp_path / "build/crossings")
-    crossings.configuration()
-    text = (tmp_path / "build/crossings/loifmixer.toml").read_text()
-    assert 'include = "signoff/loifmixer.toml"' in text
+    monkeypatch.setattr(crossings, "CONFIG", "signoff/test.toml")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/test.limits.toml").write_text(LIMITS)
+    (tmp_path / "signoff/test.toml").write_text(project)
+    path = tmp_path / crossings.configuration(benches)
+    return path.read_text(), {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+
+
+def test_crossing_configuration_holds_every_crossing(tmp_path, monkeypatch):
+    text, _ = crossing_rows(tmp_path, monkeypatch)
+    assert "include" not in text
     for name, process, vdd, temp, passives in crossings.CROSSINGS:
         block = text.split(f'name    = "{name}"', 1)[1].split("[[corner]]", 1)[0]
         assert f'process = "{process}"' in block
         assert f"vdd     = {vdd:.2f}" in block
         assert f"temp    = {temp}\n" in block
         assert block.count(f'"{passives}"') == 3
+
+
+def test_crossed_rows_get_samples_and_keep_their_limits(tmp_path, monkeypatch):
+    _, rows = crossing_rows(tmp_path, monkeypatch)
+    assert rows["trim_span"] == {"name": "trim_span", "figure": "trim.span_mv", "min": 40,
+                                 "unit": "mV", "samples": 2}
+    assert rows["trim_headroom"]["samples"] == 2 and rows["trim_headroom"]["min"] == 50
+    assert rows["residual_offset"]["samples"] == 2 and rows["residual_offset"]["max"] == 10
+    assert "samples" not in rows["common_mode_settling"]
+
+
+def test_project_rows_of_every_bench_get_samples(tmp_path, monkeypatch):
+    _, rows = crossing_rows(tmp_path, monkeypatch, benches=crossings.BENCHES)
+    assert rows["common_mode_settling"] == {"name": "common_mode_settling",
+                                            "figure": "cmfb.cm_settle_pct", "max": 3, "samples": 2}
+
+
+def test_project_without_its_limits_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="one include"):
+        crossing_rows(tmp_path, monkeypatch, project=PROJECT.split("\n", 1)[1])
+
+
+def test_every_row_of_the_project_is_sampled(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "WORK", tmp_path / "build/crossings")
+    original = {}
+    for name in ("loifmixer.toml", "loifmixer.limits.toml"):
+        text = (PROJECT_ROOT / "signoff" / name).read_text()
+        (tmp_path / "signoff").mkdir(exist_ok=True)
+        (tmp_path / "signoff" / name).write_text(text)
+        original.update({row["name"]: row for row in tomllib.loads(text).get("spec", [])})
+
+    path = tmp_path / crossings.configuration()
+    rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+    assert rows.keys() == original.keys()
+    for name, row in rows.items():
+        if row["figure"].split(".")[0] in crossings.BENCHES:
+            assert row.pop("samples") == 2
+            original[name].pop("samples", None)
+        assert row == original[name]
 
 
 def test_mismatch_sample_row(tmp_path, monkeypatch):
@@ -111,6 +193,26 @@ def test_crossing_with_a_missing_run_fails(tmp_path):
     (folder / "post.log").write_text("cycles = 6\n")
     with pytest.raises(MeasureError, match="expected 2"):
         crossings.figure_logs(tmp_path, "cal")
+
+
+def test_trim_crossing_reads_both_samples(tmp_path):
+    for sample, headroom in ((1, 43.1), (2, 61.0)):
+        folder = tmp_path / "spec/trim" / f"ss_cold_bcs_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"span_mv = 60\nheadroom_mv = {headroom}\n")
+    figures = crossings.joined_figures(crossings.figure_logs(tmp_path, "trim"))
+    assert figures == {"span_mv@1": 60, "headroom_mv@1": 43.1,
+                       "span_mv@2": 60, "headroom_mv@2": 61.0}
+
+
+def test_nominal_run_is_not_a_sample(tmp_path):
+    for name in ("ss_hot", "ss_hot_sample_1"):
+        folder = tmp_path / "spec/trim" / name
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("headroom_mv = 60\n")
+    logs = sorted((tmp_path / "spec/trim").glob("*/post.log"))
+    with pytest.raises(MeasureError, match="not a sample"):
+        crossings.joined_figures(logs)
 
 
 def test_main_figures_come_from_its_command_log(tmp_path):
