@@ -59,18 +59,19 @@ XMN     vbn    vbn  vss vss sg13_lv_nmos w=3u l=1u ng=4
 * DAC references, bypassed to vdd
 * ------------------------------------------------------------------
 * vbp is four cascoded copies of the DAC unit cell at 2.5 uA each, so the
-* reference source sits at the cells' 0.18 V source-drain. vbc is a diode of
-* the cascode's length, at twice the density of the cascodes so the cell
-* source keeps about 0.18 V.
-XMBPA   n1  vbp vdd vdd sg13_lv_pmos w=5u l=1u
-XMBPB   n1  vbp vdd vdd sg13_lv_pmos w=5u l=1u
-XMBPC   n1  vbp vdd vdd sg13_lv_pmos w=5u l=1u
-XMBPD   n1  vbp vdd vdd sg13_lv_pmos w=5u l=1u
-XMBCA   vbp vbc n1  vdd sg13_lv_pmos w=2u l=0.13u
-XMBCB   vbp vbc n1  vdd sg13_lv_pmos w=2u l=0.13u
-XMBCC   vbp vbc n1  vdd sg13_lv_pmos w=2u l=0.13u
-XMBCD   vbp vbc n1  vdd sg13_lv_pmos w=2u l=0.13u
-XMBVC   vbc vbc vdd vdd sg13_lv_pmos w=1u l=0.13u
+* reference source sits at the cells' source-drain voltage. vbc is a diode
+* of the cascode's length at twenty times the cascodes' current density, which
+* leaves 0.15 to 0.20 V across the cell source. A wider diode starves the
+* source and a narrower one wastes headroom (design notes 1.13).
+XMBPA   n1  vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+XMBPB   n1  vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+XMBPC   n1  vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+XMBPD   n1  vbp vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+XMBCA   vbp vbc n1  vdd sg13_lv_pmos w=3u  l=0.13u
+XMBCB   vbp vbc n1  vdd sg13_lv_pmos w=3u  l=0.13u
+XMBCC   vbp vbc n1  vdd sg13_lv_pmos w=3u  l=0.13u
+XMBCD   vbp vbc n1  vdd sg13_lv_pmos w=3u  l=0.13u
+XMBVC   vbc vbc vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 
 * sinks, 10 uA for vbp and 20 uA for vbc
 XMSPC   vbp vcn  nsp vss sg13_lv_nmos w=3u l=0.5u ng=4

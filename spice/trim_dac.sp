@@ -55,25 +55,28 @@ XDD  bitb gd vdd vss vbc dac_drive
 * Current cells
 * ==================================================================
 * One cell per bit, its devices n unit fingers wide, so each bit draws its
-* own mismatch at the area of n units. Unit source at gm/ID 15 (2.5 uA,
-* W 5 um L 1 um, 1.5 % sigma), held at about 0.18 V source-drain by the
-* cascode. Cascodes at gm/ID 20 with minimum L for a small gate charge.
-* The stack needs 0.21 to 0.22 V. Exactly one of the three cascodes
-* conducts, so the source stays in saturation at every code.
+* own mismatch at the area of n units. The unit source is two 5 um fingers
+* at L 1 um, deep enough in weak inversion to keep 1% of its current at
+* about 0.12 V source-drain. The cascodes are wide at minimum L, so they need
+* little drain-source voltage and carry a small gate charge. The stack needs
+* 0.19 to 0.21 V. Exactly one of the three cascodes conducts, so the source
+* stays in saturation at every code.
 
 .subckt dac_cell vdd vss vbp gp gn gd if_p if_n n=1
-XMS  x    vbp vdd vdd sg13_lv_pmos w={5u*n} l=1u    ng={n}
-XMCP if_p gp  x   vdd sg13_lv_pmos w={2u*n} l=0.13u ng={n}
-XMCN if_n gn  x   vdd sg13_lv_pmos w={2u*n} l=0.13u ng={n}
-XMCD vss  gd  x   vdd sg13_lv_pmos w={2u*n} l=0.13u ng={n}
+* source, 2.5 uA at gm/ID 18, 10 um2 for 1.3% sigma
+XMS  x    vbp vdd vdd sg13_lv_pmos w={10u*n} l=1u    ng={2*n}
+* cascodes, 3 um a unit at gm/ID 21
+XMCP if_p gp  x   vdd sg13_lv_pmos w={3u*n}  l=0.13u ng={n}
+XMCN if_n gn  x   vdd sg13_lv_pmos w={3u*n}  l=0.13u ng={n}
+XMCD vss  gd  x   vdd sg13_lv_pmos w={3u*n}  l=0.13u ng={n}
 .ends dac_cell
 
-* half cell at the unit current density
+* half cell, one finger of the unit source and half a unit cascode
 .subckt dac_half vdd vss vbp gp gn gd if_p if_n
-XMS  x    vbp vdd vdd sg13_lv_pmos w=2.4u l=1u
-XMCP if_p gp  x   vdd sg13_lv_pmos w=1u   l=0.13u
-XMCN if_n gn  x   vdd sg13_lv_pmos w=1u   l=0.13u
-XMCD vss  gd  x   vdd sg13_lv_pmos w=1u   l=0.13u
+XMS  x    vbp vdd vdd sg13_lv_pmos w=5u   l=1u
+XMCP if_p gp  x   vdd sg13_lv_pmos w=1.5u l=0.13u
+XMCN if_n gn  x   vdd sg13_lv_pmos w=1.5u l=0.13u
+XMCD vss  gd  x   vdd sg13_lv_pmos w=1.5u l=0.13u
 .ends dac_half
 
 * ==================================================================
