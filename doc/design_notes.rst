@@ -12,7 +12,7 @@ transistors at tt unless a corner or the extracted core is named.
 Sections 1.1 to 1.8 and 1.11 come from block testbenches (core with bias and
 common-mode loop, DAC into rppd loads, comparator with rppd sources) that
 were run during design and are not part of the repository, as is the
-Icarus smoke bench of section 2.1. Sections 1.9, 1.10 and 3.2 name the
+Icarus smoke bench of section 2.1. Sections 1.9, 1.10, 1.13 and 3.2 name the
 project bench that showed them, and section 3.1 a 20 ns transient of the whole
 circuit.
 
@@ -186,6 +186,94 @@ coils the schematic core crosses at 6.46 GHz and gives 14.5 dB at 5.5 GHz
 (runs/tank_schematic.csv), because the coils are tuned for the extracted
 core.
 
+1.13 Mismatch took 20 mV from the DAC headroom
+----------------------------------------------
+
+The trim bench ran one nominal die at each corner until its two project
+rows were given the two mismatch samples of the other benches. With them,
+the margin of the DAC stack at full code fell by up to 22 mV, and sample 1
+at ff_hot kept only 50.2 mV against the project's 50 mV. The design
+review's case DR24 gives 43.1 mV for the same design at ss, -40 C, 1.08 V
+with bcs passives.
+
+The headroom is the compliance knee of the fixture DAC less the highest IF
+voltage at the injecting node. Both terms were taken apart in the runs of
+sample 1 at tt. The knee moved by 0.7 mV and the IF peak by 0.2 mV, while
+the IF common-mode drop fell from 448.9 to 429.1 mV. Of that 19.8 mV,
+17.0 mV is the vcm_ref reference itself (444.6 against 427.6 mV below vdd)
+and 2.8 mV the offset of the common-mode loop. At ss_cold the drop of
+sample 1 fell by 21.8 mV and the knee moved by 1.0 mV. The loss therefore
+comes from the IF drop, which the DAC does not set, and the DAC stack was
+made to need less instead.
+
+The unit source was widened from 5 to 10 um at L 1 um (two 5 um fingers),
+which moves it from gm/ID 15 to 18, and the cascodes from 2 to 3 um a unit
+at minimum length. The vbc diode was widened from 1 to 1.2 um so that the
+source keeps 0.15 to 0.20 V. The half cell is now one finger of the unit
+source. A DC sweep of the fixture DAC alone (not part of the repository)
+over the diode width showed the optimum for each size, with the stack's
+need at full code in mV as in the table below. A wider diode starves the
+source. With the old cell a 2 um diode raised the need to 0.32 to 0.36 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - vdd less knee, fixture alone
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 5 um source, 2 um cascode, 1 um diode
+     - 225.6
+     - 217.4
+     - 240.9
+   * - 10 um source, 3 um cascode, 1.2 um diode
+     - 199.6
+     - 189.6
+     - 214.3
+
+The worst headroom of the two samples before and after the change is
+given below, in mV, from ``signoff sim signoff/loifmixer.toml trim
+--samples 2`` at each corner (before: commit 81dd4ad with the two rows
+sampled, after: commit 6d6a1d2) and from ``make crossings
+CROSSING_BENCHES=trim`` (runs/crossings_trim.csv, commit 6d6a1d2). The
+core is the extracted layout and the DAC, bias and loop are schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 78.1
+     - 105.2
+   * - ss_cold
+     - 107.7
+     - 136.5
+   * - ff_hot
+     - 50.2
+     - 77.9
+   * - ss, 85 C, 1.08 V, bcs
+     - not run
+     - 76.9
+   * - ff, -40 C, 1.32 V, wcs
+     - not run
+     - 123.5
+   * - ff, 85 C, 1.08 V, bcs
+     - not run
+     - 76.6
+   * - ss, -40 C, 1.08 V, bcs
+     - not run
+     - 71.7
+
+The worst sample is sample 1 everywhere. After the change the span is 52.7
+to 64.4 mV and the full-code supply rejection 40.0 to 47.3 dB over the
+corners and crossings. The cal_offset bench at ss_cold, nominal die
+(``--samples 0``), took 6 cycles for each sign and left 0.78 and 0.88 mV.
+The vcm_ref mismatch itself is left to the common-mode design.
+
 2. Logic
 ========
 
@@ -270,6 +358,15 @@ reltol 1e-3 the worst cal residual was 3.72 mV at ff_hot sample 1, against
 the other way. The comparator decides within its own offset, so either
 code is a correct trim, and the row's limit is 10 mV. That run took 1,537 s
 in all, with 987 s for the spec check of loifmixer.toml.
+
+3.4 A run deck rerun outside signoff found no device models
+-----------------------------------------------------------
+
+A trim deck copied from a ``signoff sim`` run folder and started with
+``ngspice -b`` warned "Unknown model type psp103va" on every MOS and then
+stopped with an empty netlist. The kit's compact models are loaded by the
+.spiceinit that signoff writes under the run's spice/ folder, not by the
+deck. Such a rerun must set SPICE_USERINIT_DIR to that folder.
 
 4. Drawn core
 =============
