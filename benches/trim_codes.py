@@ -12,13 +12,13 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from main import body  # noqa: E402
-from measure.bench import emit  # noqa: E402
+from measure.bench import START_UP, emit  # noqa: E402
 from measure.calibration import offset_mv  # noqa: E402
 from points import run_command, run_point  # noqa: E402
 
 CODES   = (-31, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 31)
-T_STOP  = 60e-9
-AVERAGE = (40e-9, 60e-9)
+T_STOP  = START_UP + 20e-9
+AVERAGE = (START_UP, T_STOP)
 WORKERS = 3
 
 

@@ -290,6 +290,26 @@ def heading(text, mark):
     return [text, mark * len(text), ""]
 
 
+TWO_TONE_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def two_tone_table():
+    """Two-tone and model IIP3 of each corner's record."""
+    table = []
+    for corner in TWO_TONE_CORNERS:
+        header, rows = read_record(RUNS / f"two_tone_{corner}.csv")
+        found = {row["item"]: row for row in rows}
+
+        def value(item):
+            row = found.get(item)
+            return row["value"] if row and row["value"] else "not measured"
+
+        table.append((corner, f"{value('as built: IIP3, two-tone')} dBm", f"{value('IIP3, model')} dBm",
+                      f"{value('IIP3, model less two-tone')} dB", value("as built: IM3 slope"),
+                      record_line(header)))
+    return table
+
+
 def record_line(header):
     return f"{header_value(header, 'command')} at commit {header_value(header, 'commit')}"
 
@@ -344,11 +364,12 @@ def main():
             f"(verdict SIGNOFF {core_run['verdict']}).", ""]
     out += rst_table(("Row", "Worst", "Unit", "Limit", "Where", "Netlist"), core_table) + [""]
 
-    header, rows = read_record(RUNS / "two_tone.csv")
-    out += ["The two-tone IIP3 of the extracted core at tt is a record outside the",
-            f"sign-off ({record_line(header)}).", ""]
-    out += rst_table(("Item", "Value", "Unit", "Note"),
-                     [(r["item"], r["value"] or r["verdict"], r["unit"], r["note"]) for r in rows]) + [""]
+    out += ["The two-tone IIP3 of the extracted core is a record outside the sign-off,",
+            "made at each corner with tones of -35, -30 and -25 dBm at 5.52 and 5.54 GHz.",
+            "The table sets it beside the model's IIP3 from the model bench at the same",
+            "corner. The model must agree within 1 dB.", ""]
+    out += rst_table(("Corner", "Two-tone", "Model", "Model less two-tone", "IM3 slope", "Record"),
+                     two_tone_table()) + [""]
 
     header, table = record_figures(spec)
     out += ["The curves of sections 6 to 8 come from one run of cal, main and trim_codes",

@@ -238,6 +238,9 @@ def two_tone_rows(folder, corner, held=False):
     """Two-tone record of one corner: the run as it stands and the model, or
     the run beside the same run with vb_lo held."""
     tone_text, tone_status = run_text(folder, "sim")
+    # signoff sums up only the first figures, so the bench's own output is read too
+    for log in sorted(Path(folder).glob("run/spec/*/*/command.log")):
+        tone_text += "\n" + log.read_text(errors="replace")
     tone = figures(tone_text)
     rows, measured = two_tone_variant_rows(tone, "", "as built")
     errors = run_errors(tone_text, tone_status, "two-tone run")
