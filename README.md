@@ -149,14 +149,17 @@ timing that the cal and main benches apply.
 
 | Requirement | Value |
 |---|---|
-| rst_n held low after VDD, iref and LO are valid | at least 100 ns |
+| rst_n held low after VDD, iref and LO are valid (start-up time) | at least 100 ns |
 | clk (50 MHz) running while rst_n is low | yes, the comparator fires through reset |
 | rst_n rising edge away from a falling clk edge | at least 1 ns, because offset_sar has no reset synchroniser |
 | Search length after reset release | 6 falling clk edges, done then stops the comparator clock |
 
-The hold covers the DAC bias nets, which start at VDD and are pulled down
-by their 10 uA and 20 uA sinks, and the common-mode loop, which recovers
-from the LO start within 20 ns. The code is held until the next reset.
+The hold is also the start-up time of the mixer. It covers the DAC bias
+nets, which start at VDD and are pulled down by their 10 uA and 20 uA sinks,
+and the common-mode loop, which is kept slow so that the quad gate bias
+does not follow the beat of two RF tones and takes up to about 80 ns to
+recover from the LO start (cmfb at ss_cold). Every bench reads its figures
+after this wait. The code is held until the next reset.
 
 ## 5. Commands
 
