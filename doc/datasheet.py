@@ -347,6 +347,10 @@ def main():
     out += ["The main bench drives RF at 5.50 GHz and -30 dBm and the LO at 5.48 GHz and",
             "0 dBm, both from 100 ohm differential sources, loads each IF node with",
             "200 fF, and puts a 10 mV, 30 MHz tone on VDD.", ""]
+    out += ["The start-up time is 100 ns from valid VDD, reference current and LO. The",
+            "common-mode loop recovers from the LO start within it, and reset must be",
+            "held low for at least that long. Every bench reads its figures after this",
+            "wait, and the main bench's RF arrives 20 ns before its 100 ns window.", ""]
 
     # results
     out += heading("4. Results", "-")

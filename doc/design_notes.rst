@@ -274,6 +274,68 @@ corners and crossings. The cal_offset bench at ss_cold, nominal die
 (``--samples 0``), took 6 cycles for each sign and left 0.78 and 0.88 mV.
 The vcm_ref mismatch itself is left to the common-mode design.
 
+1.14 The common-mode loop put the RF beat on the quad gates
+------------------------------------------------------------
+
+Two RF tones 20 MHz apart make the RF envelope beat at 20 MHz. The quad's
+sources sit at 0 V through the coils, so its mean current follows the
+envelope and moves the IF common mode. cm_loop, whose unity gain lay at 56 to
+63 MHz (cmfb at tt), answered through the quad gates, and the gain modulated
+at the beat put sidebands on exactly the IM3 frequencies (20 and 80 MHz). The
+two-tone runs of the extracted core gave -6.11 dBm at tt (runs/two_tone.csv,
+commit ad67416), -7.27 dBm at ss_cold and -4.91 dBm at ff_hot (the same bench
+run on commit a0cad6b), with vb_lo moving 11.8 mV at the beat at tt and
+-25 dBm a tone.
+
+The diagnostic deck benches/two_tone_held.sp holds vb_lo at the mean of the
+same run. On the final design the hold lifts the intercept at tt from -4.70
+to -3.68 dBm (runs/two_tone_held_tt.csv), and the IF common mode then moves
+31 mV at the beat at -25 dBm a tone. A scratch bench that also held the IF
+common mode with an ideal current, run once at -25 dBm a tone at tt and not
+part of the repository, moved the intercept from that level by a further 0.8
+dB only. Most of what is left comes from the quad's own response to the
+envelope, not from the loop, so an IIP3 of -3 dBm at every corner cannot be
+reached by the common-mode control alone.
+
+The fix puts the loop's dominant pole on vb_lo with a 4 pF cmim in
+cm_loop.sp, so that the loop gain at 20 MHz falls from about 2.8 to 0.7 to
+0.9. A slower loop takes longer to recover from the LO start, so every
+bench now reads its figures after a start-up wait of 100 ns from the LO
+start, the same as the reset hold of the calibration. The main bench's RF
+arrives 20 ns before its analysis window. Three sizes were run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Cap on vb_lo
+     - Loop at tt (cmfb)
+     - Recovery from LO start (cmfb)
+     - Two-tone (extracted core)
+   * - 5 pF
+     - unity 14 to 17 MHz, 75.7 deg
+     - ss_cold 4.2% left at 80 ns, 0.75% at 95 ns
+     - -4.17 dBm at tt, -5.39 dBm at ss_cold, -3.13 dBm at ff_hot, from
+       -25 dBm a tone alone
+   * - 8 pF
+     - unity 9.4 to 11 MHz, 79.6 deg
+     - tt still slewing at 85 ns
+     - not run
+   * - 4 pF (kept)
+     - unity 16 to 19 MHz, 73.7 deg
+     - ss_cold 0.57% left at 80 ns
+     - -4.70, -6.11 and -3.41 dBm at tt, ss_cold and ff_hot, fitted over
+       three levels
+
+The 5 pF and 8 pF rows come from runs made while sizing, and the 4 pF row's
+two-tone figures from `make two-tone CORNER=...` (runs/two_tone_tt.csv and
+its twins). 5 pF left too little of the 100 ns wait at ss_cold, and 8 pF
+would need a longer wait in every bench, which costs CI time for about
+0.3 dB more. The kept circuit gains 1.2 to 1.5 dB at every corner and misses
+the aim of -3 dBm, which stays in signoff/pending. The extra cmim is an
+instance ahead of the core in expansion order, so every mismatch sample of
+the core drew new numbers from this change on.
+
 2. Logic
 ========
 
@@ -526,16 +588,51 @@ transient, set by ``pwl()`` in a B-source. Past its last point the function
 extrapolates the last slope, so the third window ramped instead of holding.
 The table now ends with a flat point after the last window.
 
-5.4 The model's IIP3 reads high against the two-tone run
---------------------------------------------------------
+5.4 The model's IIP3 read 6.8 dB high against the two-tone run
+---------------------------------------------------------------
 
-The model gives +0.71 dBm at tt, from the DC sweep of the transconductor and
-the test-current transient of the split, whose transfer falls only 0.9% from
-0.1 to 0.5 mA a side. The two-tone run of the extracted core at tt
-(runs/two_tone.csv) gives -6.11 dBm, 6.8 dB lower, with an IM3 slope of 3.06
-over -35 to -25 dBm a tone. The model misses a third-order
-source of the circuit. Which one was not isolated here. The iip3 row is met
-on the model, and the gap stays in signoff/pending.
+The first model took the quad side's third order from a single-tone test
+current, whose transfer fell only 0.9% from 0.1 to 0.5 mA a side, and gave
++0.71 dBm at tt against -6.11 dBm from the two-tone run (runs/two_tone.csv).
+A single tone has a constant envelope, so the test could not show the beat
+of section 1.14. The quad side is now driven by a two-tone test current at
+the drains (benches/model/quad_two_tone.sp) at the drain current that the
+transconductor delivers at -30 dBm a tone, with the coils, the load and the
+common-mode loop in place. Both products are read with their phase against
+the tones, so the quad side's ratio keeps its sign and its phase at the
+beat, and the model adds it to the transconductor's cubic from the DC sweep.
+At tt the quad side alone gives -5.0 dBm and the transconductor alone
++5.8 dBm, because its cubic term is expansive at the drain voltage that the
+coils hold. The model now agrees with the two-tone record within 0.3 dB at
+the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Two-tone
+     - Model
+     - Model less two-tone
+     - IM3 slope
+   * - tt
+     - -4.70 dBm
+     - -4.87 dBm
+     - -0.17 dB
+     - 2.95
+   * - ss_cold
+     - -6.11 dBm
+     - -6.40 dBm
+     - -0.29 dB
+     - 2.86
+   * - ff_hot
+     - -3.41 dBm
+     - -3.41 dBm
+     - 0.00 dB
+     - 3.01
+
+The figures come from `make two-tone CORNER=tt`, `ss_cold` and `ff_hot` at
+commit 528d8d0 (extracted core and model bench at the same corner).
 
 6. Logic flow
 =============

@@ -228,3 +228,77 @@ that covers each one.
      - The core deck includes strongarm, trim_dac, bias_gen and cm_loop
        itself.
      - core in signoff/mixer_core.toml at every corner.
+
+4. Third order, search model, layout and headroom
+=================================================
+
+The drawn core, the model and the two-tone record were read and rerun at
+typical, and runs at the crossings with mismatch were read. Five more faults
+were shown, and the plan was fixed for each. The table gives the run that
+covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR15
+     - With two tones of -25 dBm at 5.52 and 5.54 GHz the quad's mean current
+       follows their 20 MHz beat, the IF common mode moves 11.2 mV and
+       cm_loop moves vb_lo 11.8 mV, which modulates the gain onto the IM3
+       frequencies. The two-tone IIP3 at tt was -6.1 dBm against the model's
+       +0.7 dBm, whose quad test had a constant envelope.
+     - high
+     - A 4 pF cmim on vb_lo keeps the loop gain under one at the beat, and
+       every bench reads its figures after a 100 ns start-up wait. The model
+       takes the quad side's third order from a two-tone test current at the
+       drains with the LO, coils, load and loop in place, at every corner.
+     - `make two-tone CORNER=tt`, `ss_cold` and `ff_hot` (runs/two_tone_tt.csv,
+       runs/two_tone_ss_cold.csv, runs/two_tone_ff_hot.csv), each with a
+       verdict row holding the model within 1 dB of the two-tone figure, and
+       `make two-tone-held CORNER=tt` (runs/two_tone_held_tt.csv). The
+       agreement is a record, not a sign-off row, because the two-tone run
+       is too long for CI. cmfb (phase_margin_deg, cm_settle_pct at 100 ns)
+       at every corner.
+   * - DR16
+     - The model's search turned the half cell on before the bit trials,
+       while the logic turns it on with done, so the yield row was computed
+       for a search that the logic does not run.
+     - medium
+     - sar_search follows the logic's sequence.
+     - tests/test_sar_model.py, which gives the RTL in Verilator and the model
+       the same offsets (0.3, 5.3, 5.7, 12.4, 30.2 and 40 LSB of both signs)
+       and compares sign, half and magnitude, and `make offset-yield`
+       (runs/offset_yield.csv).
+   * - DR17
+     - The quad rows had no end dummies, so the outer fingers saw open
+       diffusion, and the sign-off DRC does not check antennas.
+     - medium
+     - A tied-off dummy finger at each end of both quad rows, and the kit's
+       antenna deck run by `make layout-report`, which found 96 violations on
+       the transconductor gates, mended by TopMetal1 jumpers.
+     - lvs and drc of signoff/mixer_core.toml, and the antenna result in
+       runs/layout.csv (no violation).
+   * - DR18
+     - The datasheet's records kept the first mismatch sample, so a worse
+       second sample was printed better than the sign-off judged it.
+     - low
+     - Each datasheet row takes the worst of the samples and names its corner
+       and sample.
+     - doc/datasheet.py from runs/datasheet_figures.csv, with
+       tests/test_datasheet_records.py.
+   * - DR24
+     - trim ran one nominal die, and with the two mismatch samples the DAC
+       stack margin at full code fell to 43.1 mV at ss, -40 C, 1.08 V with
+       bcs passives, against 50 mV. The margin was lost to the IF drop, whose
+       reference vcm_ref moves about 17 mV with mismatch.
+     - medium
+     - The DAC's unit source and cascodes were widened, so the stack needs
+       about 26 mV less, and the trim rows run both samples.
+     - trim (headroom_mv, rejection_full_code_db with two samples) at every
+       corner, and `make crossings` with both samples for every bench
+       (runs/crossings.csv).

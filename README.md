@@ -44,9 +44,11 @@ fitted at each corner to block runs on the extracted core, and the logic
 rows from the offset search's own RTL bench and its routed netlist. Both
 configurations ended SIGNOFF PASS. The clean-clone run of `.ci/run` that
 made these tables took 1,537 s on 8 cores, with 987 s for the spec check of
-`signoff/loifmixer.toml` and 537 s for its three planted faults. Note that
-the model's IIP3 (+0.71 dBm at tt) reads 6.8 dB above the two-tone run of
-the extracted core (-6.11 dBm, runs/two_tone.csv), which is listed in
+`signoff/loifmixer.toml` and 537 s for its three planted faults. The
+model's IIP3 agrees within 0.3 dB with the two-tone runs of the extracted
+core at the three corners (-4.70, -6.11 and -3.41 dBm at tt, ss_cold and
+ff_hot, runs/two_tone_tt.csv and its twins), and the aim of -3 dBm at every
+corner is missed and listed in
 `signoff/pending`. The datasheet, doc/datasheet.rst, is generated from
 these tables and the records under runs/.
 
@@ -187,7 +189,8 @@ results under runs/, failures included.
 | `make tank SCHEMATIC=1` | the same on the schematic core | runs/tank_schematic.csv |
 | `make crossings` | main, cal, trim, cal_offset and cmfb at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs, ff 85 C 1.08 V bcs and ss -40 C 1.08 V bcs | runs/crossings.csv |
 | `make mismatch` | cal at tt and ss_cold over mismatch seeds 1 to 20 | runs/mismatch_cal.csv |
-| `make two-tone` | tones at 5.52 and 5.54 GHz at -35, -30 and -25 dBm on the extracted core at tt, and the model bench at tt | runs/two_tone.csv |
+| `make two-tone CORNER=C` | tones at 5.52 and 5.54 GHz at -35, -30 and -25 dBm on the extracted core at corner C, and the model bench at C | runs/two_tone_C.csv |
+| `make two-tone-held CORNER=C` | the same tones, each level also run with vb_lo held at the mean of its own run (diagnostic deck benches/two_tone_held.sp) | runs/two_tone_held_C.csv |
 | `make datasheet-records` | cal, main and the IF offset at 13 trim codes at tt, both mismatch samples, and the rows cal and main gave | runs/cal_sequence.csv, runs/main_spectrum.csv, runs/trim_codes.csv, runs/datasheet_figures.csv |
 | `make offset-yield` | the model bench at tt, ss_cold and ff_hot, three at once | runs/offset_yield.csv |
 | `make sar-bench` | the offset search's own Verilator bench and Icarus reset test | none |
