@@ -199,15 +199,17 @@ results under runs/, failures included.
 | `make results`, `make datasheet` | README results and doc/datasheet.rst with its plots, from runs/ | README.md, doc/datasheet.rst, doc/img/ |
 
 runs/crossings.csv comes from the design as it stands (extracted core,
-7 nH coils, commit 03479fd). Every crossing passed except cal_offset at
-ff, 85 C, 1.08 V, where both signs trimmed to 0.17 mV in 6 cycles but the
-sign-off's unit check refused to read a residual so far under the limit.
-The residual figures are now listed in as_printed, and
-runs/crossings_cal_offset.csv reruns the four cal_offset crossings on the
-same design (commit b2334a9, marked dirty by an uncommitted change to
-doc/results.py alone). All four pass with 6 cycles and residuals of 0.05
-to 0.93 mV. runs/mismatch_cal.csv was rerun on the extracted core with
-7 nH coils at reltol 1e-3 (commit 7740d54). Its 40 samples all took
+4 pF on vb_lo, widened DAC, commit 528d8d0), with mismatch samples 1 and 2
+for every bench. All 20 bench and crossing pairs pass. The lowest gain is
+12.5 dB (ss, 85 C, 1.08 V, bcs), the lowest DAC headroom 71.3 mV (ss,
+-40 C, bcs), the worst residual 3.23 mV (cal_offset at ff, -40 C), and the
+loop margin 61.0 to 79.4 degrees. At ff, 85 C, 1.08 V the OTA's output
+device sits 9 mV inside triode in sample 1 (ota_margin_mv), as at ff_hot,
+and the loop still settles and keeps 77 degrees. runs/crossings_trim.csv
+and runs/crossings_cal_offset.csv are earlier subsets on earlier designs.
+runs/mismatch_cal.csv comes from an earlier design too, before the slower
+loop and the wider DAC, and was not rerun. It ran on the extracted core
+with 7 nH coils at reltol 1e-3 (commit 7740d54). Its 40 samples all took
 6 cycles, with offsets before trim of up to 5.3 mV and a worst residual of
 4.09 mV (tt).
 
