@@ -463,6 +463,16 @@ stopped with an empty netlist. The kit's compact models are loaded by the
 .spiceinit that signoff writes under the run's spice/ folder, not by the
 deck. Such a rerun must set SPICE_USERINIT_DIR to that folder.
 
+3.5 A sampled project row ran at typical alone
+---------------------------------------------
+
+The two trim rows of signoff/loifmixer.toml (rejection_full_code and
+trim_headroom) were given two mismatch samples and no corners. In the
+clean-clone sign-off of commit 808d9a1 the sign-off ran them at tt alone,
+with both samples, so the headroom row there is 105.9 mV at tt and its
+corners went unjudged. Both rows now list the three corners, as the locked
+sampled rows do.
+
 4. Drawn core
 =============
 
