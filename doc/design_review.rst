@@ -194,10 +194,9 @@ that covers each one.
        gate over source, and the yield's sigmas come from several seeds.
      - model (iip3_dbm, cg_error_db, offset_yield_pct) at every corner, with
        the gm_replica_width fault aimed at iip3, and `make two-tone`
-       (runs/two_tone.csv) against the model's IIP3 at tt. The gain agrees
-       within 0.5 dB, but the model's IIP3 reads about 7 dB above the
-       two-tone run, so this fault is only partly closed (design notes 5.4,
-       signoff/pending).
+       (runs/two_tone.csv) against the model's IIP3 at tt. The model's IIP3
+       read about 7 dB above that run until the quad side's test became
+       two-tone (DR15), and it now agrees within 0.3 dB at the three corners.
    * - DR12
      - A literal mirror of the quad maps each switch onto a device that
        lo_quad.sp does not have, and the single 0.58 pF shunt puts its bottom

@@ -43,13 +43,11 @@ model rows (iip3, model_agreement, offset_yield) come from the Python model,
 fitted at each corner to block runs on the extracted core, and the logic
 rows from the offset search's own RTL bench and its routed netlist. Both
 configurations ended SIGNOFF PASS. The clean-clone run of `.ci/run` that
-made these tables took 2,572 s on 8 cores, with 1,789 s for the spec check
-of `signoff/loifmixer.toml` and 729 s for its three planted faults, while
-the crossings sweep ran beside it for about its first half. In that run the
-two trim rows with mismatch samples (rejection_full_code and trim_headroom)
-were judged at tt alone, because they named no corners. They now name all
-three, and the crossings record (section 5) and the trim runs of design
-notes 1.13 give their figures at the other corners. The
+made these tables took 2,330 s on 8 cores, with 1,525 s for the spec check
+of `signoff/loifmixer.toml` and 758 s for its three planted faults, which
+misses the 30-minute aim. The slower common-mode loop moved every analysis
+window to 100 to 200 ns, and the trim rows now run two mismatch samples at
+every corner. The
 model's IIP3 agrees within 0.3 dB with the two-tone runs of the extracted
 core at the three corners (-4.70, -6.11 and -3.41 dBm at tt, ss_cold and
 ff_hot, runs/two_tone_tt.csv and its twins), and the aim of -3 dBm at every
@@ -68,7 +66,7 @@ copy, were caught in that run.
 | quad_gate_crossed | a quad gate wired to the other LO phase in the layout | lvs of mixer_core.toml |
 
 <!-- results begin: written by doc/results.py -->
-Tables of the sign-off at commit 808d9a1934ac (.ci/run on a clean clone with an empty HOME), copied from runs/signoff/NAME/table.md.
+Tables of the sign-off at commit 6803e7c97785 (.ci/run on a clean clone with an empty HOME), copied from runs/signoff/NAME/table.md.
 
 `signoff run signoff/loifmixer.toml` ended SIGNOFF PASS.
 
@@ -92,8 +90,8 @@ Tables of the sign-off at commit 808d9a1934ac (.ci/run on a clean clone with an 
 | Violations after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Worst slack at the slow corner with 5% derate | at least 0 | 0.379 | ns | tt | 0.379 | 0.379 | met |
 | Worst slack at the fast corner with 5% derate | at least 0 | 0.132 | ns | tt | 0.132 | 0.132 | met |
-| Supply rejection at trim codes +31 and -31 | at least 30 | 46.832 | dB | tt sample 1 | 46.832 | 47.984 | met on the schematic |
-| DAC stack margin at full code over its compliance | at least 50 | 105.86 | mV | tt sample 1 | 105.86 | 128.47 | met on the schematic |
+| Supply rejection at trim codes +31 and -31 | at least 30 | 43.217 | dB | ss_cold sample 1 | 43.217 | 48.12 | met on the schematic |
+| DAC stack margin at full code over its compliance | at least 50 | 79.05 | mV | ff_hot sample 1 | 79.05 | 162.23 | met on the schematic |
 | IF common-mode error 100 ns after LO start, share of the excursion | at most 3 | 0.016559 | % | ss_cold | 0.001105 | 0.016559 | met on the schematic |
 | Clock cycles to done with +38 mV planted | at most 8 | 6 | cycles | tt | 6 | 6 | met on the schematic |
 | Clock cycles to done with -38 mV planted | at most 8 | 6 | cycles | tt | 6 | 6 | met on the schematic |

@@ -18,8 +18,8 @@
 | Violations after detailed routing | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Worst slack at the slow corner with 5% derate | at least 0 | 0.379 | ns | tt | 0.379 | 0.379 | met |
 | Worst slack at the fast corner with 5% derate | at least 0 | 0.132 | ns | tt | 0.132 | 0.132 | met |
-| Supply rejection at trim codes +31 and -31 | at least 30 | 46.832 | dB | tt sample 1 | 46.832 | 47.984 | met on the schematic |
-| DAC stack margin at full code over its compliance | at least 50 | 105.86 | mV | tt sample 1 | 105.86 | 128.47 | met on the schematic |
+| Supply rejection at trim codes +31 and -31 | at least 30 | 43.217 | dB | ss_cold sample 1 | 43.217 | 48.12 | met on the schematic |
+| DAC stack margin at full code over its compliance | at least 50 | 79.05 | mV | ff_hot sample 1 | 79.05 | 162.23 | met on the schematic |
 | IF common-mode error 100 ns after LO start, share of the excursion | at most 3 | 0.016559 | % | ss_cold | 0.001105 | 0.016559 | met on the schematic |
 | Clock cycles to done with +38 mV planted | at most 8 | 6 | cycles | tt | 6 | 6 | met on the schematic |
 | Clock cycles to done with -38 mV planted | at most 8 | 6 | cycles | tt | 6 | 6 | met on the schematic |
