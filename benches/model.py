@@ -18,13 +18,12 @@ import main as main_bench  # noqa: E402
 from measure.bench import F_IF, WINDOW, GAIN_VECTORS, check_stop, emit, gain_db  # noqa: E402
 from measure.noise import check_frozen, dsb_noise_figure_db  # noqa: E402
 from measure.spectrum import mean  # noqa: E402
-from measure.two_tone import cubic_ratios, half_amplitude, tone_phasors  # noqa: E402
+from measure.two_tone import F_LO, F_ONE, F_TWO, cubic_ratios, half_amplitude, tone_phasors  # noqa: E402
 from measure.waveform import MeasureError, read_table  # noqa: E402
 from model import loifmixer_model as model  # noqa: E402
 
 F_TONE = 30e6
 IF_DROP = 0.44
-F_ONE, F_TWO, F_LO = 5.52e9, 5.54e9, 5.48e9
 IF_LOW, IF_HIGH = F_ONE - F_LO, F_TWO - F_LO
 TEST_LEVEL_DBM = -30.0
 DECKS = ROOT / "benches/model"
@@ -147,9 +146,8 @@ def quad_test_figures(work, frozen, test_half):
                          *WINDOW)
 
     # the drain difference i_dp - i_dn is twice the current of a side
-    chain = model.GainChain(gate_over_pin=1.0, gm=1.0, split_commutation=1.0,
-                            r_if=frozen["r_if"], if_pole=frozen["if_pole"])
-    splits = [abs(found[name]) / (2 * test_half) / chain.if_load(f)
+    splits = [abs(found[name]) / (2 * test_half)
+              / model.single_pole_load(frozen["r_if"], frozen["if_pole"], f)
               for name, f in (("tone_low", IF_LOW), ("tone_high", IF_HIGH))]
     return float(np.mean(splits)), cubic_ratios(found)
 

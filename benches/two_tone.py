@@ -16,9 +16,9 @@ from main import body, write_spiceinit  # noqa: E402
 from measure.bench import GAIN_VECTORS, WINDOW, emit  # noqa: E402
 from measure.spectrum import amplitude, mean  # noqa: E402
 from points import run_command, run_point  # noqa: E402
-from measure.two_tone import LEVELS_DBM, half_amplitude, intercept_dbm, level_tag, tone_phasors  # noqa: E402
+from measure.two_tone import (F_LO, F_ONE, F_TWO, LEVELS_DBM, half_amplitude, intercept_dbm,  # noqa: E402
+                               level_tag, tone_phasors)
 
-F_ONE, F_TWO, F_LO = 5.52e9, 5.54e9, 5.48e9
 F_BEAT     = F_TWO - F_ONE
 WORKERS    = 3
 DECKS      = {"": "benches/two_tone.sp", "held_": "benches/two_tone_held.sp"}

@@ -6,6 +6,9 @@ import numpy as np
 from measure.spectrum import phasor
 from measure.waveform import MeasureError
 
+# tones of the two-tone record, LO below them
+F_ONE, F_TWO, F_LO = 5.52e9, 5.54e9, 5.48e9
+
 # available power a tone, low enough that the products rise at 3 dB/dB
 LEVELS_DBM = (-35.0, -30.0, -25.0)
 

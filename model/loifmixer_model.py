@@ -90,6 +90,11 @@ def offset_yield_pct(if_sigma_mv, comparator_sigma_mv, dac, bit_sigma, draws=100
 # ------------------------------------------------------------------
 # Conversion gain
 # ------------------------------------------------------------------
+def single_pole_load(r_if, if_pole, f_if):
+    """Magnitude of an IF load R with one pole."""
+    return r_if / np.sqrt(1 + (f_if / if_pole) ** 2)
+
+
 @dataclass(frozen=True)
 class GainChain:
     """Gain chain from the RF pins to the differential IF.
@@ -110,7 +115,7 @@ class GainChain:
     if_pole: float
 
     def if_load(self, f_if):
-        return self.r_if / np.sqrt(1 + (f_if / self.if_pole) ** 2)
+        return single_pole_load(self.r_if, self.if_pole, f_if)
 
     def gain(self, f_if):
         return self.gate_over_pin * self.gm * self.split_commutation * self.if_load(f_if)
