@@ -473,6 +473,16 @@ with both samples, so the headroom row there is 105.9 mV at tt and its
 corners went unjudged. Both rows now list the three corners, as the locked
 sampled rows do.
 
+3.6 The model bench ran past its time-out
+-----------------------------------------
+
+With the two-tone quad test and the 200 ns agreement run, the model bench
+took over 10 minutes at every corner when ``make offset-yield`` ran beside
+the crossings sweep and the two-tone records, and signoff stopped it, so
+that record first came out with an error at each corner. The bench
+time-outs of signoff/loifmixer.toml were raised to fit the longer windows
+(model 25, main 30, trim 25, noise 15 minutes), and the record was rerun.
+
 4. Drawn core
 =============
 
