@@ -36,9 +36,9 @@ Vm0   m0   0 0
 * ------------------------------------------------------------------
 * Broken loop copy
 * ------------------------------------------------------------------
+Xbias_a       vdd 0 a_iref a_vb_gm a_vcm_ref a_vbn a_vbp a_vbc bias_gen
 Xcomparator_a vdd 0 a_if_p a_if_n 0 vdd a_comp strongarm
 Xdac_a        vdd 0 a_if_p a_if_n 0 0 0 0 0 0 0 a_vbp a_vbc trim_dac
-Xbias_a       vdd 0 a_iref a_vb_gm a_vcm_ref a_vbn a_vbp a_vbc bias_gen
 Xcm_a         vdd 0 a_sense_p a_sense_n a_vcm_ref a_vbn a_vb_lo cm_loop
 Xcore_a       vdd 0 a_rf_p a_rf_n a_lo_p a_lo_n a_if_p a_if_n a_vb_gm a_vb_lo
 +             a_d_p a_d_n a_s_p a_s_n mixer_core
@@ -71,9 +71,9 @@ Ifreeze_p 0 xcore_a.xq_g_p DC {125u * freeze}
 Ifreeze_n xcore_a.xq_g_n 0 DC {125u * freeze}
 
 * saturation voltages of the OTA's two output devices, for its swing margin
-.save v(if_p) v(if_n) v(xdut.vb_lo) v(a_if_p) v(a_if_n) v(inject) v(vdd)
+.save v(if_p) v(if_n) v(xdut.xchannel.vb_lo) v(a_if_p) v(a_if_n) v(inject) v(vdd)
 + v(xcore_a.xq_g_p) v(xcore_a.xq_g_n)
-+ @n.xdut.xcm.xmno.nsg13_lv_nmos[vdss] @n.xdut.xcm.xmpao.nsg13_lv_pmos[vdss]
++ @n.xdut.xchannel.xcm.xmno.nsg13_lv_nmos[vdss] @n.xdut.xchannel.xcm.xmpao.nsg13_lv_pmos[vdss]
 
 .control
 set wr_singlescale
@@ -117,9 +117,9 @@ reset
 
 tran 10p 165n 0 10p
 let cm = (v(if_p) + v(if_n)) / 2
-let vb_lo = v(xdut.vb_lo)
-let vdsat_low = @n.xdut.xcm.xmno.nsg13_lv_nmos[vdss]
-let vdsat_high = @n.xdut.xcm.xmpao.nsg13_lv_pmos[vdss]
+let vb_lo = v(xdut.xchannel.vb_lo)
+let vdsat_low = @n.xdut.xchannel.xcm.xmno.nsg13_lv_nmos[vdss]
+let vdsat_high = @n.xdut.xchannel.xcm.xmpao.nsg13_lv_pmos[vdss]
 wrdata cmfb_step.dat cm vb_lo v(vdd) vdsat_low vdsat_high
 .endc
 .end

@@ -49,8 +49,8 @@ Rlo_n lo_src_n lo_n 50
 * The core is simulated from its extracted netlist, which is flat, so the
 * quad's gate nets are xq_g_p and xq_g_n. Each frozen state writes the gate
 * split, and the measurement refuses a state that did not freeze.
-Ifreeze_p 0 xdut.xcore.xq_g_p DC {125u * freeze}
-Ifreeze_n xdut.xcore.xq_g_n 0 DC {125u * freeze}
+Ifreeze_p 0 xdut.xchannel.xcore.xq_g_p DC {125u * freeze}
+Ifreeze_n xdut.xchannel.xcore.xq_g_n 0 DC {125u * freeze}
 
 
 .control
@@ -64,7 +64,7 @@ wrdata noise_gain.dat v(if_p) v(if_n) v(rf_src_p)
 alterparam freeze=1
 reset
 op
-let gate_split = v(xdut.xcore.xq_g_p) - v(xdut.xcore.xq_g_n)
+let gate_split = v(xdut.xchannel.xcore.xq_g_p) - v(xdut.xchannel.xcore.xq_g_n)
 wrdata noise_split_a.dat gate_split
 noise v(if_p, if_n) Vrf_p lin 1 5.50G 5.50G
 wrdata noise_rf_a.dat inoise_spectrum onoise_spectrum
@@ -74,7 +74,7 @@ wrdata noise_if_a.dat inoise_spectrum onoise_spectrum
 alterparam freeze=-1
 reset
 op
-let gate_split = v(xdut.xcore.xq_g_p) - v(xdut.xcore.xq_g_n)
+let gate_split = v(xdut.xchannel.xcore.xq_g_p) - v(xdut.xchannel.xcore.xq_g_n)
 wrdata noise_split_b.dat gate_split
 noise v(if_p, if_n) Vrf_p lin 1 5.50G 5.50G
 wrdata noise_rf_b.dat inoise_spectrum onoise_spectrum

@@ -2,9 +2,9 @@ loifmixer tank bench, admittance of the merged drain and source node
 * ------------------------------------------------------------------
 * tank_y.sp  tank admittance at code zero
 * ------------------------------------------------------------------
-* The top level of spice/loifmixer.sp is repeated here flat, in the same
-* instance order, because the tank nodes must be reachable from the deck.
-* Keep it in step with loifmixer.sp. The analog configuration lists
+* The top level of spice/loifmixer.sp and its channel are repeated here
+* flat, in the same instance order, because the tank nodes must be
+* reachable from the deck. Keep it in step with both files. The analog configuration lists
 * mixer_core alone, so the neighbouring blocks come in as schematics here.
 
 .include spice/strongarm.sp
@@ -16,9 +16,9 @@ loifmixer tank bench, admittance of the merged drain and source node
 Vdd  vdd 0 {vdd}
 Iref vdd iref DC 50u
 
+Xbias       vdd 0 iref vb_gm vcm_ref vbn vbp vbc bias_gen
 Xcomparator vdd 0 if_p if_n clk stop comp strongarm
 Xdac        vdd 0 if_p if_n sign half m0 m1 m2 m3 m4 vbp vbc trim_dac
-Xbias       vdd 0 iref vb_gm vcm_ref vbn vbp vbc bias_gen
 Xcm         vdd 0 if_p if_n vcm_ref vbn vb_lo cm_loop
 Xcore       vdd 0 rf_p rf_n lo_p lo_n if_p if_n vb_gm vb_lo d_p d_n s_p s_n mixer_core
 

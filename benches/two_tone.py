@@ -22,7 +22,7 @@ from measure.two_tone import (F_LO, F_ONE, F_TWO, LEVELS_DBM, half_amplitude, in
 F_BEAT     = F_TWO - F_ONE
 WORKERS    = 3
 DECKS      = {"": "benches/two_tone.sp", "held_": "benches/two_tone_held.sp"}
-BIAS       = {"": "v(xdut.vb_lo)", "held_": "v(vb_lo)"}
+BIAS       = {"": "v(xdut.xchannel.vb_lo)", "held_": "v(vb_lo)"}
 
 
 def run_level(work, level, variant, vb_hold=None):

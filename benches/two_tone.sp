@@ -54,13 +54,13 @@ Vlo_n lo_src_n 0 SIN(0 {-lo_half} {f_lo})
 Rlo_p lo_src_p lo_p 50
 Rlo_n lo_src_n lo_n 50
 
-.save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.vb_lo)
+.save v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.xchannel.vb_lo)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 5p 200n 0 5p
-wrdata two_tone.dat v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.vb_lo)
+wrdata two_tone.dat v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.xchannel.vb_lo)
 .endc
 .end

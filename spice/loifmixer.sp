@@ -1,27 +1,15 @@
 * ------------------------------------------------------------------
-* loifmixer.sp  top level, blocks and tank coils
+* loifmixer.sp  top level, bias generator and one channel
 * ------------------------------------------------------------------
-* Instance order is fixed. The kit draws mismatch instance by instance, so
-* the blocks that stay schematic come first and keep their draws when the
-* core is extracted.
+* The bias generator comes first, as in the I/Q pair, so the channel's
+* blocks draw their mismatch in the same order in both tops.
+
+.include spice/mixer_channel.sp
 
 .subckt loifmixer vdd vss rf_p rf_n lo_p lo_n if_p if_n iref clk stop comp
 + sign half m0 m1 m2 m3 m4
 
-Xcomparator vdd vss if_p if_n clk stop comp strongarm
-Xdac        vdd vss if_p if_n sign half m0 m1 m2 m3 m4 vbp vbc trim_dac
-Xbias       vdd vss iref vb_gm vcm_ref vbn vbp vbc bias_gen
-Xcm         vdd vss if_p if_n vcm_ref vbn vb_lo cm_loop
-Xcore       vdd vss rf_p rf_n lo_p lo_n if_p if_n vb_gm vb_lo d_p d_n s_p s_n mixer_core
-
-* tank coils, off core
-Xcoil_dp vdd d_p  tank_coil
-Xcoil_dn vdd d_n  tank_coil
-Xcoil_sp s_p vss  tank_coil
-Xcoil_sn s_n vss  tank_coil
-
-* wire loads, IF runs to comparator and DAC
-Xwire_ifp if_p vss cparasitic c=15f
-Xwire_ifn if_n vss cparasitic c=15f
-Xwire_clk clk  vss cparasitic c=10f
+Xbias    vdd vss iref vb_gm vcm_ref vbn vbp vbc bias_gen
+Xchannel vdd vss rf_p rf_n lo_p lo_n if_p if_n vb_gm vcm_ref vbn vbp vbc
++        clk stop comp sign half m0 m1 m2 m3 m4 mixer_channel
 .ends loifmixer

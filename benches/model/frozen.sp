@@ -15,10 +15,10 @@ Vlo_p    lo_src_p 0 0
 Vlo_n    lo_src_n 0 0
 Iif_p    0 if_p DC 0 AC {ac_if}
 Iif_n    if_n 0 DC 0 AC {ac_if}
-Itest_p  0 xdut.d_p DC 0 AC {ac_test}
-Itest_n  xdut.d_n 0 DC 0 AC {ac_test}
-Ifreeze_p 0 xdut.xcore.xq_g_p DC {125u * freeze}
-Ifreeze_n xdut.xcore.xq_g_n 0 DC {125u * freeze}
+Itest_p  0 xdut.xchannel.d_p DC 0 AC {ac_test}
+Itest_n  xdut.xchannel.d_n 0 DC 0 AC {ac_test}
+Ifreeze_p 0 xdut.xchannel.xcore.xq_g_p DC {125u * freeze}
+Ifreeze_n xdut.xchannel.xcore.xq_g_n 0 DC {125u * freeze}
 
 .control
 set wr_singlescale
@@ -29,15 +29,15 @@ option numdgt=9
 alterparam ac_rf=1
 reset
 op
-let gate_split = v(xdut.xcore.xq_g_p) - v(xdut.xcore.xq_g_n)
+let gate_split = v(xdut.xchannel.xcore.xq_g_p) - v(xdut.xchannel.xcore.xq_g_n)
 wrdata model_split_a.dat gate_split
 ac lin 1 5.50G 5.50G
-let gate = v(xdut.xcore.xgm_g_p) - v(xdut.xcore.xgm_g_n)
+let gate = v(xdut.xchannel.xcore.xgm_g_p) - v(xdut.xchannel.xcore.xgm_g_n)
 let pin = v(rf_p) - v(rf_n)
 let gate_over_pin = mag(gate / pin)
 let gate_over_source = mag(gate / (2 * v(rf_src_p)))
 let pin_over_source = mag(pin / (2 * v(rf_src_p)))
-let drain_over_pin = mag((v(xdut.d_p) - v(xdut.d_n)) / pin)
+let drain_over_pin = mag((v(xdut.xchannel.d_p) - v(xdut.xchannel.d_n)) / pin)
 wrdata model_gate.dat gate_over_pin gate_over_source pin_over_source drain_over_pin
 noise v(if_p, if_n) Vrf_p lin 1 5.50G 5.50G
 wrdata model_noise_rf_a.dat inoise_spectrum
@@ -49,7 +49,7 @@ alterparam ac_rf=0
 alterparam ac_test=1
 reset
 ac lin 1 5.50G 5.50G
-let z_drain = mag(v(xdut.d_p) - v(xdut.d_n)) / 2
+let z_drain = mag(v(xdut.xchannel.d_p) - v(xdut.xchannel.d_n)) / 2
 wrdata model_drain.dat z_drain
 
 * IF load and pole, differential current 2 A
@@ -74,7 +74,7 @@ alterparam ac_rf=1
 alterparam freeze=-1
 reset
 op
-let gate_split = v(xdut.xcore.xq_g_p) - v(xdut.xcore.xq_g_n)
+let gate_split = v(xdut.xchannel.xcore.xq_g_p) - v(xdut.xchannel.xcore.xq_g_n)
 wrdata model_split_b.dat gate_split
 noise v(if_p, if_n) Vrf_p lin 1 5.50G 5.50G
 wrdata model_noise_rf_b.dat inoise_spectrum

@@ -18,10 +18,10 @@ Vlo_p lo_src_p 0 SIN(0 {lo_half}  {f_lo})
 Vlo_n lo_src_n 0 SIN(0 {-lo_half} {f_lo})
 
 * test current, into d_p and out of d_n
-Ione_p 0 xdut.d_p SIN(0 {test_half} {f_one})
-Itwo_p 0 xdut.d_p SIN(0 {test_half} {f_two})
-Ione_n xdut.d_n 0 SIN(0 {test_half} {f_one})
-Itwo_n xdut.d_n 0 SIN(0 {test_half} {f_two})
+Ione_p 0 xdut.xchannel.d_p SIN(0 {test_half} {f_one})
+Itwo_p 0 xdut.xchannel.d_p SIN(0 {test_half} {f_two})
+Ione_n xdut.xchannel.d_n 0 SIN(0 {test_half} {f_one})
+Itwo_n xdut.xchannel.d_n 0 SIN(0 {test_half} {f_two})
 
 .save v(if_p) v(if_n)
 
