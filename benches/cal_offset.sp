@@ -14,7 +14,7 @@ loifmixer calibration bench, planted offsets of +38 mV and -38 mV
 .include benches/include/dut.inc
 .include benches/include/sar.inc
 
-.param t_valid=3n t_hold=100n
+.param t_valid=3n t_hold=20n
 .param t_release={t_valid + t_hold} lo_start={t_valid} rf_half=0
 .param r_if=690 plant_offset=38m plant_sign=1
 
@@ -33,12 +33,12 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-tran 10p 270n 0 10p
+tran 10p 190n 0 10p
 wrdata cal_plus.dat v(if_p) v(if_n) v(clk) v(rst_n) v(stop) v(vdd) v(sign) v(half) v(m4) v(m3) v(m2) v(m1) v(m0)
 
 alterparam plant_sign=-1
 reset
-tran 10p 270n 0 10p
+tran 10p 190n 0 10p
 wrdata cal_minus.dat v(if_p) v(if_n) v(clk) v(rst_n) v(stop) v(vdd) v(sign) v(half) v(m4) v(m3) v(m2) v(m1) v(m0)
 .endc
 .end

@@ -35,7 +35,7 @@ Vm0   m0   0 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5p 200n 0 5p
+tran 5p 120n 0 5p
 wrdata core.dat v(if_p) v(if_n) v(rf_p) v(rf_n)
 .endc
 .end

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure.bench import CAL_STOP, calibration_figures, emit, main_figures, trim_code  # noqa: E402
+from measure.bench import SEARCH_STOP, calibration_figures, emit, main_figures, trim_code  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
@@ -71,8 +71,10 @@ def main():
     write_spiceinit(work)
 
     # trim search on this sample
-    simulate(work, "search", "loifmixer main bench, trim search", body(ROOT / "benches/cal.sp"))
-    search = calibration_figures(work / "cal.dat", CAL_STOP)
+    # steady supply, LO start and the 20 ns start-up wait
+    search_deck = body(ROOT / "benches/cal.sp") + [".param supply_ramp=0 t_hold=20n"]
+    simulate(work, "search", "loifmixer main bench, trim search", search_deck)
+    search = calibration_figures(work / "cal.dat", SEARCH_STOP)
     code, sign, half = trim_code(work / "cal.dat")
     if search["cycles"] > 8 or not half:
         raise MeasureError(f"search did not finish: {search['cycles']} cycles, half {half}")

@@ -3,8 +3,8 @@ loifmixer main bench, measured run with the trim code as pins
 * main_run.sp  gain, supply rejection and power after trim
 * ------------------------------------------------------------------
 * benches/main.py appends the trim code as DC pin sources. The run starts
-* from the operating point without LO, so the analysis window opens after
-* the 100 ns start-up wait, 20 ns after the RF arrives.
+* from the operating point without LO, and the analysis window opens at
+* reset release, after the 20 ns start-up wait.
 
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
@@ -27,6 +27,6 @@ Vstop stop 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5p 200n 0 5p
+tran 5p 120n 0 5p
 wrdata main.dat v(if_p) v(if_n) v(rf_p) v(rf_n) v(vdd) i(vdd)
 .endc

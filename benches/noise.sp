@@ -13,9 +13,11 @@ loifmixer noise bench, DSB noise figure estimate from frozen LO states
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
 
+.include benches/include/reset.inc
+
 .param f_rf=5.50G f_lo=5.48G rf_half=14.142m lo_half=0.4472 freeze=0
 
-Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref clk stop comp
+Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref rst_n clk stop comp
 + sign half m0 m1 m2 m3 m4 loifmixer
 
 Xload_p if_p 0 cap_cmim w=11.5u l=11.5u
@@ -58,7 +60,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-tran 10p 200n 0 10p
+tran 10p 120n 0 10p
 wrdata noise_gain.dat v(if_p) v(if_n) v(rf_src_p)
 
 alterparam freeze=1

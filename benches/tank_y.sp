@@ -19,7 +19,7 @@ Iref vdd iref DC 50u
 Xbias       vdd 0 iref vb_gm vcm_ref vbn vbp vbc bias_gen
 Xcomparator vdd 0 if_p if_n clk stop comp strongarm
 Xdac        vdd 0 if_p if_n sign half m0 m1 m2 m3 m4 vbp vbc trim_dac
-Xcm         vdd 0 if_p if_n vcm_ref vbn vb_lo cm_loop
+Xcm         vdd 0 if_p if_n vcm_ref vbn rst_n vb_lo cm_loop
 Xcore       vdd 0 rf_p rf_n lo_p lo_n if_p if_n vb_gm vb_lo d_p d_n s_p s_n mixer_core
 
 Xcoil_dp vdd d_p tank_coil
@@ -40,6 +40,7 @@ Rlo_p lo_p 0 50
 Rlo_n lo_n 0 50
 
 * comparator held off, code zero
+Vrst  rst_n 0 {vdd}
 Vclk  clk  0 0
 Vstop stop 0 {vdd}
 Vsign sign 0 0

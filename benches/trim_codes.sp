@@ -34,7 +34,7 @@ Vm0   m0   0 {vdd * bit0}
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 10p 120n 0 10p
+tran 10p 40n 0 10p
 wrdata trim_code.dat v(if_p) v(if_n)
 .endc
 .end

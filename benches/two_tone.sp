@@ -6,7 +6,7 @@ loifmixer two-tone bench, IM3 at code zero
 * the neighbouring blocks as schematics itself. Tones at 5.52 and 5.54 GHz
 * with the LO at 5.48 GHz put the IF tones at 40 and 60 MHz and the
 * third-order products at 20 and 80 MHz, so the 100 ns window holds whole
-* periods of every product. The window opens after the 100 ns start-up
+* periods of every product. The window opens after the 20 ns start-up
 * wait of the common-mode loop.
 
 .include spice/strongarm.sp
@@ -16,10 +16,12 @@ loifmixer two-tone bench, IM3 at code zero
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
 
+.include benches/include/reset.inc
+
 .param tone_half=8m lo_half=0.4472
 .param f_one=5.52G f_two=5.54G f_lo=5.48G
 
-Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref clk stop comp
+Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref rst_n clk stop comp
 + sign half m0 m1 m2 m3 m4 loifmixer
 
 * IF loads, 200 fF each
@@ -60,7 +62,7 @@ Rlo_n lo_src_n lo_n 50
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5p 200n 0 5p
+tran 5p 120n 0 5p
 wrdata two_tone.dat v(if_p) v(if_n) v(rf_p) v(rf_n) v(xdut.xchannel.vb_lo)
 .endc
 .end

@@ -14,13 +14,15 @@ loifmixer two-tone bench, quad gate bias held
 .include spice/cm_loop.sp
 .include spice/tank_coil.sp
 
+.include benches/include/reset.inc
+
 .param tone_half=8m lo_half=0.4472 vb_hold=0.25
 .param f_one=5.52G f_two=5.54G f_lo=5.48G
 
 Xbias       vdd 0 iref vb_gm vcm_ref vbn vbp vbc bias_gen
 Xcomparator vdd 0 if_p if_n clk stop comp strongarm
 Xdac        vdd 0 if_p if_n 0 0 0 0 0 0 0 vbp vbc trim_dac
-Xcm         vdd 0 if_p if_n vcm_ref vbn ota_out cm_loop
+Xcm         vdd 0 if_p if_n vcm_ref vbn rst_n ota_out cm_loop
 Xcore       vdd 0 rf_p rf_n lo_p lo_n if_p if_n vb_gm vb_lo d_p d_n s_p s_n mixer_core
 Xcoil_dp    vdd d_p tank_coil
 Xcoil_dn    vdd d_n tank_coil
@@ -64,7 +66,7 @@ Rlo_n lo_src_n lo_n 50
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5p 200n 0 5p
+tran 5p 120n 0 5p
 wrdata two_tone.dat v(if_p) v(if_n) v(rf_p) v(rf_n) v(vb_lo)
 .endc
 .end

@@ -13,12 +13,16 @@ from measure.waveform import MeasureError, read_table
 
 CLOCK_PERIOD = 20e-9
 F_IF, F_RF, F_TONE = 20e6, 5.50e9, 30e6
-# The LO starts at 0 in every bench, and the common-mode loop needs the
-# start-up wait to recover before anything is read.
-START_UP = 100e-9
+# The LO starts at 0 in every bench and reset is released after the
+# start-up wait, when the common-mode loop has recovered.
+START_UP = 20e-9
 WINDOW = (START_UP, START_UP + 100e-9)
-CMFB_LO_START, CMFB_STOP = 5e-9, 165e-9
+CMFB_LO_START, CMFB_STOP = 5e-9, 85e-9
+# cal starts from power-up and holds reset for the bias generator's start-up
+# (100 ns); the main bench's search starts from a steady supply and holds it
+# for the 20 ns start-up wait after the LO start.
 CAL_STOP = 270e-9
+SEARCH_STOP = 190e-9
 
 
 def emit(name, value):
@@ -131,26 +135,30 @@ def run_core(folder):
     emit("cg_db", gain_db(table))
 
 
-LOOP_STATES = {"lo_off": "cmfb_ac.dat", "lo_a": "cmfb_ac_a.dat", "lo_b": "cmfb_ac_b.dat"}
+LOOP_STATES = {"lo_off": "cmfb_ac", "lo_a": "cmfb_ac_a", "lo_b": "cmfb_ac_b"}
+# running loop, and the fast loop while reset is held
+LOOP_MODES = {"running": "fast0", "reset": "fast1"}
 
 
-def check_frozen_states(folder, stem):
+def check_frozen_states(folder, stem, mode=None):
+    suffix = f"_{mode}" if mode else ""
     for state, sign in (("a", 1), ("b", -1)):
-        path = os.path.join(folder, f"{stem}_split_{state}.dat")
+        path = os.path.join(folder, f"{stem}_split_{state}{suffix}.dat")
         noise.check_frozen(read_table(path, required=("gate_split",))["gate_split"][0], sign)
 
 
 def cmfb_figures(folder):
-    check_frozen_states(folder, "cmfb")
     figures = {}
-    for state, name in LOOP_STATES.items():
-        path = os.path.join(folder, name)
-        ac = read_table(path, required=("frequency", "loop_re", "loop_im"))
-        try:
-            margin = loop.phase_margin_deg(ac["frequency"], ac["loop_re"] + 1j * ac["loop_im"])
-        except MeasureError as error:
-            raise MeasureError(f"{path}: {error}") from None
-        figures[f"phase_margin_{state}_deg"] = margin
+    for mode, suffix in LOOP_MODES.items():
+        check_frozen_states(folder, "cmfb", suffix)
+        for state, stem in LOOP_STATES.items():
+            path = os.path.join(folder, f"{stem}_{suffix}.dat")
+            ac = read_table(path, required=("frequency", "loop_re", "loop_im"))
+            try:
+                margin = loop.phase_margin_deg(ac["frequency"], ac["loop_re"] + 1j * ac["loop_im"])
+            except MeasureError as error:
+                raise MeasureError(f"{path}: {error}") from None
+            figures[f"phase_margin_{mode}_{state}_deg"] = margin
     figures["phase_margin_deg"] = min(figures.values())
 
     step_path = os.path.join(folder, "cmfb_step.dat")

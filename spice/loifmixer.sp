@@ -6,10 +6,10 @@
 
 .include spice/mixer_channel.sp
 
-.subckt loifmixer vdd vss rf_p rf_n lo_p lo_n if_p if_n iref clk stop comp
+.subckt loifmixer vdd vss rf_p rf_n lo_p lo_n if_p if_n iref rst_n clk stop comp
 + sign half m0 m1 m2 m3 m4
 
 Xbias    vdd vss iref vb_gm vcm_ref vbn vbp vbc bias_gen
 Xchannel vdd vss rf_p rf_n lo_p lo_n if_p if_n vb_gm vcm_ref vbn vbp vbc
-+        clk stop comp sign half m0 m1 m2 m3 m4 mixer_channel
++        rst_n clk stop comp sign half m0 m1 m2 m3 m4 mixer_channel
 .ends loifmixer

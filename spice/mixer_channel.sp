@@ -6,11 +6,11 @@
 * core is extracted.
 
 .subckt mixer_channel vdd vss rf_p rf_n lo_p lo_n if_p if_n vb_gm vcm_ref vbn
-+ vbp vbc clk stop comp sign half m0 m1 m2 m3 m4
++ vbp vbc rst_n clk stop comp sign half m0 m1 m2 m3 m4
 
 Xcomparator vdd vss if_p if_n clk stop comp strongarm
 Xdac        vdd vss if_p if_n sign half m0 m1 m2 m3 m4 vbp vbc trim_dac
-Xcm         vdd vss if_p if_n vcm_ref vbn vb_lo cm_loop
+Xcm         vdd vss if_p if_n vcm_ref vbn rst_n vb_lo cm_loop
 Xcore       vdd vss rf_p rf_n lo_p lo_n if_p if_n vb_gm vb_lo d_p d_n s_p s_n mixer_core
 
 * tank coils, off core

@@ -99,8 +99,13 @@ def test_missing_minus_run_fails(tmp_path, capsys):
 
 
 # ------------------------------------------------------------------
-# Common-mode loop at three LO states
+# Common-mode loop at three LO states, running and under reset
 # ------------------------------------------------------------------
+STATES = ("lo_off", "lo_a", "lo_b")
+STEMS = ("cmfb_ac", "cmfb_ac_a", "cmfb_ac_b")
+MODES = {"running": "fast0", "reset": "fast1"}
+
+
 def loop_table(path, second_pole):
     frequency = np.logspace(4, 10, 241)
     loop_gain = 1000 / ((1 + 1j * frequency / 1e4) * (1 + 1j * frequency / second_pole))
@@ -109,7 +114,7 @@ def loop_table(path, second_pole):
 
 
 def step_table(path, vb_lo=0.25, vdsat_low=0.1, vdsat_high=-0.15):
-    t = np.linspace(0, 165e-9, 16501)
+    t = np.linspace(0, 85e-9, 8501)
     after = np.clip(t - 5e-9, 0, None)
     cm = 0.76 - 0.1 * after / 2e-9 * np.exp(1 - after / 2e-9)
     write_table(path, {"time": t, "cm": cm, "vb_lo": vb_lo + 0 * t, "v(vdd)": 1.2 + 0 * t,
@@ -120,12 +125,13 @@ def split_table(path, split):
     write_table(path, {"scale": [0.0], "gate_split": [split]})
 
 
-def loop_folder(folder, poles, splits=(0.5, -0.5)):
-    for name, pole in zip(("cmfb_ac.dat", "cmfb_ac_a.dat", "cmfb_ac_b.dat"), poles):
-        loop_table(folder / name, pole)
+def loop_folder(folder, poles, reset_poles=(1e9, 1e9, 1e9), splits=(0.5, -0.5)):
+    for mode, mode_poles in (("fast0", poles), ("fast1", reset_poles)):
+        for stem, pole in zip(STEMS, mode_poles):
+            loop_table(folder / f"{stem}_{mode}.dat", pole)
+        split_table(folder / f"cmfb_split_a_{mode}.dat", splits[0])
+        split_table(folder / f"cmfb_split_b_{mode}.dat", splits[1])
     step_table(folder / "cmfb_step.dat")
-    split_table(folder / "cmfb_split_a.dat", splits[0])
-    split_table(folder / "cmfb_split_b.dat", splits[1])
 
 
 @pytest.mark.parametrize("poles, worst", [((3e7, 1e8, 4e6), "lo_b"),
@@ -134,11 +140,20 @@ def loop_folder(folder, poles, splits=(0.5, -0.5)):
 def test_worst_margin_in_any_state(tmp_path, poles, worst):
     loop_folder(tmp_path, poles)
     figures = bench.cmfb_figures(tmp_path)
-    margins = [figures[f"phase_margin_{state}_deg"] for state in ("lo_off", "lo_a", "lo_b")]
+    margins = [figures[f"phase_margin_{mode}_{state}_deg"] for mode in MODES for state in STATES]
     assert figures["phase_margin_deg"] == min(margins)
-    assert figures["phase_margin_deg"] == figures[f"phase_margin_{worst}_deg"]
+    assert figures["phase_margin_deg"] == figures[f"phase_margin_running_{worst}_deg"]
     assert max(margins) - min(margins) > 30
     assert figures["vb_lo_v"] == pytest.approx(0.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("running, reset, worst", [((1e9, 1e9, 1e9), (1e9, 4e6, 1e9), "reset_lo_a"),
+                                                   ((1e9, 4e6, 1e9), (1e9, 1e9, 1e9), "running_lo_a")])
+def test_worst_margin_in_either_mode(tmp_path, running, reset, worst):
+    loop_folder(tmp_path, running, reset)
+    figures = bench.cmfb_figures(tmp_path)
+    assert figures["phase_margin_deg"] == figures[f"phase_margin_{worst}_deg"]
+    assert figures["phase_margin_deg"] < 60
 
 
 @pytest.mark.parametrize("vb_lo, expected_mv", [(0.25, 150.0), (0.9, 150.0), (0.5, 400.0)])
@@ -160,36 +175,45 @@ def test_margin_value_of_one_state(tmp_path):
     crossing = 1e7 * np.sqrt((np.sqrt(5) - 1) / 2)
     expected = 180 - np.degrees(np.arctan(crossing / 1e4) + np.arctan(crossing / 1e7))
     figures = bench.cmfb_figures(tmp_path)
-    assert figures["phase_margin_lo_off_deg"] == pytest.approx(expected, abs=0.5)
-    assert figures["phase_margin_deg"] == figures["phase_margin_lo_off_deg"]
+    assert figures["phase_margin_running_lo_off_deg"] == pytest.approx(expected, abs=0.5)
+    assert figures["phase_margin_deg"] == figures["phase_margin_running_lo_off_deg"]
+
+
+def test_settling_read_at_the_start_up_wait(tmp_path):
+    # the step's error averaged over 1 ns from 5 + 20 ns, against its 0.1 V excursion
+    loop_folder(tmp_path, (3e7, 1e8, 4e6))
+    after = np.linspace(20e-9, 21e-9, 1001) / 2e-9
+    expected = 100 * np.mean(after * np.exp(1 - after))
+    assert bench.cmfb_figures(tmp_path)["cm_settle_pct"] == pytest.approx(expected, rel=0.02)
 
 
 def test_missing_frozen_state_fails(tmp_path):
     loop_folder(tmp_path, (3e7, 1e8, 4e6))
-    (tmp_path / "cmfb_ac_b.dat").unlink()
-    with pytest.raises(MeasureError, match="cmfb_ac_b.dat"):
+    (tmp_path / "cmfb_ac_b_fast1.dat").unlink()
+    with pytest.raises(MeasureError, match="cmfb_ac_b_fast1.dat"):
         bench.cmfb_figures(tmp_path)
 
 
 def test_frozen_state_without_crossing_fails(tmp_path):
     loop_folder(tmp_path, (3e7, 1e8, 4e6))
     frequency = np.logspace(4, 5, 41)
-    write_table(tmp_path / "cmfb_ac_a.dat", {"frequency": frequency,
-                                             "loop_re": 1000 + 0 * frequency,
-                                             "loop_im": 0 * frequency})
-    with pytest.raises(MeasureError, match="cmfb_ac_a.dat"):
+    write_table(tmp_path / "cmfb_ac_a_fast0.dat", {"frequency": frequency,
+                                                   "loop_re": 1000 + 0 * frequency,
+                                                   "loop_im": 0 * frequency})
+    with pytest.raises(MeasureError, match="cmfb_ac_a_fast0.dat"):
         bench.cmfb_figures(tmp_path)
 
 
 @pytest.mark.parametrize("splits", [(0.5, 0.5), (-0.5, -0.5), (0.0, -0.5), (0.5, 0.0)])
 def test_state_that_did_not_freeze_fails(tmp_path, splits):
-    loop_folder(tmp_path, (3e7, 1e8, 4e6), splits)
+    loop_folder(tmp_path, (3e7, 1e8, 4e6), splits=splits)
     with pytest.raises(MeasureError, match="did not freeze"):
         bench.cmfb_figures(tmp_path)
 
 
 def test_missing_gate_split_fails(tmp_path):
     loop_folder(tmp_path, (3e7, 1e8, 4e6))
-    (tmp_path / "cmfb_split_b.dat").unlink()
-    with pytest.raises(MeasureError, match="cmfb_split_b.dat"):
+    (tmp_path / "cmfb_split_b_fast0.dat").unlink()
+    with pytest.raises(MeasureError, match="cmfb_split_b_fast0.dat"):
         bench.cmfb_figures(tmp_path)
+

@@ -4,14 +4,16 @@
 * Sources are 50 ohm halves of a 100 ohm differential port. Amplitudes are
 * open-circuit peaks per half: 0 dBm available is 0.4472 V, -30 dBm is
 * 14.14 mV. The instance comes first so that every bench draws the same
-* mismatch sample for a given seed. The LO runs from the start, and the RF
-* arrives 20 ns before the analysis window, which opens after the 100 ns
-* start-up wait that the common-mode loop needs.
+* mismatch sample for a given seed. The LO and RF run from the start, and
+* the analysis window opens after the 20 ns start-up wait, when reset is
+* released.
 
-.param rf_half=0 lo_half=0.4472 lo_start=0 rf_start=80n
+.include benches/include/reset.inc
+
+.param rf_half=0 lo_half=0.4472 lo_start=0 rf_start=0
 .param f_rf=5.50G f_lo=5.48G
 
-Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref clk stop comp
+Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref rst_n clk stop comp
 + sign half m0 m1 m2 m3 m4 loifmixer
 
 * IF loads, 200 fF each

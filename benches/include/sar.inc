@@ -1,18 +1,12 @@
 * ------------------------------------------------------------------
-* sar.inc  offset search in d_cosim, clock and reset
+* sar.inc  offset search in d_cosim and its clock
 * ------------------------------------------------------------------
 * The search logic runs as its Verilator library. Bridges switch at half the
 * supply and every delay is set, because XSPICE defaults to 1 ns.
 
-.param t_release=100n
-
 * clock, 50 MHz
 Vclk clk_src 0 PULSE(0 {vdd} 0 50p 50p 9.95n 20n)
 Rclk clk_src clk 50
-
-* reset
-Vrst rst_src 0 PWL(0 0 {t_release} 0 {t_release + 50p} {vdd})
-Rrst rst_src rst_n 50
 
 * search logic
 Acapture [clk rst_n comp] [clk_d rst_d comp_d] sar_in

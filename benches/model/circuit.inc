@@ -2,12 +2,12 @@
 * circuit.inc  whole circuit at code zero for the model's block runs
 * ------------------------------------------------------------------
 * Leaf cells come from the sign-off netlist. Every deck that includes this
-* adds its own supply, RF and LO sources.
+* adds its own supply, RF, LO and reset sources.
 
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
 
-Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref clk stop comp
+Xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref rst_n clk stop comp
 + sign half m0 m1 m2 m3 m4 loifmixer
 Xload_p if_p 0 cap_cmim w=11.5u l=11.5u
 Xload_n if_n 0 cap_cmim w=11.5u l=11.5u

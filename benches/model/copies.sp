@@ -12,17 +12,18 @@ Vdd   vdd 0 {vdd}
 Vclk  clk 0 0
 Vstop stop 0 {vdd}
 Vzero zero 0 0
+Vrst  rst_n 0 {vdd}
 
-Xcopy0 vdd 0 zero zero zero zero if_p0 if_n0 iref0 clk stop comp0
+Xcopy0 vdd 0 zero zero zero zero if_p0 if_n0 iref0 rst_n clk stop comp0
 + zero zero zero zero zero zero zero loifmixer
 Iref0 vdd iref0 DC 50u
-Xcopy1 vdd 0 zero zero zero zero if_p1 if_n1 iref1 clk stop comp1
+Xcopy1 vdd 0 zero zero zero zero if_p1 if_n1 iref1 rst_n clk stop comp1
 + zero zero zero zero zero zero zero loifmixer
 Iref1 vdd iref1 DC 50u
-Xcopy2 vdd 0 zero zero zero zero if_p2 if_n2 iref2 clk stop comp2
+Xcopy2 vdd 0 zero zero zero zero if_p2 if_n2 iref2 rst_n clk stop comp2
 + zero zero zero zero zero zero zero loifmixer
 Iref2 vdd iref2 DC 50u
-Xcopy3 vdd 0 zero zero zero zero if_p3 if_n3 iref3 clk stop comp3
+Xcopy3 vdd 0 zero zero zero zero if_p3 if_n3 iref3 rst_n clk stop comp3
 + zero zero zero zero zero zero zero loifmixer
 Iref3 vdd iref3 DC 50u
 

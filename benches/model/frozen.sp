@@ -7,6 +7,8 @@ loifmixer model bench, frozen LO states, AC and noise
 
 .include benches/model/circuit.inc
 
+Vrst rst_n 0 {vdd}
+
 .param freeze=1 ac_rf=0 ac_if=0 ac_vdd=0 ac_test=0
 Vdd      vdd 0 DC {vdd} AC {ac_vdd}
 Vrf_p    rf_src_p 0 DC 0 AC {ac_rf}

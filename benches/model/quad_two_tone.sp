@@ -8,6 +8,7 @@ loifmixer model bench, two-tone test current at the transconductor drains
 * to the drain current that the transconductor delivers at the level used.
 
 .include benches/model/circuit.inc
+.include benches/include/reset.inc
 
 .param f_one=5.52G f_two=5.54G f_lo=5.48G lo_half=0.4472 test_half=0.1m
 
@@ -29,7 +30,7 @@ Itwo_n xdut.xchannel.d_n 0 SIN(0 {test_half} {f_two})
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-tran 5p 200n 0 5p
+tran 5p 120n 0 5p
 wrdata model_quad.dat v(if_p) v(if_n)
 .endc
 .end

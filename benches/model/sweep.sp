@@ -6,6 +6,8 @@ loifmixer model bench, transconductor DC sweep
 
 .include benches/model/circuit.inc
 
+Vrst rst_n 0 {vdd}
+
 Vdd   vdd 0 {vdd}
 Vrf_p rf_src_p 0 0
 Vrf_n rf_src_n 0 0
