@@ -47,8 +47,13 @@ def write_spiceinit(work):
     (work / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(work, name, title, deck_lines):
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+def simulate(work, name, title, deck_lines, header=None):
+    """Run a deck after the sign-off header and netlist.
+
+    header replaces $SIGNOFF_HEADER, so that runs side by side can each
+    name their own without touching the environment.
+    """
+    header = Path(header or os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines()
     deck = [title] + header + netlist + deck_lines + [".end"]
     (work / f"{name}.sp").write_text("\n".join(deck) + "\n")

@@ -6,6 +6,8 @@ import dataclasses
 import os
 import re
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +35,7 @@ COPIES = 4
 BISECTION_STEPS = 12
 BRACKET_MV = 20.0
 DRAWS = 1000
+RUNS_AT_ONCE = 4
 
 # ------------------------------------------------------------------
 # Decks
@@ -58,26 +61,73 @@ MISMATCH_LIBS = re.compile(r"^(\.lib\s+\S+corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s
                            re.IGNORECASE)
 
 
-def simulate_mismatch(work, name, lines):
-    """Run a deck with the corner's mismatch libraries, at the run's seed.
+def mismatch_header(work, header):
+    """The sign-off header with the corner's mismatch libraries, written once.
 
     The model rows run without samples, so the header that signoff writes has
     no mismatch. The spread decks switch it on themselves, because their
     separate instances are what gives the sigmas.
     """
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
-    switched = [MISMATCH_LIBS.sub(lambda found: found.group(1) + "_mismatch", line) for line in header]
+    lines = Path(header).read_text().splitlines()
+    switched = [MISMATCH_LIBS.sub(lambda found: found.group(1) + "_mismatch", line) for line in lines]
     if sum(line.endswith("_mismatch") for line in switched) < 5:
         raise MeasureError("header has no corner libraries to switch to mismatch")
     path = work / "header_mismatch.spice"
     path.write_text("\n".join(switched) + "\n")
+    return path
 
-    plain = os.environ["SIGNOFF_HEADER"]
-    os.environ["SIGNOFF_HEADER"] = str(path)
-    try:
-        main_bench.simulate(work, name, f"loifmixer model bench, {name}", lines)
-    finally:
-        os.environ["SIGNOFF_HEADER"] = plain
+
+def simulate(work, name, lines, header=None):
+    main_bench.simulate(work, name, f"loifmixer model bench, {name}", lines, header)
+
+
+# ------------------------------------------------------------------
+# Runs side by side
+# ------------------------------------------------------------------
+class NotRun(Exception):
+    pass
+
+
+def side_by_side(jobs, workers=RUNS_AT_ONCE):
+    """Results of (name, function) jobs run in threads, by name in the given order.
+
+    Jobs start in the order given. After a failure the jobs not yet started
+    are skipped, while those already running finish, because their ngspice
+    processes are not stopped. Every failure is then raised together.
+    """
+    names = [name for name, _ in jobs]
+    if len(set(names)) != len(names):
+        raise ValueError(f"job names repeat: {names}")
+    failed = threading.Event()
+
+    def guarded(job):
+        if failed.is_set():
+            raise NotRun("not run after a failure")
+        try:
+            return job()
+        except BaseException:
+            failed.set()
+            raise
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(guarded, job) for name, job in jobs}
+
+    results, failures = {}, []
+    for name, future in futures.items():
+        error = future.exception()
+        if error is None:
+            results[name] = future.result()
+        else:
+            failures.append(f"{name}: {describe(error)}")
+    if failures:
+        raise MeasureError("; ".join(failures))
+    return results
+
+
+def describe(error):
+    if isinstance(error, (MeasureError, model.ModelError, NotRun)):
+        return str(error)
+    return f"{type(error).__name__}: {error}"
 
 
 # ------------------------------------------------------------------
@@ -196,23 +246,23 @@ def first_column(path):
     return float(max(values))
 
 
-def comparator_offsets(work):
+def comparator_offsets(work, header):
     """Input offset of each comparator by bisection, in mV."""
     low = np.full(COMPARATORS, -BRACKET_MV)
     high = np.full(COMPARATORS, BRACKET_MV)
-    if np.any(decide(work, low)) or not np.all(decide(work, high)):
+    if np.any(decide(work, header, low)) or not np.all(decide(work, header, high)):
         raise MeasureError(f"a comparator offset lies outside +/-{BRACKET_MV} mV")
     for _ in range(BISECTION_STEPS):
         middle = (low + high) / 2
-        fired = decide(work, middle)
+        fired = decide(work, header, middle)
         high = np.where(fired, middle, high)
         low = np.where(fired, low, middle)
     return (low + high) / 2
 
 
-def decide(work, offsets_mv):
+def decide(work, header, offsets_mv):
     offsets = {f"offset{k}": offset for k, offset in enumerate(offsets_mv)}
-    simulate_mismatch(work, "model_comp", deck(DECKS / "comparator.sp", if_drop=IF_DROP, **offsets))
+    simulate(work, "model_comp", deck(DECKS / "comparator.sp", if_drop=IF_DROP, **offsets), header)
     path = work / "model_comp.dat"
     table = read_table(path, required=("time",) + tuple(f"v(comp{k})" for k in range(COMPARATORS)))
     check_stop(table, path, 48e-9)
@@ -229,28 +279,64 @@ def copies_offsets(work):
 
 
 # ------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------
+def agreement_gain(work):
+    """Conversion gain of the whole circuit at code zero, in dB."""
+    simulate(work, "model_core", deck(ROOT / "benches/core.sp"))
+    path = work / "core.dat"
+    table = read_table(path, required=GAIN_VECTORS)
+    check_stop(table, path, WINDOW[1])
+    return gain_db(table)
+
+
+def gain_chain_figures(work):
+    """Frozen-state figures, then the quad run that needs their test current."""
+    simulate(work, "model_frozen", deck(DECKS / "frozen.sp"))
+    frozen = frozen_figures(work)
+    test_half = test_current(frozen)
+    simulate(work, "model_quad", deck(DECKS / "quad_two_tone.sp", test_half=test_half))
+    return frozen, test_half, quad_test_figures(work, frozen, test_half)
+
+
+def sweep_run(work):
+    simulate(work, "model_sweep", deck(DECKS / "sweep.sp"))
+    return sweep_figures(work)
+
+
+def dac_run(work, header):
+    simulate(work, "model_dac", deck(DECKS / "dac.sp", if_drop=IF_DROP), header)
+    return dac_figures(work)
+
+
+def copies_run(work, header):
+    simulate(work, "model_copies", deck(DECKS / "copies.sp"), header)
+    return copies_offsets(work)
+
+
+# ------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     main_bench.write_spiceinit(work)
+    mismatch = mismatch_header(work, os.environ["SIGNOFF_HEADER"])
 
-    def run(name, lines):
-        main_bench.simulate(work, name, f"loifmixer model bench, {name}", lines)
-
-    # block runs
-    run("model_frozen", deck(DECKS / "frozen.sp"))
-    frozen = frozen_figures(work)
-    run("model_sweep", deck(DECKS / "sweep.sp"))
-    gm1, gm3 = sweep_figures(work)
-    test_half = test_current(frozen)
-    run("model_quad", deck(DECKS / "quad_two_tone.sp", test_half=test_half))
-    split, (ratio_low, ratio_high) = quad_test_figures(work, frozen, test_half)
-    simulate_mismatch(work, "model_dac", deck(DECKS / "dac.sp", if_drop=IF_DROP))
-    simulate_mismatch(work, "model_copies", deck(DECKS / "copies.sp"))
-    offsets = comparator_offsets(work)
-    dac = dac_figures(work)
-    copies = copies_offsets(work)
+    # block runs and agreement run, the longest first
+    runs = side_by_side([
+        ("agreement", lambda: agreement_gain(work)),
+        ("gain_chain", lambda: gain_chain_figures(work)),
+        ("comparators", lambda: comparator_offsets(work, mismatch)),
+        ("sweep", lambda: sweep_run(work)),
+        ("dac", lambda: dac_run(work, mismatch)),
+        ("copies", lambda: copies_run(work, mismatch)),
+    ])
+    circuit_cg = runs["agreement"]
+    frozen, test_half, (split, (ratio_low, ratio_high)) = runs["gain_chain"]
+    offsets = runs["comparators"]
+    gm1, gm3 = runs["sweep"]
+    dac = runs["dac"]
+    copies = runs["copies"]
 
     # fit
     chain = model.GainChain(gate_over_pin=frozen["gate_over_pin"], gm=frozen["gm_rf"],
@@ -276,13 +362,6 @@ def main():
                                           dac["supply_a_per_v"] * frozen["z_if_tone"])
     half_gain = 2 * chain.gain(F_IF) * frozen["pin_over_source"]
     nf = dsb_noise_figure_db(half_gain, frozen["noise_rf"], frozen["noise_if"])
-
-    # agreement run, whole circuit at code zero
-    run("model_core", deck(ROOT / "benches/core.sp"))
-    path = work / "core.dat"
-    table = read_table(path, required=GAIN_VECTORS)
-    check_stop(table, path, WINDOW[1])
-    circuit_cg = gain_db(table)
 
     emit("iip3_dbm", iip3)
     emit("cg_error_db", model.gain_error_db(model_cg, circuit_cg))
