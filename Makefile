@@ -192,8 +192,9 @@ two-tone: $(TWO_TONE_CONFIG) deps cosim layout
 two-tone-held:
 	$(MAKE) two-tone HELD=1 CORNER=$(CORNER)
 
-# The model bench at the three corners, one thread each, for the 1000-draw
-# offset yield. A corner that fails is recorded with its error.
+# The model bench at the three corners, for the 1000-draw offset yield. The
+# corners run one after the other, because each run of the bench already
+# holds four ngspice processes. A corner that fails is recorded with its error.
 YIELD_DIR     := build/offset_yield
 YIELD_CORNERS := tt ss_cold ff_hot
 
@@ -202,10 +203,9 @@ offset-yield: deps cosim layout
 	mkdir -p $(YIELD_DIR)
 	$(PYTHON) -c "from measure.records import commit; print(commit())" > $(YIELD_DIR)/commit
 	for corner in $(YIELD_CORNERS); do \
-	    ( $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(YIELD_DIR)/$$corner \
-	        > $(YIELD_DIR)/$$corner.log 2>&1; echo $$? > $(YIELD_DIR)/$$corner.status ) & \
-	done; \
-	wait
+	    $(SIGNOFF) sim $(CONFIG) model --corner $$corner --out $(YIELD_DIR)/$$corner \
+	        > $(YIELD_DIR)/$$corner.log 2>&1; echo $$? > $(YIELD_DIR)/$$corner.status; \
+	done
 	$(PYTHON) -m measure.records offset_yield $(YIELD_DIR) runs/offset_yield.csv \
 	    --corners $(YIELD_CORNERS) --commit "$$(cat $(YIELD_DIR)/commit)"
 

@@ -483,6 +483,45 @@ that record first came out with an error at each corner. The bench
 time-outs of signoff/loifmixer.toml were raised to fit the longer windows
 (model 25, main 30, trim 25, noise 15 minutes), and the record was rerun.
 
+3.7 The model bench ran its block runs one after the other
+----------------------------------------------------------
+
+The model bench took 7.8 minutes at tt with its block runs and the
+agreement run in sequence, and the planted fault gm_replica_width reruns
+the whole bench at every corner. Only the quad two-tone run depends on
+another, because its test current comes from the frozen-state run. The
+bench now starts its runs in threads, each run its own ngspice process on
+one thread and at most four at once: the agreement run, the frozen-state
+run followed by the quad run, the comparator bisection with its 14 runs in
+sequence, and the sweep, DAC and copies runs on the fourth thread. The
+figures are read after every run has ended. A failed run fails the bench
+with every failure named, and runs not yet started are skipped, but runs
+already going are let finish. The mismatch header is written once and
+passed to each run that needs it, because the environment is shared by the
+threads. ``make offset-yield`` now runs its corners one after the other.
+
+The times below were taken with ``signoff sim`` on the extracted core while
+other simulations shared the 8 cores (load average about 5).
+
+====================================================  =========  ========
+Run                                                   Wall time  CPU time
+====================================================  =========  ========
+tt, runs in sequence (commit 4ccf069)                 7.8 min    468 s
+tt, runs side by side                                 3.6 min    548 s
+ss_cold, runs side by side                            3.2 min    527 s
+ff_hot, runs side by side                             3.1 min    514 s
+ss_cold, runs side by side, gm_replica_width planted  3.1 min    487 s
+====================================================  =========  ========
+
+Every figure that the bench prints at tt, and every data file of its runs,
+was the same before and after. The figures at ss_cold and ff_hot equal those
+of the sign-off record. The CPU time rose by about 17% at tt, because each
+run is slower beside three others on a loaded machine. The frozen-state and
+quad runs (3.5 minutes together at tt) now set the wall time, with the
+agreement run close behind. With gm_replica_width planted the model's IIP3
+was -10.74 dBm at ss_cold, so the iip3 row still fails, and model_agreement
+missed as well at 1.04 dB.
+
 4. Drawn core
 =============
 

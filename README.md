@@ -195,7 +195,7 @@ results under runs/, failures included.
 | `make two-tone CORNER=C` | tones at 5.52 and 5.54 GHz at -35, -30 and -25 dBm on the extracted core at corner C, and the model bench at C | runs/two_tone_C.csv |
 | `make two-tone-held CORNER=C` | the same tones, each level also run with vb_lo held at the mean of its own run (diagnostic deck benches/two_tone_held.sp) | runs/two_tone_held_C.csv |
 | `make datasheet-records` | cal, main and the IF offset at 13 trim codes at tt, both mismatch samples, and the rows cal and main gave | runs/cal_sequence.csv, runs/main_spectrum.csv, runs/trim_codes.csv, runs/datasheet_figures.csv |
-| `make offset-yield` | the model bench at tt, ss_cold and ff_hot, three at once | runs/offset_yield.csv |
+| `make offset-yield` | the model bench at tt, ss_cold and ff_hot, one after the other | runs/offset_yield.csv |
 | `make sar-bench` | the offset search's own Verilator bench and Icarus reset test | none |
 | `make flow` | the OpenROAD flow of offset_sar and OpenSTA at slow and fast | none |
 | `make signoff-record SOURCE=DIR` | copies the sign-off tables of a checkout whose `make signoff` has run | runs/signoff/ |
