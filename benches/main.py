@@ -75,8 +75,7 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     write_spiceinit(work)
 
-    # trim search on this sample
-    # steady supply, LO start and the 20 ns start-up wait
+    # trim search on this sample, steady supply
     search_deck = body(ROOT / "benches/cal.sp") + [".param supply_ramp=0 t_hold=20n"]
     simulate(work, "search", "loifmixer main bench, trim search", search_deck)
     search = calibration_figures(work / "cal.dat", SEARCH_STOP)

@@ -347,10 +347,12 @@ def main():
     out += ["The main bench drives RF at 5.50 GHz and -30 dBm and the LO at 5.48 GHz and",
             "0 dBm, both from 100 ohm differential sources, loads each IF node with",
             "200 fF, and puts a 10 mV, 30 MHz tone on VDD.", ""]
-    out += ["The start-up time is 100 ns from valid VDD, reference current and LO. The",
-            "common-mode loop recovers from the LO start within it, and reset must be",
-            "held low for at least that long. Every bench reads its figures after this",
-            "wait, and the main bench's RF arrives 20 ns before its 100 ns window.", ""]
+    out += ["With VDD and the reference current steady, the start-up time is 20 ns from",
+            "a valid LO, and reset must be held low for at least that long. The",
+            "common-mode loop runs fast while reset is low and recovers from the LO start",
+            "within it. After power-up, reset must be held for 100 ns from valid VDD,",
+            "reference current and LO, which the DAC bias needs. Every bench reads its",
+            "figures from reset release, and the main bench analyses 100 ns from there.", ""]
 
     # results
     out += heading("4. Results", "-")
@@ -396,7 +398,7 @@ def main():
     image, header, rows = plot_calibration((corner, sample))
     out += heading("6. Calibration timing", "-")
     out += ["Supply, reference current and LO are valid at 3 ns and reset is held for",
-            "100 ns. The search then takes one decision per 20 ns clock cycle and",
+            "the 100 ns power-up time. The search then takes one decision per 20 ns clock cycle and",
             "raises done at the sixth falling edge. The sequence below is the cal bench",
             f"at {corner}, mismatch sample {sample}, on the extracted core, the sample with the",
             f"larger residual ({record_line(header)}).", "",

@@ -12,10 +12,10 @@ XRSN    if_n sense vss rppd w=0.5u l=77u b=0
 * Tail, 3 uA running and 20 uA while reset is asserted
 * ------------------------------------------------------------------
 * The loop runs fast until reset release, so that it recovers from the LO
-* start or from power-up within the 20 ns start-up wait, and slow after it,
+* start within the 20 ns start-up wait, and slow after it,
 * so that its gain stays under one at the 20 MHz beat of two RF tones. Only
 * the tail changes at release. The output carries no DC current in either
-* state, so the change leaves vb_lo where it was.
+* state, so the change moves vb_lo by its dynamic imbalance alone.
 XMT     tail  vbn  vss vss sg13_lv_nmos w=0.9u l=1u
 XMTF    tailf vbn  vss vss sg13_lv_nmos w=5.1u l=1u ng=7
 XMTS    tail  fast tailf vss sg13_lv_nmos w=2u l=0.13u
@@ -32,6 +32,10 @@ XM1     da  sense   tail vss sg13_lv_nmos w=6u l=0.5u ng=2
 XM2     db  vcm_ref tail vss sg13_lv_nmos w=6u l=0.5u ng=2
 
 * pMOS loads and mirrors, gm/ID 10 at 10 uA
+* The pull-down current reaches vb_lo through two mirrors and the pull-up
+* through one. 37 fF on da evens their delays, so that the tail change at
+* reset release moves the IF common mode about 1 mV rather than 7 mV (tt).
+XCDA    da  vdd cap_cmim w=5u l=5u
 XMPA    da  da  vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 XMPAO   vb_lo da vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 XMPB    db  db  vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2

@@ -150,21 +150,25 @@ cannot be read. With this layout the core bench on the extracted core
 ## 4. Start-up
 
 The offset search runs once after reset. The table below gives the start-up
-timing that the cal and main benches apply.
+timing that the benches apply.
 
 | Requirement | Value |
 |---|---|
-| rst_n held low after VDD, iref and LO are valid (start-up time) | at least 100 ns |
+| rst_n held low after the LO is valid, VDD and iref steady (start-up time) | at least 20 ns |
+| rst_n held low after VDD, iref and LO become valid at power-up | at least 100 ns |
 | clk (50 MHz) running while rst_n is low | yes, the comparator fires through reset |
 | rst_n rising edge away from a falling clk edge | at least 1 ns, because offset_sar has no reset synchroniser |
 | Search length after reset release | 6 falling clk edges, done then stops the comparator clock |
 
-The hold is also the start-up time of the mixer. It covers the DAC bias
-nets, which start at VDD and are pulled down by their 10 uA and 20 uA sinks,
-and the common-mode loop, which is kept slow so that the quad gate bias
-does not follow the beat of two RF tones and takes up to about 80 ns to
-recover from the LO start (cmfb at ss_cold). Every bench reads its figures
-after this wait. The code is held until the next reset.
+rst_n also sets the common-mode loop's state. While reset is low the loop
+runs with a 20 uA tail and recovers from the LO start within the 20 ns
+start-up time; at release its tail falls to 3 uA, so that its gain stays
+under one at the 20 MHz beat of two RF tones. The power-up hold is longer
+because the DAC bias nets start at VDD and are pulled down by their 10 uA
+and 20 uA sinks, which takes up to about 100 ns (cal at ss_cold). The cal
+bench starts from power-up. The main bench's search, cal_offset and every
+other bench start with a steady supply and read their figures from reset
+release, 20 ns after the LO start. The code is held until the next reset.
 
 ## 5. Commands
 
