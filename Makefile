@@ -10,7 +10,7 @@ JOBS       ?= 4
 
 .PHONY: all deps tables cosim layout test main bench signoff results clean \
         layout-report layout-png tank crossings mismatch flow sar-bench \
-        two-tone two-tone-held datasheet-records signoff-record datasheet offset-yield
+        two-tone two-tone-held cmfb-drive datasheet-records signoff-record datasheet offset-yield
 
 all: deps cosim layout
 
@@ -191,6 +191,19 @@ two-tone: $(TWO_TONE_CONFIG) deps cosim layout
 
 two-tone-held:
 	$(MAKE) two-tone HELD=1 CORNER=$(CORNER)
+
+# cmfb at ff_hot with the LO source raised so that each quad port sees
+# about 0.50 V, the top of the I/Q pair's drive window
+DRIVE_DIR  := build/cmfb_drive
+DRIVE_HALF ?= 0.53
+
+cmfb-drive: deps cosim layout
+	rm -rf $(DRIVE_DIR)
+	mkdir -p $(DRIVE_DIR)
+	$(SIGNOFF) sim $(CONFIG) cmfb --corner ff_hot --at lo_half=$(DRIVE_HALF) --out $(DRIVE_DIR)/run \
+	    > $(DRIVE_DIR)/sim.log 2>&1; \
+	$(PYTHON) -m measure.records drive $(DRIVE_DIR)/sim.log $$? runs/cmfb_drive.csv --corner ff_hot \
+	    --lo-half $(DRIVE_HALF) --command "make cmfb-drive"
 
 # The model bench at the three corners, for the 1000-draw offset yield. The
 # corners run one after the other, because each run of the bench already

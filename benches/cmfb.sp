@@ -74,7 +74,7 @@ Ifreeze_p 0 xcore_a.xq_g_p DC {125u * freeze}
 Ifreeze_n xcore_a.xq_g_n 0 DC {125u * freeze}
 
 * saturation voltages of the OTA's two output devices, for its swing margin
-.save v(if_p) v(if_n) v(xdut.xchannel.vb_lo) v(a_if_p) v(a_if_n) v(inject) v(vdd)
+.save v(if_p) v(if_n) v(lo_p) v(lo_n) v(xdut.xchannel.vb_lo) v(a_if_p) v(a_if_n) v(inject) v(vdd)
 + v(xcore_a.xq_g_p) v(xcore_a.xq_g_n)
 + @n.xdut.xchannel.xcm.xmno.nsg13_lv_nmos[vdss] @n.xdut.xchannel.xcm.xmpao.nsg13_lv_pmos[vdss]
 
@@ -129,8 +129,9 @@ reset
 tran 10p 85n 0 10p
 let cm = (v(if_p) + v(if_n)) / 2
 let vb_lo = v(xdut.xchannel.vb_lo)
+let lo_port = v(lo_p) - v(lo_n)
 let vdsat_low = @n.xdut.xchannel.xcm.xmno.nsg13_lv_nmos[vdss]
 let vdsat_high = @n.xdut.xchannel.xcm.xmpao.nsg13_lv_pmos[vdss]
-wrdata cmfb_step.dat cm vb_lo v(vdd) vdsat_low vdsat_high
+wrdata cmfb_step.dat cm vb_lo v(vdd) vdsat_low vdsat_high lo_port
 .endc
 .end

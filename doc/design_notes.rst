@@ -103,14 +103,55 @@ stack already at its least need (0.21 to 0.24 V). The reference current is
 now 55 uA, which sets the drop to 0.44 V, and the trim bench at ff_hot gives
 60.6 mV.
 
-1.11 The quad current is 5.6% high at ff_hot (open)
----------------------------------------------------
+1.11 The loop's output device sat in triode at ff_hot
+-----------------------------------------------------
 
 In the block bench at ff_hot the quad carried 1.109 mA against a budget of
-1.05 mA within 5%. About 2% is loop error, because vb_lo sits at 0.18 V and
-the OTA output device is near triode, and the rest is the resistor ratio of
-section 1.10. No figure of the specification depends on it, and it is
-recorded here as an open budget item.
+1.05 mA within 5%. About 2% was loop error, because vb_lo sat at 0.18 to
+0.19 V and the OTA's nMOS output device, 3 um by 1 um at 10 uA, needed
+0.208 V, so it ran 14 mV inside triode (cmfb at ff_hot, printed as
+ota_margin_mv). The rest is the resistor ratio of section 1.10.
+
+The running loop now has a 2.3 uA tail (section 1.15), so its output mirror
+carries 1.2 uA, and the mirror is 6 um wide. It sits in weak inversion,
+where the kit's saturation voltage levels off near 0.13 V at 85 C. cmfb
+gives 55.2 mV of margin at ff_hot, 147 mV at tt and 250 mV at ss_cold, and
+the project row common_mode_range holds it at 30 mV or more at every
+corner.
+
+The I/Q pair may drive the quad ports up to 0.50 V, which lowers vb_lo
+further. ``make cmfb-drive`` runs cmfb at ff_hot with the LO raised so that
+each port sees 0.51 V (runs/cmfb_drive.csv), and that margin is short of
+30 mV. Three output stages were simulated on the scratch decks used while
+sizing (not part of the repository), with the step and loop gain of cmfb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Output stage
+     - Margin at ff_hot, 0.51 V at the port
+     - Other result
+   * - nMOS source follower from the OTA to vb_lo, rppd pull-down of 4 to
+       8 kohm, the compensation on the OTA output
+     - no triode device (the follower keeps 0.9 V)
+     - phase margin 21 to 36 degrees with the fast tail, 36 to 56 with the
+       compensation split between vdd and vss; DC loop gain 5 to 8 at
+       ss_cold with the LO off, where the OTA output sits 60 mV from VDD
+   * - nMOS output mirror 12 um wide
+     - 15 mV
+     - reset release moved the IF common mode 10 mV at tt, because the
+       wider mirror's gate charge delays the pull-down path
+   * - nMOS output mirror 6 um wide (kept)
+     - 11 mV
+     - 55.2 mV at ff_hot with the single channel's drive
+
+A saturated nMOS at vb_lo needs about 0.13 V at 85 C however it is sized,
+and at 0.50 V of drive vb_lo falls to 0.15 V, so no output stage of this
+kind reaches 30 mV there. The follower has the range but costs the margin
+of the fast loop, which section 1.15 needs. The miss stands in
+signoff/pending with its best figure, and the I/Q pair's drive window is
+where it must be taken up.
 
 1.12 The extracted core detuned the tank to 4.15 GHz
 ----------------------------------------------------
@@ -335,6 +376,79 @@ would need a longer wait in every bench, which costs CI time for about
 the aim of -3 dBm, which stays in signoff/pending. The extra cmim is an
 instance ahead of the core in expansion order, so every mismatch sample of
 the core drew new numbers from this change on.
+
+1.15 The slowed loop put 100 ns into every transient
+----------------------------------------------------
+
+With 4 pF on vb_lo (section 1.14) the loop recovered from the LO start by
+slewing. At ss_cold the IF common mode fell from 0.60 to 0.15 V when the
+LO started, and vb_lo slewed from 0.51 to 0.34 V at about 2.7 mV/ns, so the
+error was still 84% of the excursion 20 ns after the LO start and every
+bench waited 100 ns. A linear loop cannot be both slow at the 20 MHz beat
+and settled to 3% in 20 ns, because 3% takes 3.5 time constants, which
+needs a unity gain above about 28 MHz.
+
+Three circuits were simulated on scratch decks (not part of the
+repository). The figures are the common-mode error 20 ns after the LO start
+as a share of the excursion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Circuit
+     - Settling
+     - Result
+   * - Assist on the slow loop: current detectors on the OTA's branch
+       currents switch 40 to 160 uA into the output when one branch passes
+       15 of the 20 uA tail
+     - 16 to 18% at ff_hot, 4 to 19% at ss_cold
+     - the two assists fired in turn, a limit cycle of about 20 ns at
+       ff_hot, and after power-up the error was still 77% at 30 ns
+   * - Source follower output with a fast and a slow tail
+     - 14% at ss_cold
+     - phase margin 21 to 36 degrees with the fast tail
+   * - Fast loop until reset release (kept): 19.3 uA tail while rst_n is
+       low, 2.3 uA after it, no capacitor on vb_lo
+     - 0.58% at tt, 1.64% at ss_cold, 1.39% at ff_hot (cmfb)
+     - margin 54 to 66 degrees with reset held and 73 to 79 running
+
+The kept loop is the first cut's loop (unity gain 56 to 71 MHz) while reset
+is held, and a loop slower than the 4 pF one once reset is released (unity
+gain 10.6 to 15.8 MHz, gain 0.51 to 0.76 at 20 MHz), because the tail sets
+the pair's gm in weak inversion and vb_lo's own load sets the pole. A first
+try with a 3 uA running tail (unity gain 13 to 20 MHz, gain 0.62 to 0.99 at
+20 MHz) cost the two-tone IIP3 0.34 dB at tt and 0.41 dB at ff_hot against
+the 4 pF loop, because vb_lo moved more at the beat (7.66 against 7.36 mV
+at tt, -25 dBm a tone). With 2.3 uA the two_tone bench gives -4.74 dBm at
+tt, -6.02 dBm at ss_cold and -3.56 dBm at ff_hot, against -4.70, -6.11 and
+-3.41 dBm before. The
+output carries no DC current, so only the OTA's dynamic imbalance moves
+vb_lo at release (section 1.16). The mixer needs reset for its search in
+any case, so the tail switch adds one inverter and one series device and no
+port that the system does not already drive. cmfb takes the loop gain at
+the three LO states in both states of the loop and prints the worst.
+
+1.16 Reset release kicked the IF common mode
+--------------------------------------------
+
+At reset release the tail falls from 19.3 to 2.3 uA. The pull-up current
+reaches vb_lo through one mirror (da) and the pull-down through two (db,
+then dc), so the pull-down kept its old current for longer, and vb_lo dipped
+4 mV. The IF common mode rose 6.5 mV at tt and 7.3 mV at ff_hot and
+recovered over about 30 ns, inside the main bench's window, which opens at
+release. The main bench's supply rejection at tt fell to 50.0 dB in both
+samples (with the 3 uA running tail). With the loop held fast through the window it was 66.9 dB, and
+with the window moved 100 ns later 62.1 dB (reruns of one sample's measured
+deck).
+
+A 37 fF cmim from da to vdd evens the two delays, so the charge moved at
+release nearly cancels. The kick is now -1.1 to -1.3 mV at tt, -2.1 mV at
+ff_hot and 5.1 mV at ss_cold, gone within 10 ns, and the main bench gives
+55.1 and 59.4 dB at tt (54.6 and 59.9 dB with the 2.3 uA tail). The cap slows the fast loop slightly (the error 20
+ns after the LO start rose from 0.25 to 1.39% at ss_cold). Its other side
+is vdd because da sets a pMOS gate, and a cap to vss would put the supply
+tone on the pull-up current.
 
 2. Logic
 ========

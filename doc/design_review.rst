@@ -301,3 +301,103 @@ covers each one.
      - trim (headroom_mv, rejection_full_code_db with two samples) at every
        corner, and `make crossings` with both samples for every bench
        (runs/crossings.csv).
+
+5. I/Q pair and run time
+========================
+
+Section 14 of the plan, the I/Q pair, was reviewed by reading and hand
+calculation on the project's gm/ID and delay tables, and the landing of the
+model's third order by a clean-clone run of .ci/run. Section 14 and the run
+time plan were then reviewed again. The pair is not built yet, so its rows
+name the runs that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - An inverter biased at its trip point has about 0.04 V of overdrive at
+       ss_cold and less than unity gain at 5.48 GHz, so the LO buffer's
+       first stages would shrink the LO.
+     - high
+     - Current-biased differential pre-amplifiers with rppd loads.
+     - Not built yet (lo_path at every corner and the crossings).
+   * - DR20
+     - A rail-to-rail LO drive raises the quad's mean current beyond what
+       the common-mode loop can hold.
+     - high
+     - The quad drive is held in a window of 0.40 to 0.50 V.
+     - Not built yet (iq: lo_amplitude_mv, vb_lo, quad current).
+   * - DR21
+     - A drive that follows VDD carries the supply tone through the offset
+       into the IF.
+     - high
+     - A regulated rail for the final stages.
+     - Not built yet (iq supply rejection, `make iq-psr-offset`).
+   * - DR22
+     - The buffer's power budget was below C V^2 f of its loads.
+     - medium
+     - The buffer is budgeted from C V^2 f.
+     - Not built yet (iq power_mw at tt).
+   * - DR23
+     - The pair's benches push CI past its aim.
+     - medium
+     - iq and iq_cal are timed before the configuration is written.
+     - Not built yet (clean-clone time of the three configurations).
+   * - DR25
+     - The clean-clone run took 3,461 s on a slower machine, and the pair
+       would bring CI near its 120-minute limit.
+     - high
+     - Every bench's time is tabled from one clean-clone run, the model
+       bench runs its block runs side by side, faults aim at short benches,
+       and no row, corner, sample or window is cut.
+     - The time table of design notes 3.8 (`make time-table` on the
+       clean-clone run) and the clean-clone time in runs/signoff/.
+   * - DR26
+     - At ff_hot the loop held vb_lo at 0.194 V with its output device
+       14 mV inside triode, and the pair's drive of up to 0.50 V lowers vb_lo
+       further.
+     - high
+     - The running loop's output mirror carries 1.5 uA in a device twice as
+       wide, and a project row holds its margin at 30 mV or more.
+     - cmfb (common_mode_range) at every corner, 55.2 mV worst (ff_hot), and
+       `make cmfb-drive` (runs/cmfb_drive.csv), where 0.50 V of drive leaves
+       11 mV. That miss stands in signoff/pending (design notes 1.11).
+   * - DR27
+     - Inverter chains on a 0.75 V rail cannot drive the quad ports at
+       ss_cold.
+     - high
+     - Inner stages on VDD, the final stage on a 0.95 V rail through a cmim
+       divider.
+     - Not built yet (lo_path, lo_buffer_startup).
+   * - DR28
+     - Each channel's own bias replica gives an I/Q gain imbalance that
+       fails image rejection on 10 to 40% of dies.
+     - high
+     - One bias generator serves both channels. spice/mixer_channel.sp holds
+       the channel without it, and loifmixer.sp is one bias_gen and one
+       mixer_channel.
+     - The split is built and every record was rerun on it. The pair is not
+       built yet (iq gain_imbalance_db, `make iq-mismatch`).
+   * - DR29
+     - The phase budget left out the buffer chains' delay mismatch.
+     - medium
+     - The chains' first two stages are sized for mismatch and kept short.
+     - Not built yet (lo_path phase error with samples,
+       `make iq-mismatch`).
+   * - DR30
+     - The levers of DR25 save wall time, not CPU time, and slowing the loop
+       had moved the settling row from 20 to 100 ns after the LO start.
+     - medium
+     - The loop runs fast until reset release (design notes 1.15), the
+       settling row reads 20 ns after the LO start, every bench but cal
+       reads from reset release 20 ns after the LO start, and trim and
+       cal_offset take their states in one transient each.
+     - cmfb (common_mode_settling at 20 ns, phase margin in both states of
+       the loop) at every corner, `make two-tone` at the three corners, and
+       the time table of design notes 3.8.

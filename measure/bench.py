@@ -12,7 +12,8 @@ from measure.spectrum import amplitude, mean, window
 from measure.waveform import MeasureError, read_table
 
 CLOCK_PERIOD = 20e-9
-F_IF, F_RF, F_TONE = 20e6, 5.50e9, 30e6
+F_IF, F_RF, F_TONE, F_LO = 20e6, 5.50e9, 30e6, 5.48e9
+LO_PERIODS = 100
 # The LO starts at 0 in every bench and reset is released after the
 # start-up wait, when the common-mode loop has recovered.
 START_UP = 20e-9
@@ -162,7 +163,8 @@ def cmfb_figures(folder):
     figures["phase_margin_deg"] = min(figures.values())
 
     step_path = os.path.join(folder, "cmfb_step.dat")
-    step = read_table(step_path, required=("time", "cm", "vb_lo", "v(vdd)", "vdsat_low", "vdsat_high"))
+    step = read_table(step_path, required=("time", "cm", "vb_lo", "v(vdd)", "vdsat_low", "vdsat_high",
+                                           "lo_port"))
     check_stop(step, step_path, CMFB_STOP)
     settled = (CMFB_STOP - 20e-9, CMFB_STOP)
     figures["cm_settle_pct"] = loop.settling_error_pct(step["time"], step["cm"], CMFB_LO_START,
@@ -172,6 +174,10 @@ def cmfb_figures(folder):
     figures["vb_lo_v"] = levels["vb_lo"]
     figures["ota_margin_mv"] = 1e3 * loop.swing_margin(levels["vb_lo"], levels["v(vdd)"],
                                                        levels["vdsat_low"], abs(levels["vdsat_high"]))
+
+    # LO fundamental at each quad port, half the differential, over whole LO periods
+    lo_window = (CMFB_STOP - LO_PERIODS / F_LO, CMFB_STOP)
+    figures["lo_port_mv"] = 1e3 * amplitude(step["time"], step["lo_port"], F_LO, *lo_window) / 2
     return figures
 
 

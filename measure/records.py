@@ -156,6 +156,32 @@ def tank_rows(log_text, status, coil_path):
 
 
 # ------------------------------------------------------------------
+# Loop range with a raised LO drive
+# ------------------------------------------------------------------
+DRIVE_ITEMS = (("lo_port_mv", "LO fundamental at each quad port", "mV", None),
+               ("vb_lo_v", "vb_lo", "V", None),
+               ("ota_margin_mv", "loop output distance from triode", "mV", (">=", 30.0)),
+               ("phase_margin_deg", "loop phase margin, worst state", "deg", (">=", 45.0)),
+               ("cm_settle_pct", "IF common-mode error 20 ns after LO start", "%", ("<=", 3.0)))
+
+
+def drive_rows(text, status):
+    """cmfb's figures with the LO raised, each against the limit it is held to."""
+    values, rows = figures(text), []
+    for name, item, unit, limit in DRIVE_ITEMS:
+        if name not in values:
+            rows.append({"item": item, "verdict": "error", "note": f"{name} not printed"})
+            continue
+        entry = {"item": item, "value": number(values[name]), "unit": unit}
+        if limit:
+            sense, bound = limit
+            met = values[name] >= bound if sense == ">=" else values[name] <= bound
+            entry |= {"limit": f"{sense} {bound:g}", "verdict": "pass" if met else "fail"}
+        rows.append(entry)
+    return rows + run_errors(text, status, "run")
+
+
+# ------------------------------------------------------------------
 # Two-tone IIP3
 # ------------------------------------------------------------------
 def sim_output(log):
@@ -492,6 +518,14 @@ def main(argv=None):
     spread.add_argument("--command", default="make offset-yield")
     spread.add_argument("--commit", help="commit the runs started from, when it can move before the record")
 
+    drive = commands.add_parser("drive")
+    drive.add_argument("log")
+    drive.add_argument("status", type=int)
+    drive.add_argument("output")
+    drive.add_argument("--corner", required=True)
+    drive.add_argument("--lo-half", required=True)
+    drive.add_argument("--command", default="make cmfb-drive")
+
     curves = commands.add_parser("datasheet")
     curves.add_argument("folder")
     curves.add_argument("output")
@@ -529,6 +563,11 @@ def main(argv=None):
         header.append(f"tones 5.52 and 5.54 GHz, LO 5.48 GHz 0 dBm, window {WINDOW[0] * 1e9:g} to "
                       f"{WINDOW[1] * 1e9:g} ns; levels are available power a tone from 100 ohm differential")
         rows = two_tone_rows(args.folder, args.corner, args.held)
+    elif args.record == "drive":
+        header.append(f"simulated: cmfb bench of signoff/loifmixer.toml at {args.corner}, LO source "
+                      f"{args.lo_half} V a half (0.4472 V is 0 dBm), extracted core with schematic "
+                      f"neighbours")
+        rows = drive_rows(sim_output(args.log), args.status)
     else:
         text = sim_output(args.log)
         said = re.search(r"(?m)^.*\b(?:Schematic|Extracted)\b.*\bruns in\b.*$", text)

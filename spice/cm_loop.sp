@@ -9,14 +9,14 @@ XRSP    if_p sense vss rppd w=0.5u l=77u b=0
 XRSN    if_n sense vss rppd w=0.5u l=77u b=0
 
 * ------------------------------------------------------------------
-* Tail, 3 uA running and 20 uA while reset is asserted
+* Tail, 2.3 uA running and 19.3 uA while reset is asserted
 * ------------------------------------------------------------------
 * The loop runs fast until reset release, so that it recovers from the LO
-* start within the 20 ns start-up wait, and slow after it,
-* so that its gain stays under one at the 20 MHz beat of two RF tones. Only
-* the tail changes at release. The output carries no DC current in either
-* state, so the change moves vb_lo by its dynamic imbalance alone.
-XMT     tail  vbn  vss vss sg13_lv_nmos w=0.9u l=1u
+* start within the 20 ns start-up wait, and slow after it, so that its gain
+* stays under one at the 20 MHz beat of two RF tones. Only the tail changes
+* at release. The output carries no DC current in either state, so the
+* change moves vb_lo by its dynamic imbalance alone.
+XMT     tail  vbn  vss vss sg13_lv_nmos w=0.7u l=1u
 XMTF    tailf vbn  vss vss sg13_lv_nmos w=5.1u l=1u ng=7
 XMTS    tail  fast tailf vss sg13_lv_nmos w=2u l=0.13u
 
@@ -27,7 +27,7 @@ XMIP    fast rst_n vdd vdd sg13_lv_pmos w=1u l=0.13u
 * ------------------------------------------------------------------
 * OTA
 * ------------------------------------------------------------------
-* input pair, gm/ID 15 at 10 uA, deeper in weak inversion at 1.5 uA
+* input pair, gm/ID 15 at 10 uA, deeper in weak inversion at 1.2 uA
 XM1     da  sense   tail vss sg13_lv_nmos w=6u l=0.5u ng=2
 XM2     db  vcm_ref tail vss sg13_lv_nmos w=6u l=0.5u ng=2
 
@@ -42,7 +42,7 @@ XMPB    db  db  vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 XMPBO   dc  db  vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 
 * nMOS output mirror
-* Twice the old width, so at 1.5 uA it sits in weak inversion with its
+* Twice the old width, so at 1.2 uA it sits in weak inversion with its
 * saturation voltage near the 0.13 V floor at 85 C. Wider gains little more
 * range and its gate charge then kicks vb_lo at the tail change.
 XMNC    dc  dc  vss vss sg13_lv_nmos w=6u l=1u ng=4

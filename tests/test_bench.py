@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import bench
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, read_table
 
 PINS = ("v(sign)", "v(half)", "v(m4)", "v(m3)", "v(m2)", "v(m1)", "v(m0)")
 
@@ -113,12 +113,14 @@ def loop_table(path, second_pole):
                        "loop_im": loop_gain.imag})
 
 
-def step_table(path, vb_lo=0.25, vdsat_low=0.1, vdsat_high=-0.15):
-    t = np.linspace(0, 85e-9, 8501)
+def step_table(path, vb_lo=0.25, vdsat_low=0.1, vdsat_high=-0.15, lo_half=0.43):
+    t = np.linspace(0, 85e-9, 85001)
     after = np.clip(t - 5e-9, 0, None)
     cm = 0.76 - 0.1 * after / 2e-9 * np.exp(1 - after / 2e-9)
+    lo_port = 2 * lo_half * np.sin(2 * np.pi * 5.48e9 * t)
     write_table(path, {"time": t, "cm": cm, "vb_lo": vb_lo + 0 * t, "v(vdd)": 1.2 + 0 * t,
-                       "vdsat_low": vdsat_low + 0 * t, "vdsat_high": vdsat_high + 0 * t})
+                       "vdsat_low": vdsat_low + 0 * t, "vdsat_high": vdsat_high + 0 * t,
+                       "lo_port": lo_port})
 
 
 def split_table(path, split):
@@ -185,6 +187,22 @@ def test_settling_read_at_the_start_up_wait(tmp_path):
     after = np.linspace(20e-9, 21e-9, 1001) / 2e-9
     expected = 100 * np.mean(after * np.exp(1 - after))
     assert bench.cmfb_figures(tmp_path)["cm_settle_pct"] == pytest.approx(expected, rel=0.02)
+
+
+@pytest.mark.parametrize("lo_half", [0.43, 0.5])
+def test_lo_port_amplitude_is_half_the_differential(tmp_path, lo_half):
+    loop_folder(tmp_path, (3e7, 1e8, 4e6))
+    step_table(tmp_path / "cmfb_step.dat", lo_half=lo_half)
+    assert bench.cmfb_figures(tmp_path)["lo_port_mv"] == pytest.approx(1e3 * lo_half, rel=1e-3)
+
+
+def test_missing_lo_port_fails(tmp_path):
+    loop_folder(tmp_path, (3e7, 1e8, 4e6))
+    table = read_table(tmp_path / "cmfb_step.dat")
+    write_table(tmp_path / "cmfb_step.dat", {name: values for name, values in table.items()
+                                             if name != "lo_port"})
+    with pytest.raises(MeasureError, match="lo_port"):
+        bench.cmfb_figures(tmp_path)
 
 
 def test_missing_frozen_state_fails(tmp_path):

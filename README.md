@@ -161,8 +161,8 @@ timing that the benches apply.
 | Search length after reset release | 6 falling clk edges, done then stops the comparator clock |
 
 rst_n also sets the common-mode loop's state. While reset is low the loop
-runs with a 20 uA tail and recovers from the LO start within the 20 ns
-start-up time; at release its tail falls to 3 uA, so that its gain stays
+runs with a 19.3 uA tail and recovers from the LO start within the 20 ns
+start-up time. At release its tail falls to 2.3 uA, so that its gain stays
 under one at the 20 MHz beat of two RF tones. The power-up hold is longer
 because the DAC bias nets start at VDD and are pulled down by their 10 uA
 and 20 uA sinks, which takes up to about 100 ns (cal at ss_cold). The cal
