@@ -53,18 +53,18 @@ reset
 dc Vforce 0.3 1.32 2m
 wrdata trim_compliance.dat i(vforce) v(fix_p)
 
-tran 10p 200n 0 10p
+tran 10p 120n 0 10p
 wrdata trim_plus.dat v(if_p) v(if_n) v(vdd)
 
 alterparam code_sign=0
 reset
-tran 10p 200n 0 10p
+tran 10p 120n 0 10p
 wrdata trim_minus.dat v(if_p) v(if_n) v(vdd)
 
 alterparam code_half=0
 alterparam code_mag=0
 reset
-tran 10p 200n 0 10p
+tran 10p 120n 0 10p
 wrdata trim_zero.dat v(if_p) v(if_n) v(vdd)
 .endc
 .end

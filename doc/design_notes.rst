@@ -121,16 +121,17 @@ corner.
 
 The I/Q pair may drive the quad ports up to 0.50 V, which lowers vb_lo
 further. ``make cmfb-drive`` runs cmfb at ff_hot with the LO raised so that
-each port sees 0.51 V (runs/cmfb_drive.csv), and that margin is short of
-30 mV. Three output stages were simulated on the scratch decks used while
-sizing (not part of the repository), with the step and loop gain of cmfb.
+each port sees 0.506 V (runs/cmfb_drive.csv), and its 12.9 mV of margin is
+short of 30 mV. Three output stages were simulated on the scratch decks
+used while sizing (not part of the repository), with the step and loop gain
+of cmfb.
 
 .. list-table::
    :header-rows: 1
    :widths: 34 33 33
 
    * - Output stage
-     - Margin at ff_hot, 0.51 V at the port
+     - Margin at ff_hot, 0.506 V at the port
      - Other result
    * - nMOS source follower from the OTA to vb_lo, rppd pull-down of 4 to
        8 kohm, the compensation on the OTA output
@@ -143,7 +144,7 @@ sizing (not part of the repository), with the step and loop gain of cmfb.
      - reset release moved the IF common mode 10 mV at tt, because the
        wider mirror's gate charge delays the pull-down path
    * - nMOS output mirror 6 um wide (kept)
-     - 11 mV
+     - 12.9 mV (2.3 uA running tail), 11.2 mV (3 uA)
      - 55.2 mV at ff_hot with the single channel's drive
 
 A saturated nMOS at vb_lo needs about 0.13 V at 85 C however it is sized,

@@ -363,11 +363,11 @@ name the runs that will cover them.
        14 mV inside triode, and the pair's drive of up to 0.50 V lowers vb_lo
        further.
      - high
-     - The running loop's output mirror carries 1.5 uA in a device twice as
+     - The running loop's output mirror carries 1.2 uA in a device twice as
        wide, and a project row holds its margin at 30 mV or more.
      - cmfb (common_mode_range) at every corner, 55.2 mV worst (ff_hot), and
        `make cmfb-drive` (runs/cmfb_drive.csv), where 0.50 V of drive leaves
-       11 mV. That miss stands in signoff/pending (design notes 1.11).
+       12.9 mV. That miss stands in signoff/pending (design notes 1.11).
    * - DR27
      - Inverter chains on a 0.75 V rail cannot drive the quad ports at
        ss_cold.

@@ -178,6 +178,12 @@ def drive_rows(text, status):
             met = values[name] >= bound if sense == ">=" else values[name] <= bound
             entry |= {"limit": f"{sense} {bound:g}", "verdict": "pass" if met else "fail"}
         rows.append(entry)
+
+    # signoff sim exits 1 when a row misses, which the raised drive is run to show
+    missed = re.findall(r"(?m)^row (\w+), missed\b", text)
+    if status == 1 and missed and not re.search(r"\berror\b", text, re.I):
+        rows.append({"item": "run", "note": f"signoff sim exited with 1, row {', '.join(missed)} missed"})
+        return rows
     return rows + run_errors(text, status, "run")
 
 

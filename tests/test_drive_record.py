@@ -35,6 +35,18 @@ def test_missing_figure_is_an_error():
     assert by_item(records.drive_rows(text, 0))["LO fundamental at each quad port"]["verdict"] == "error"
 
 
+def test_missed_row_is_named_not_an_error():
+    text = PRINTED.format(margin=11.2) + "row common_mode_range, missed on the schematic: 11.2 mV\n"
+    rows = records.drive_rows(text, 1)
+    assert not any(entry.get("verdict") == "error" for entry in rows)
+    assert "common_mode_range missed" in rows[-1]["note"]
+
+
+def test_exit_without_a_missed_row_is_an_error():
+    rows = records.drive_rows(PRINTED.format(margin=53.5), 1)
+    assert rows[-1]["verdict"] == "error"
+
+
 def test_failed_run_is_an_error():
     rows = records.drive_rows("error: ngspice failed in cmfb\n", 1)
     assert all(entry["verdict"] == "error" for entry in rows)
