@@ -637,6 +637,27 @@ agreement run close behind. With gm_replica_width planted the model's IIP3
 was -10.74 dBm at ss_cold, so the iip3 row still fails, and model_agreement
 missed as well at 1.04 dB.
 
+3.8 A 20 ns hold after power-up left the DAC without bias
+--------------------------------------------------------
+
+With the loop fast until reset release, the cal bench was first given the
+same 20 ns hold after power-up as the other benches. At ss_cold both
+samples finished in 6 cycles with residuals of 32.1 and 53.4 mV, because the
+DAC bias nets start at VDD through their 1 pF bypasses and their 10 uA and
+20 uA sinks pull them down at 5 to 20 mV/ns: vbc reached its level about
+60 ns after power-up and vbp was still 40 mV above it at 100 ns (scratch
+power-up run at ss_cold). vb_lo, which starts at 0 V, took about 40 ns on
+the fast loop. The search then kept every bit with a DAC that was still
+weak.
+
+cal keeps the power-up ramp and the 100 ns hold, and at ss_cold gives 0.84
+and 1.46 mV. The main bench's search and cal_offset start with the supply
+and reference current steady, as the mixer does when it shares a supply
+that is already up, and hold reset 20 ns after the LO start. The bias start
+was not changed: smaller bypasses would pass more of the supply tone into
+the DAC's current, which the full-code supply rejection row guards. The
+power-up hold stands in signoff/pending.
+
 4. Drawn core
 =============
 
