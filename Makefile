@@ -10,7 +10,8 @@ JOBS       ?= 4
 
 .PHONY: all deps tables cosim layout test main bench signoff results clean \
         layout-report layout-png tank crossings mismatch flow sar-bench \
-        two-tone two-tone-held datasheet-records signoff-record datasheet offset-yield
+        two-tone two-tone-held datasheet-records signoff-record datasheet offset-yield \
+        timing time-table
 
 all: deps cosim layout
 
@@ -72,6 +73,19 @@ layout: $(CORE_GDS)
 $(CORE_GDS): layout/mixer_core.py $(DEPS_STAMP)
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/mixer_core.py $@
+
+# ------------------------------------------------------------------
+# Bench event times
+# ------------------------------------------------------------------
+# The trim and cal_offset decks include this file, written from the times
+# in measure/bench.py; a test fails while it is stale.
+TIMING_INC := benches/include/timing.inc
+
+timing: $(TIMING_INC)
+
+$(TIMING_INC): measure/bench.py
+	$(PYTHON) -m measure.bench timing > $@.tmp
+	mv $@.tmp $@
 
 # ------------------------------------------------------------------
 # Tests and benches

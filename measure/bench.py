@@ -11,14 +11,114 @@ from measure import calibration, loop, mixer, noise, trim
 from measure.spectrum import amplitude, mean, window
 from measure.waveform import MeasureError, read_table
 
-CLOCK_PERIOD = 20e-9
 F_IF, F_RF, F_TONE = 20e6, 5.50e9, 30e6
+
+# ------------------------------------------------------------------
+# Bench timing
+# ------------------------------------------------------------------
+# The trim and cal_offset decks read these times from
+# benches/include/timing.inc, which is written from here (make timing).
+
 # The LO starts at 0 in every bench, and the common-mode loop needs the
 # start-up wait to recover before anything is read.
-START_UP = 100e-9
-WINDOW = (START_UP, START_UP + 100e-9)
+START_UP      = 100e-9
+WINDOW_LENGTH = 100e-9
+WINDOW        = (START_UP, START_UP + WINDOW_LENGTH)
+RF_LEAD       = 20e-9
 CMFB_LO_START, CMFB_STOP = 5e-9, 165e-9
 CAL_STOP = 270e-9
+
+# Trim states in run order, each with the settling gap before its window.
+# The sign step leaves a slow tail in the DAC current that moves the 30 MHz
+# reading of the minus state by several dB for 60 ns and by 0.5 dB at
+# 100 ns, whatever the start-up wait. Dropping the code to zero settles the
+# offset within 20 ns.
+TRIM_STATES = (("plus", 0.0), ("minus", 100e-9), ("zero", 20e-9))
+
+# offset search
+CLOCK_PERIOD   = 20e-9
+CLOCK_FALL     = CLOCK_PERIOD / 2
+POWER_UP       = 3e-9
+SEARCH_FALLS   = 6
+RELEASE_MARGIN = 1e-9
+
+
+def trim_windows():
+    """Analysis window of each trim state, keyed by state."""
+    windows = {}
+    start = START_UP
+    for state, gap in TRIM_STATES:
+        start += gap
+        windows[state] = (start, start + WINDOW_LENGTH)
+        start += WINDOW_LENGTH
+    return windows
+
+
+def first_fall_after(time):
+    """First falling clock edge after time, the clock rising at 0."""
+    return (np.floor((time - CLOCK_FALL) / CLOCK_PERIOD) + 1) * CLOCK_PERIOD + CLOCK_FALL
+
+
+def search_end(release):
+    """End of a search's record: done at the last falling edge, then one
+    period to settle and two to read the residual."""
+    check_release(release)
+    done = first_fall_after(release) + (SEARCH_FALLS - 1) * CLOCK_PERIOD
+    return done + 3 * CLOCK_PERIOD
+
+
+def check_release(release):
+    fall = first_fall_after(release)
+    if min(fall - release, release - (fall - CLOCK_PERIOD)) < RELEASE_MARGIN:
+        raise ValueError(f"reset release at {release:g} s is within "
+                         f"{RELEASE_MARGIN:g} s of a falling clock edge")
+
+
+def cal_offset_schedule():
+    """Reset and plant times of the two searches of cal_offset.
+
+    The minus search is released at the same clock phase as the plus
+    search, at least the start-up wait after reset is asserted again.
+    """
+    release_plus = POWER_UP + START_UP
+    switch = search_end(release_plus)
+    periods = np.ceil((switch + START_UP - release_plus) / CLOCK_PERIOD - 1e-9)
+    release_minus = release_plus + periods * CLOCK_PERIOD
+    return {"release_plus": release_plus, "switch": switch,
+            "release_minus": release_minus, "stop": search_end(release_minus)}
+
+
+def spice_time(seconds):
+    return f"{seconds * 1e9:.6g}n"
+
+
+def timing_include():
+    """Text of benches/include/timing.inc."""
+    windows = trim_windows()
+    cal = cal_offset_schedule()
+    parameters = [
+        ("rf_at",             START_UP - RF_LEAD),
+        ("clock_period",      CLOCK_PERIOD),
+        ("trim_minus_at",     windows["plus"][1]),
+        ("trim_zero_at",      windows["minus"][1]),
+        ("trim_stop",         windows["zero"][1]),
+        ("cal_valid",         POWER_UP),
+        ("cal_release_plus",  cal["release_plus"]),
+        ("cal_switch",        cal["switch"]),
+        ("cal_release_minus", cal["release_minus"]),
+        ("cal_stop",          cal["stop"]),
+    ]
+    lines = ["* " + "-" * 66,
+             "* timing.inc  bench event times",
+             "* " + "-" * 66,
+             "* Written by python3 -m measure.bench timing (make timing) from the",
+             "* times in measure/bench.py. Edit those, never this file.",
+             ""]
+    lines += [f".param {name:<18} = {spice_time(value)}" for name, value in parameters]
+    lines += ["", "* control-section copies of the stop times",
+              ".csparam trim_stop={trim_stop}",
+              ".csparam cal_stop={cal_stop}"]
+    return "\n".join(lines) + "\n"
 
 
 def emit(name, value):
@@ -41,21 +141,31 @@ CAL_VECTORS = ("time", "v(if_p)", "v(if_n)", "v(clk)", "v(rst_n)", "v(stop)", "v
 CODE_PINS = ("v(sign)", "v(half)", "v(m4)", "v(m3)", "v(m2)", "v(m1)", "v(m0)")
 
 
+def search_figures(table, release, done_time, end):
+    """Cycles, offset before release and residual over the last two clock
+    periods before end, for one search in a record."""
+    t = table["time"]
+    cycles = calibration.cycles(t, table["v(clk)"], release, done_time, supply_level(table))
+    before = calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"],
+                                   release - CLOCK_PERIOD, release)
+
+    residual_start = end - 2 * CLOCK_PERIOD
+    if residual_start < done_time + CLOCK_PERIOD / 2:
+        raise MeasureError(f"too little time after done at {done_time:g} s to read the residual")
+    residual = calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"], residual_start, end)
+    return {"cycles": cycles, "residual_mv": abs(residual), "offset_before_mv": before}
+
+
 def calibration_figures(path, t_stop):
     table = read_table(path, required=CAL_VECTORS)
     check_stop(table, path, t_stop)
     t, vdd = table["time"], supply_level(table)
 
     release, done_time = calibration.search_times(t, table["v(rst_n)"], table["v(stop)"], vdd)
-    cycles = calibration.cycles(t, table["v(clk)"], release, done_time, vdd)
-    before = calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"],
-                                   release - CLOCK_PERIOD, release)
-
-    residual_start = t[-1] - 2 * CLOCK_PERIOD
-    if residual_start < done_time + CLOCK_PERIOD / 2:
-        raise MeasureError(f"{path}: too little time after done to read the residual")
-    residual = calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"], residual_start, t[-1])
-    return {"cycles": cycles, "residual_mv": abs(residual), "offset_before_mv": before}
+    try:
+        return search_figures(table, release, done_time, t[-1])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def trim_code(path):
@@ -102,20 +212,40 @@ def run_cal(folder):
 
 
 def cal_offset_figures(folder):
-    """Search figures for the planted offsets, named by the sign of the plant."""
+    """Figures of the two searches in the cal_offset record, named by the
+    sign of the plant (plus first)."""
+    path = os.path.join(folder, "cal_offset.dat")
+    table = read_table(path, required=CAL_VECTORS)
+    schedule = cal_offset_schedule()
+    check_stop(table, path, schedule["stop"])
+
+    try:
+        found = calibration.searches(table["time"], table["v(rst_n)"], table["v(stop)"],
+                                     supply_level(table))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if len(found) != 2:
+        raise MeasureError(f"{path}: {len(found)} searches where the deck runs two")
+
     figures = {}
-    for side, sign in (("plus", 1), ("minus", -1)):
-        path = os.path.join(folder, f"cal_{side}.dat")
-        found = calibration_figures(path, CAL_STOP)
+    for (side, sign), (release, done_time, end) in zip((("plus", 1), ("minus", -1)), found):
+        # a deck whose times differ from the schedule would be read in the wrong windows
+        if abs(release - schedule[f"release_{side}"]) > CLOCK_PERIOD / 20:
+            raise MeasureError(f"{path}: {side} search released at {release:g} s, "
+                               f"not at {schedule[f'release_{side}']:g} s (rewrite timing.inc)")
+        try:
+            search = search_figures(table, release, done_time, end)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {side} search: {error}") from None
 
         # a plant that did not take would pass on the sample's own offset
-        if sign * found["offset_before_mv"] <= 0:
-            raise MeasureError(f"{path}: offset before trim {found['offset_before_mv']:.3g} mV "
+        if sign * search["offset_before_mv"] <= 0:
+            raise MeasureError(f"{path}: offset before trim {search['offset_before_mv']:.3g} mV "
                                f"has the wrong sign for the {side} plant")
 
-        figures[f"cycles_{side}"] = found["cycles"]
-        figures[f"residual_{side}_mv"] = found["residual_mv"]
-        figures[f"offset_before_{side}_mv"] = found["offset_before_mv"]
+        figures[f"cycles_{side}"] = search["cycles"]
+        figures[f"residual_{side}_mv"] = search["residual_mv"]
+        figures[f"offset_before_{side}_mv"] = search["offset_before_mv"]
     return figures
 
 
@@ -175,30 +305,35 @@ def run_cmfb(folder):
 TRIM_VECTORS = ("time", "v(if_p)", "v(if_n)", "v(vdd)")
 
 
-def run_trim(folder):
-    runs = {}
-    for code in ("zero", "plus", "minus"):
-        path = os.path.join(folder, f"trim_{code}.dat")
-        table = read_table(path, required=TRIM_VECTORS)
-        check_stop(table, path, WINDOW[1])
-        runs[code] = table
+def trim_figures(folder):
+    path = os.path.join(folder, "trim.dat")
+    table = read_table(path, required=TRIM_VECTORS)
+    windows = trim_windows()
+    check_stop(table, path, max(stop for _, stop in windows.values()))
+    t = table["time"]
 
-    offsets = {code: calibration.offset_mv(table["time"], table["v(if_p)"], table["v(if_n)"], *WINDOW)
-               for code, table in runs.items()}
-    emit("span_mv", min(trim.spans_mv(offsets["zero"], offsets["plus"], offsets["minus"])))
+    offsets = {state: calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"], *span)
+               for state, span in windows.items()}
+    figures = {"span_mv": min(trim.spans_mv(offsets["zero"], offsets["plus"], offsets["minus"]))}
 
     # the fixture's other output sits at the nominal IF level that the deck sets
     sweep = read_table(os.path.join(folder, "trim_compliance.dat"),
                        required=("v-sweep", "i(vforce)", "v(fix_p)"))
     knee = trim.compliance_knee(sweep["v-sweep"], sweep["i(vforce)"], sweep["v(fix_p)"][0])
-    highest = max(np.max(window(runs["plus"]["time"], runs["plus"]["v(if_n)"], *WINDOW)[1]),
-                  np.max(window(runs["minus"]["time"], runs["minus"]["v(if_p)"], *WINDOW)[1]))
-    emit("headroom_mv", 1e3 * (knee - highest))
+    highest = max(np.max(window(t, table["v(if_n)"], *windows["plus"])[1]),
+                  np.max(window(t, table["v(if_p)"], *windows["minus"])[1]))
+    figures["headroom_mv"] = 1e3 * (knee - highest)
 
-    emit("rejection_full_code_db",
-         min(mixer.supply_rejection_db(table["time"], table["v(vdd)"], table["v(if_p)"],
-                                       table["v(if_n)"], F_TONE, *WINDOW)
-             for table in (runs["plus"], runs["minus"])))
+    figures["rejection_full_code_db"] = min(
+        mixer.supply_rejection_db(t, table["v(vdd)"], table["v(if_p)"], table["v(if_n)"],
+                                  F_TONE, *windows[state])
+        for state in ("plus", "minus"))
+    return figures
+
+
+def run_trim(folder):
+    for name, value in trim_figures(folder).items():
+        emit(name, value)
 
 
 def column(table, path, suffix):
@@ -232,9 +367,13 @@ COMMANDS = {"cal": run_cal, "cal_offset": run_cal_offset, "cmfb": run_cmfb, "cor
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loifmixer bench figures")
-    parser.add_argument("bench", choices=sorted(COMMANDS))
+    parser.add_argument("bench", choices=sorted(COMMANDS) + ["timing"],
+                        help="a bench, or timing to print benches/include/timing.inc")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
+    if args.bench == "timing":
+        sys.stdout.write(timing_include())
+        return 0
     if not args.folder:
         parser.error("no run folder given and SIGNOFF_DIR is not set")
     try:

@@ -1,12 +1,15 @@
 # ------------------------------------------------------------------
 # test_bench.py  bench figures from waveform files
 # ------------------------------------------------------------------
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import bench
 from measure.waveform import MeasureError
 
+ROOT = Path(__file__).resolve().parent.parent
 PINS = ("v(sign)", "v(half)", "v(m4)", "v(m3)", "v(m2)", "v(m1)", "v(m0)")
 
 
@@ -51,51 +54,176 @@ def test_short_run_fails(tmp_path):
 
 
 # ------------------------------------------------------------------
+# Bench timing
+# ------------------------------------------------------------------
+def test_timing_include_is_current():
+    with open(ROOT / "benches/include/timing.inc") as handle:
+        assert handle.read() == bench.timing_include(), "run make timing"
+
+
+@pytest.mark.parametrize("start_up, times", [
+    (100e-9, (103e-9, 270e-9, 383e-9, 550e-9)),
+    (20e-9, (23e-9, 190e-9, 223e-9, 390e-9))])
+def test_search_schedule(monkeypatch, start_up, times):
+    monkeypatch.setattr(bench, "START_UP", start_up)
+    schedule = bench.cal_offset_schedule()
+    found = [schedule[name] for name in ("release_plus", "switch", "release_minus", "stop")]
+    assert found == pytest.approx(times, abs=1e-15)
+
+
+def test_trim_windows(monkeypatch):
+    monkeypatch.setattr(bench, "START_UP", 20e-9)
+    monkeypatch.setattr(bench, "TRIM_STATES", (("plus", 0.0), ("minus", 30e-9), ("zero", 10e-9)))
+    windows = bench.trim_windows()
+    assert list(windows) == ["plus", "minus", "zero"]
+    assert windows["plus"] == pytest.approx((20e-9, 120e-9), abs=1e-15)
+    assert windows["minus"] == pytest.approx((150e-9, 250e-9), abs=1e-15)
+    assert windows["zero"] == pytest.approx((260e-9, 360e-9), abs=1e-15)
+
+
+@pytest.mark.parametrize("release", [109.5e-9, 110.5e-9, 90.2e-9])
+def test_release_near_a_falling_edge_is_refused(release):
+    with pytest.raises(ValueError, match="falling clock edge"):
+        bench.search_end(release)
+
+
+# ------------------------------------------------------------------
 # Calibration with planted offsets
 # ------------------------------------------------------------------
-RELEASE = 103e-9
-
-
-def search_table(path, before_mv, residual_mv, cycles):
-    """A search run of 270 ns: clock falls at 10 ns + k 20 ns, done after that many falls."""
-    t = np.linspace(0, 270e-9, 27001)
+def cal_offset_table(path, first, second, release_shift=0.0):
+    """Both searches in one record, each as (offset before, residual, cycles) in mV."""
+    schedule = bench.cal_offset_schedule()
+    t = np.linspace(0, schedule["stop"], int(round(schedule["stop"] / 10e-12)) + 1)
     clk = np.where((t % 20e-9) < 10e-9, 1.2, 0.0)
-    done_at = 110e-9 + (cycles - 1) * 20e-9 + 0.2e-9
-    difference = np.where(t < done_at, before_mv, residual_mv) * 1e-3
+    rst_n, done, difference = 0 * t, 0 * t, 0 * t
+    spans = ((schedule["release_plus"] + release_shift, 0.0, schedule["switch"]),
+             (schedule["release_minus"], schedule["switch"], schedule["stop"] + 1e-9))
+    for (release, start, end), (before_mv, residual_mv, cycles) in zip(spans, (first, second)):
+        done_at = bench.first_fall_after(release) + (cycles - 1) * 20e-9 + 0.2e-9
+        inside = (t >= start) & (t < end)
+        rst_n[inside & (t >= release)] = 1.2
+        done[inside & (t >= done_at)] = 1.2
+        difference[inside] = np.where(t[inside] < done_at, before_mv, residual_mv) * 1e-3
     write_table(path, {"time": t, "v(if_p)": 0.76 + difference / 2,
-                       "v(if_n)": 0.76 - difference / 2, "v(clk)": clk,
-                       "v(rst_n)": np.where(t >= RELEASE, 1.2, 0.0),
-                       "v(stop)": np.where(t >= done_at, 1.2, 0.0), "v(vdd)": 1.2 + 0 * t})
+                       "v(if_n)": 0.76 - difference / 2, "v(clk)": clk, "v(rst_n)": rst_n,
+                       "v(stop)": done, "v(vdd)": 1.2 + 0 * t})
 
 
-def test_planted_offsets_by_sign(tmp_path):
-    search_table(tmp_path / "cal_plus.dat", 38.4, 0.7, 6)
-    search_table(tmp_path / "cal_minus.dat", -36.9, -1.3, 5)
+@pytest.mark.parametrize("plus, minus", [((38.4, 0.7, 6), (-36.9, -1.3, 5)),
+                                         ((37.2, -2.6, 5), (-39.1, 0.4, 6))])
+def test_planted_offsets_by_sign(tmp_path, plus, minus):
+    cal_offset_table(tmp_path / "cal_offset.dat", plus, minus)
     figures = bench.cal_offset_figures(tmp_path)
-    assert figures["cycles_plus"] == 6
-    assert figures["cycles_minus"] == 5
-    assert figures["residual_plus_mv"] == pytest.approx(0.7, abs=0.01)
-    assert figures["residual_minus_mv"] == pytest.approx(1.3, abs=0.01)
-    assert figures["offset_before_plus_mv"] == pytest.approx(38.4, abs=0.01)
-    assert figures["offset_before_minus_mv"] == pytest.approx(-36.9, abs=0.01)
+    assert figures["cycles_plus"] == plus[2]
+    assert figures["cycles_minus"] == minus[2]
+    assert figures["residual_plus_mv"] == pytest.approx(abs(plus[1]), abs=0.01)
+    assert figures["residual_minus_mv"] == pytest.approx(abs(minus[1]), abs=0.01)
+    assert figures["offset_before_plus_mv"] == pytest.approx(plus[0], abs=0.01)
+    assert figures["offset_before_minus_mv"] == pytest.approx(minus[0], abs=0.01)
 
 
 def test_plant_of_wrong_sign_fails(tmp_path):
-    search_table(tmp_path / "cal_plus.dat", 38.4, 0.7, 6)
-    search_table(tmp_path / "cal_minus.dat", 2.1, 0.4, 6)
+    cal_offset_table(tmp_path / "cal_offset.dat", (38.4, 0.7, 6), (2.1, 0.4, 6))
     with pytest.raises(MeasureError, match="minus plant"):
         bench.cal_offset_figures(tmp_path)
 
-    search_table(tmp_path / "cal_plus.dat", -38.4, 0.7, 6)
-    search_table(tmp_path / "cal_minus.dat", -36.9, 0.4, 6)
+    cal_offset_table(tmp_path / "cal_offset.dat", (-36.9, 0.4, 6), (38.4, 0.7, 6))
     with pytest.raises(MeasureError, match="plus plant"):
         bench.cal_offset_figures(tmp_path)
 
 
-def test_missing_minus_run_fails(tmp_path, capsys):
-    search_table(tmp_path / "cal_plus.dat", 38.4, 0.7, 6)
+def test_record_with_one_search_fails(tmp_path):
+    cal_offset_table(tmp_path / "cal_offset.dat", (38.4, 0.7, 6), (-36.9, -1.3, 5))
+    table = bench.read_table(tmp_path / "cal_offset.dat")
+    release_minus = bench.cal_offset_schedule()["release_minus"]
+    table["v(rst_n)"] = np.where(table["time"] < release_minus, table["v(rst_n)"], 0.0)
+    write_table(tmp_path / "cal_offset.dat", table)
+    with pytest.raises(MeasureError, match="1 searches"):
+        bench.cal_offset_figures(tmp_path)
+
+
+def test_release_off_the_schedule_fails(tmp_path):
+    cal_offset_table(tmp_path / "cal_offset.dat", (38.4, 0.7, 6), (-36.9, -1.3, 5),
+                     release_shift=-4e-9)
+    with pytest.raises(MeasureError, match="timing.inc"):
+        bench.cal_offset_figures(tmp_path)
+
+
+def test_search_without_time_for_the_residual_fails(tmp_path):
+    cal_offset_table(tmp_path / "cal_offset.dat", (38.4, 0.7, 6), (-36.9, -1.3, 8))
+    with pytest.raises(MeasureError, match="minus search: too little time"):
+        bench.cal_offset_figures(tmp_path)
+
+
+def test_missing_or_short_cal_offset_record_fails(tmp_path, capsys):
     assert bench.main(["cal_offset", str(tmp_path)]) == 1
-    assert "cal_minus.dat: no such waveform file" in capsys.readouterr().err
+    assert "cal_offset.dat: no such waveform file" in capsys.readouterr().err
+
+    cal_offset_table(tmp_path / "cal_offset.dat", (38.4, 0.7, 6), (-36.9, -1.3, 5))
+    table = bench.read_table(tmp_path / "cal_offset.dat")
+    keep = table["time"] < 500e-9
+    write_table(tmp_path / "cal_offset.dat", {name: column[keep] for name, column in table.items()})
+    with pytest.raises(MeasureError, match="before"):
+        bench.cal_offset_figures(tmp_path)
+
+
+# ------------------------------------------------------------------
+# Trim states in one record
+# ------------------------------------------------------------------
+KNEE = 1.2 - 0.2 * 0.99 ** (1 / 0.05)
+
+
+def trim_folder(folder, levels, leaks):
+    """IF levels (if_p, if_n) and 30 MHz leak on if_p of each state, and
+    values far off in the gaps."""
+    windows = bench.trim_windows()
+    stop = windows["zero"][1]
+    t = np.linspace(0, stop, int(round(stop / 50e-12)) + 1)
+    if_p, if_n = 1.1 + 0 * t, 1.1 + 0 * t
+    tone = np.sin(2 * np.pi * 30e6 * t)
+    for state, (start, end) in windows.items():
+        inside = (t >= start - 1e-12) & (t <= end + 1e-12)
+        if_p[inside] = levels[state][0] + leaks[state] * tone[inside]
+        if_n[inside] = levels[state][1]
+    write_table(folder / "trim.dat", {"time": t, "v(if_p)": if_p, "v(if_n)": if_n,
+                                      "v(vdd)": 1.2 + 0.01 * tone})
+
+    voltage = np.linspace(0.3, 1.32, 511)
+    current = 78.75e-6 * np.clip((1.2 - voltage) / 0.2, 0, 1) ** 0.05
+    write_table(folder / "trim_compliance.dat", {"v-sweep": voltage, "i(vforce)": -current,
+                                                 "v(fix_p)": 0.76 + 0 * voltage})
+
+
+@pytest.mark.parametrize("levels, span, highest", [
+    ({"plus": (0.754, 0.80), "minus": (0.83, 0.77), "zero": (0.78, 0.778)}, 48.0, 0.83),
+    ({"plus": (0.75, 0.85), "minus": (0.80, 0.77), "zero": (0.78, 0.778)}, 28.0, 0.85)])
+def test_trim_figures(tmp_path, levels, span, highest):
+    trim_folder(tmp_path, levels, {"plus": 1e-4, "minus": 1e-4, "zero": 0.0})
+    figures = bench.trim_figures(tmp_path)
+    assert figures["span_mv"] == pytest.approx(span, abs=0.05)
+    assert figures["headroom_mv"] == pytest.approx(1e3 * (KNEE - highest), abs=2)
+    assert figures["rejection_full_code_db"] == pytest.approx(40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("leaks", [{"plus": 1e-4, "minus": 1e-5, "zero": 1e-3},
+                                   {"plus": 1e-5, "minus": 1e-4, "zero": 1e-3}])
+def test_rejection_is_the_worse_full_code(tmp_path, leaks):
+    levels = {"plus": (0.75, 0.80), "minus": (0.83, 0.77), "zero": (0.78, 0.778)}
+    trim_folder(tmp_path, levels, leaks)
+    assert bench.trim_figures(tmp_path)["rejection_full_code_db"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_short_or_missing_trim_record_fails(tmp_path, capsys):
+    assert bench.main(["trim", str(tmp_path)]) == 1
+    assert "trim.dat: no such waveform file" in capsys.readouterr().err
+
+    trim_folder(tmp_path, {"plus": (0.75, 0.80), "minus": (0.83, 0.77), "zero": (0.78, 0.778)},
+                {"plus": 1e-4, "minus": 1e-4, "zero": 0.0})
+    table = bench.read_table(tmp_path / "trim.dat")
+    keep = table["time"] < bench.trim_windows()["zero"][1] - 5e-9
+    write_table(tmp_path / "trim.dat", {name: column[keep] for name, column in table.items()})
+    with pytest.raises(MeasureError, match="before"):
+        bench.trim_figures(tmp_path)
 
 
 # ------------------------------------------------------------------
