@@ -246,6 +246,12 @@ signoff-record:
 	$(PYTHON) doc/results.py record $(SOURCE) --command "$(if $(RECORD_COMMAND),$(RECORD_COMMAND),make signoff)" \
 	    $(if $(SECONDS_TAKEN),--seconds $(SECONDS_TAKEN))
 
+# Wall time of every bench run and fault rerun under build/signoff, as
+# reStructuredText tables. A command bench that runs simulations side by
+# side counts once.
+time-table:
+	$(PYTHON) -m measure.run_times $(SOURCE)
+
 # README table and datasheet from the sign-off record under runs/
 results:
 	$(PYTHON) doc/results.py readme

@@ -199,6 +199,8 @@ results under runs/, failures included.
 | `make sar-bench` | the offset search's own Verilator bench and Icarus reset test | none |
 | `make flow` | the OpenROAD flow of offset_sar and OpenSTA at slow and fast | none |
 | `make signoff-record SOURCE=DIR` | copies the sign-off tables of a checkout whose `make signoff` has run | runs/signoff/ |
+| `make time-table SOURCE=DIR` | wall time of every bench run and fault rerun of a checkout whose `make signoff` has run, and thread-minutes for each configuration, as reStructuredText tables | printed |
+| `make timing` | the event times of the trim and cal_offset decks, from measure/bench.py | benches/include/timing.inc |
 | `make results`, `make datasheet` | README results and doc/datasheet.rst with its plots, from runs/ | README.md, doc/datasheet.rst, doc/img/ |
 
 runs/crossings.csv comes from the design as it stands (extracted core,
