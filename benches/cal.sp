@@ -11,6 +11,7 @@ loifmixer calibration bench, RF terminated, LO running
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
 .include benches/include/dut.inc
+.include benches/include/reset.inc
 .include benches/include/sar.inc
 
 .param t_valid=3n t_hold=100n supply_ramp=1

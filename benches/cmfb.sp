@@ -19,6 +19,7 @@ loifmixer common-mode loop bench, loop gain and LO start step
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
 .include benches/include/dut.inc
+.include benches/include/reset.inc
 
 .param lo_start=5n freeze=0 fast_loop=0
 .param t_release=25n

@@ -12,6 +12,7 @@ loifmixer core bench, conversion gain at code zero
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
 .include benches/include/dut.inc
+.include benches/include/reset.inc
 
 .param rf_half=14.142m
 

@@ -9,6 +9,7 @@ loifmixer main bench, measured run with the trim code as pins
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
 .include benches/include/dut.inc
+.include benches/include/reset.inc
 
 .param rf_half=14.142m
 

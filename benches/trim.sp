@@ -10,6 +10,7 @@ loifmixer trim bench, DAC span, headroom and full-code supply rejection
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
 .include benches/include/dut.inc
+.include benches/include/reset.inc
 
 .param rf_half=14.142m
 .param code_sign=0 code_half=0 code_mag=0

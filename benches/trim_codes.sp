@@ -8,6 +8,7 @@ loifmixer trim code bench, IF offset at one code
 .include spice/tank_coil.sp
 .include spice/loifmixer.sp
 .include benches/include/dut.inc
+.include benches/include/reset.inc
 
 .param code_sign=0 code_half=0
 .param bit4=0 bit3=0 bit2=0 bit1=0 bit0=0

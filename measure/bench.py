@@ -11,19 +11,93 @@ from measure import calibration, loop, mixer, noise, trim
 from measure.spectrum import amplitude, mean, window
 from measure.waveform import MeasureError, read_table
 
-CLOCK_PERIOD = 20e-9
 F_IF, F_RF, F_TONE, F_LO = 20e6, 5.50e9, 30e6, 5.48e9
 LO_PERIODS = 100
+
+# ------------------------------------------------------------------
+# Bench timing
+# ------------------------------------------------------------------
+# The cal_offset deck reads these times from benches/include/timing.inc,
+# which is written from here (make timing).
+
 # The LO starts at 0 in every bench and reset is released after the
 # start-up wait, when the common-mode loop has recovered.
-START_UP = 20e-9
-WINDOW = (START_UP, START_UP + 100e-9)
+START_UP      = 20e-9
+WINDOW_LENGTH = 100e-9
+WINDOW        = (START_UP, START_UP + WINDOW_LENGTH)
 CMFB_LO_START, CMFB_STOP = 5e-9, 85e-9
+
 # cal starts from power-up and holds reset for the bias generator's start-up
 # (100 ns); the main bench's search starts from a steady supply and holds it
 # for the 20 ns start-up wait after the LO start.
 CAL_STOP = 270e-9
 SEARCH_STOP = 190e-9
+
+# offset search
+CLOCK_PERIOD   = 20e-9
+CLOCK_FALL     = CLOCK_PERIOD / 2
+POWER_UP       = 3e-9
+SEARCH_FALLS   = 6
+RELEASE_MARGIN = 1e-9
+
+
+def first_fall_after(time):
+    """First falling clock edge after time, the clock rising at 0."""
+    return (np.floor((time - CLOCK_FALL) / CLOCK_PERIOD) + 1) * CLOCK_PERIOD + CLOCK_FALL
+
+
+def search_end(release):
+    """End of a search's record: done at the last falling edge, then one
+    period to settle and two to read the residual."""
+    check_release(release)
+    done = first_fall_after(release) + (SEARCH_FALLS - 1) * CLOCK_PERIOD
+    return done + 3 * CLOCK_PERIOD
+
+
+def check_release(release):
+    fall = first_fall_after(release)
+    if min(fall - release, release - (fall - CLOCK_PERIOD)) < RELEASE_MARGIN:
+        raise ValueError(f"reset release at {release:g} s is within "
+                         f"{RELEASE_MARGIN:g} s of a falling clock edge")
+
+
+def cal_offset_schedule():
+    """Reset and plant times of the two searches of cal_offset.
+
+    The minus search is released at the same clock phase as the plus
+    search, at least the start-up wait after reset is asserted again.
+    """
+    release_plus = POWER_UP + START_UP
+    switch = search_end(release_plus)
+    periods = np.ceil((switch + START_UP - release_plus) / CLOCK_PERIOD - 1e-9)
+    release_minus = release_plus + periods * CLOCK_PERIOD
+    return {"release_plus": release_plus, "switch": switch,
+            "release_minus": release_minus, "stop": search_end(release_minus)}
+
+
+def spice_time(seconds):
+    return f"{seconds * 1e9:.6g}n"
+
+
+def timing_include():
+    """Text of benches/include/timing.inc."""
+    cal = cal_offset_schedule()
+    parameters = [
+        ("cal_valid",         POWER_UP),
+        ("cal_release_plus",  cal["release_plus"]),
+        ("cal_switch",        cal["switch"]),
+        ("cal_release_minus", cal["release_minus"]),
+        ("cal_stop",          cal["stop"]),
+    ]
+    lines = ["* " + "-" * 66,
+             "* timing.inc  bench event times",
+             "* " + "-" * 66,
+             "* Written by python3 -m measure.bench timing (make timing) from the",
+             "* times in measure/bench.py. Edit those, never this file.",
+             ""]
+    lines += [f".param {name:<18} = {spice_time(value)}" for name, value in parameters]
+    lines += ["", "* control-section copy of the stop time", ".csparam cal_stop={cal_stop}"]
+    return "\n".join(lines) + "\n"
 
 
 def emit(name, value):
@@ -46,21 +120,31 @@ CAL_VECTORS = ("time", "v(if_p)", "v(if_n)", "v(clk)", "v(rst_n)", "v(stop)", "v
 CODE_PINS = ("v(sign)", "v(half)", "v(m4)", "v(m3)", "v(m2)", "v(m1)", "v(m0)")
 
 
+def search_figures(table, release, done_time, end):
+    """Cycles, offset before release and residual over the last two clock
+    periods before end, for one search in a record."""
+    t = table["time"]
+    cycles = calibration.cycles(t, table["v(clk)"], release, done_time, supply_level(table))
+    before = calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"],
+                                   release - CLOCK_PERIOD, release)
+
+    residual_start = end - 2 * CLOCK_PERIOD
+    if residual_start < done_time + CLOCK_PERIOD / 2:
+        raise MeasureError(f"too little time after done at {done_time:g} s to read the residual")
+    residual = calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"], residual_start, end)
+    return {"cycles": cycles, "residual_mv": abs(residual), "offset_before_mv": before}
+
+
 def calibration_figures(path, t_stop):
     table = read_table(path, required=CAL_VECTORS)
     check_stop(table, path, t_stop)
     t, vdd = table["time"], supply_level(table)
 
     release, done_time = calibration.search_times(t, table["v(rst_n)"], table["v(stop)"], vdd)
-    cycles = calibration.cycles(t, table["v(clk)"], release, done_time, vdd)
-    before = calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"],
-                                   release - CLOCK_PERIOD, release)
-
-    residual_start = t[-1] - 2 * CLOCK_PERIOD
-    if residual_start < done_time + CLOCK_PERIOD / 2:
-        raise MeasureError(f"{path}: too little time after done to read the residual")
-    residual = calibration.offset_mv(t, table["v(if_p)"], table["v(if_n)"], residual_start, t[-1])
-    return {"cycles": cycles, "residual_mv": abs(residual), "offset_before_mv": before}
+    try:
+        return search_figures(table, release, done_time, t[-1])
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def trim_code(path):
@@ -107,20 +191,40 @@ def run_cal(folder):
 
 
 def cal_offset_figures(folder):
-    """Search figures for the planted offsets, named by the sign of the plant."""
+    """Figures of the two searches in the cal_offset record, named by the
+    sign of the plant (plus first)."""
+    path = os.path.join(folder, "cal_offset.dat")
+    table = read_table(path, required=CAL_VECTORS)
+    schedule = cal_offset_schedule()
+    check_stop(table, path, schedule["stop"])
+
+    try:
+        found = calibration.searches(table["time"], table["v(rst_n)"], table["v(stop)"],
+                                     supply_level(table))
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if len(found) != 2:
+        raise MeasureError(f"{path}: {len(found)} searches where the deck runs two")
+
     figures = {}
-    for side, sign in (("plus", 1), ("minus", -1)):
-        path = os.path.join(folder, f"cal_{side}.dat")
-        found = calibration_figures(path, CAL_STOP)
+    for (side, sign), (release, done_time, end) in zip((("plus", 1), ("minus", -1)), found):
+        # a deck whose times differ from the schedule would be read in the wrong windows
+        if abs(release - schedule[f"release_{side}"]) > CLOCK_PERIOD / 20:
+            raise MeasureError(f"{path}: {side} search released at {release:g} s, "
+                               f"not at {schedule[f'release_{side}']:g} s (rewrite timing.inc)")
+        try:
+            search = search_figures(table, release, done_time, end)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {side} search: {error}") from None
 
         # a plant that did not take would pass on the sample's own offset
-        if sign * found["offset_before_mv"] <= 0:
-            raise MeasureError(f"{path}: offset before trim {found['offset_before_mv']:.3g} mV "
+        if sign * search["offset_before_mv"] <= 0:
+            raise MeasureError(f"{path}: offset before trim {search['offset_before_mv']:.3g} mV "
                                f"has the wrong sign for the {side} plant")
 
-        figures[f"cycles_{side}"] = found["cycles"]
-        figures[f"residual_{side}_mv"] = found["residual_mv"]
-        figures[f"offset_before_{side}_mv"] = found["offset_before_mv"]
+        figures[f"cycles_{side}"] = search["cycles"]
+        figures[f"residual_{side}_mv"] = search["residual_mv"]
+        figures[f"offset_before_{side}_mv"] = search["offset_before_mv"]
     return figures
 
 
@@ -189,7 +293,8 @@ def run_cmfb(folder):
 TRIM_VECTORS = ("time", "v(if_p)", "v(if_n)", "v(vdd)")
 
 
-def run_trim(folder):
+def trim_figures(folder):
+    """Span, headroom and full-code supply rejection from the three code runs."""
     runs = {}
     for code in ("zero", "plus", "minus"):
         path = os.path.join(folder, f"trim_{code}.dat")
@@ -199,7 +304,7 @@ def run_trim(folder):
 
     offsets = {code: calibration.offset_mv(table["time"], table["v(if_p)"], table["v(if_n)"], *WINDOW)
                for code, table in runs.items()}
-    emit("span_mv", min(trim.spans_mv(offsets["zero"], offsets["plus"], offsets["minus"])))
+    figures = {"span_mv": min(trim.spans_mv(offsets["zero"], offsets["plus"], offsets["minus"]))}
 
     # the fixture's other output sits at the nominal IF level that the deck sets
     sweep = read_table(os.path.join(folder, "trim_compliance.dat"),
@@ -207,12 +312,18 @@ def run_trim(folder):
     knee = trim.compliance_knee(sweep["v-sweep"], sweep["i(vforce)"], sweep["v(fix_p)"][0])
     highest = max(np.max(window(runs["plus"]["time"], runs["plus"]["v(if_n)"], *WINDOW)[1]),
                   np.max(window(runs["minus"]["time"], runs["minus"]["v(if_p)"], *WINDOW)[1]))
-    emit("headroom_mv", 1e3 * (knee - highest))
+    figures["headroom_mv"] = 1e3 * (knee - highest)
 
-    emit("rejection_full_code_db",
-         min(mixer.supply_rejection_db(table["time"], table["v(vdd)"], table["v(if_p)"],
-                                       table["v(if_n)"], F_TONE, *WINDOW)
-             for table in (runs["plus"], runs["minus"])))
+    figures["rejection_full_code_db"] = min(
+        mixer.supply_rejection_db(table["time"], table["v(vdd)"], table["v(if_p)"],
+                                  table["v(if_n)"], F_TONE, *WINDOW)
+        for table in (runs["plus"], runs["minus"]))
+    return figures
+
+
+def run_trim(folder):
+    for name, value in trim_figures(folder).items():
+        emit(name, value)
 
 
 def column(table, path, suffix):
@@ -246,9 +357,13 @@ COMMANDS = {"cal": run_cal, "cal_offset": run_cal_offset, "cmfb": run_cmfb, "cor
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loifmixer bench figures")
-    parser.add_argument("bench", choices=sorted(COMMANDS))
+    parser.add_argument("bench", choices=sorted(COMMANDS) + ["timing"],
+                        help="a bench, or timing to print benches/include/timing.inc")
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
+    if args.bench == "timing":
+        sys.stdout.write(timing_include())
+        return 0
     if not args.folder:
         parser.error("no run folder given and SIGNOFF_DIR is not set")
     try:

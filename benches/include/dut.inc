@@ -6,9 +6,7 @@
 * 14.14 mV. The instance comes first so that every bench draws the same
 * mismatch sample for a given seed. The LO and RF run from the start, and
 * the analysis window opens after the 20 ns start-up wait, when reset is
-* released.
-
-.include benches/include/reset.inc
+* released (reset.inc, or the bench's own reset source).
 
 .param rf_half=0 lo_half=0.4472 lo_start=0 rf_start=0
 .param f_rf=5.50G f_lo=5.48G
