@@ -658,6 +658,27 @@ was not changed: smaller bypasses would pass more of the supply tone into
 the DAC's current, which the full-code supply rejection row guards. The
 power-up hold stands in signoff/pending.
 
+3.9 One transient for both offset searches, three for trim
+------------------------------------------------------------
+
+cal_offset ran its two searches as two 270 ns transients from power-up,
+540 ns in all. With the loop fast until reset release and the supply
+steady, it now runs one 390 ns transient: release at 23 ns, reset asserted
+again with the plant reversed at 190 ns, second release at 223 ns, stop at
+390 ns. The second release waits the same 20 ns of start-up and keeps the
+clock phase of the first. measure/bench.py holds these times and writes
+benches/include/timing.inc (``make timing``); a test fails when the file is
+stale. The figures of the two searches are read from the one record, split
+at each reset assertion.
+
+trim reads the IF offset at code zero, at full positive and at full negative
+code. One transient with code steps was tried (commit 426905a): after the
+sign bit flipped, the IF offset settled with a tail of about 100 ns in that
+run, so each state after the first needed about 120 ns of settling before its
+100 ns window, and one transient would run about 440 ns against three
+transients of 120 ns (360 ns), each with its own 20 ns start-up. trim keeps
+three transients, down from three of 200 ns (600 ns).
+
 4. Drawn core
 =============
 

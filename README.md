@@ -199,12 +199,13 @@ results under runs/, failures included.
 | `make two-tone CORNER=C` | tones at 5.52 and 5.54 GHz at -35, -30 and -25 dBm on the extracted core at corner C, and the model bench at C | runs/two_tone_C.csv |
 | `make two-tone-held CORNER=C` | the same tones, each level also run with vb_lo held at the mean of its own run (diagnostic deck benches/two_tone_held.sp) | runs/two_tone_held_C.csv |
 | `make datasheet-records` | cal, main and the IF offset at 13 trim codes at tt, both mismatch samples, and the rows cal and main gave | runs/cal_sequence.csv, runs/main_spectrum.csv, runs/trim_codes.csv, runs/datasheet_figures.csv |
+| `make cmfb-drive` | cmfb at ff_hot with the LO source raised to 0.53 V a side, about 0.50 V at each quad port (outside CI) | runs/cmfb_drive.csv |
 | `make offset-yield` | the model bench at tt, ss_cold and ff_hot, one after the other | runs/offset_yield.csv |
 | `make sar-bench` | the offset search's own Verilator bench and Icarus reset test | none |
 | `make flow` | the OpenROAD flow of offset_sar and OpenSTA at slow and fast | none |
 | `make signoff-record SOURCE=DIR` | copies the sign-off tables of a checkout whose `make signoff` has run | runs/signoff/ |
 | `make time-table SOURCE=DIR` | wall time of every bench run and fault rerun of a checkout whose `make signoff` has run, and thread-minutes for each configuration, as reStructuredText tables | printed |
-| `make timing` | the event times of the trim and cal_offset decks, from measure/bench.py | benches/include/timing.inc |
+| `make timing` | the event times of the cal_offset deck's one transient, from measure/bench.py | benches/include/timing.inc |
 | `make results`, `make datasheet` | README results and doc/datasheet.rst with its plots, from runs/ | README.md, doc/datasheet.rst, doc/img/ |
 
 runs/crossings.csv comes from the design as it stands (extracted core,
