@@ -356,7 +356,7 @@ name the runs that will cover them.
      - Every bench's time is tabled from one clean-clone run, the model
        bench runs its block runs side by side, faults aim at short benches,
        and no row, corner, sample or window is cut.
-     - The time table of design notes 3.8 (`make time-table` on the
+     - The time table of design notes 3.10 (`make time-table` on the
        clean-clone run) and the clean-clone time in runs/signoff/.
    * - DR26
      - At ff_hot the loop held vb_lo at 0.194 V with its output device
@@ -396,8 +396,9 @@ name the runs that will cover them.
      - medium
      - The loop runs fast until reset release (design notes 1.15), the
        settling row reads 20 ns after the LO start, every bench but cal
-       reads from reset release 20 ns after the LO start, and trim and
-       cal_offset take their states in one transient each.
+       reads from reset release 20 ns after the LO start, cal_offset takes
+       both searches in one transient, and trim keeps one 120 ns transient a
+       code (design notes 3.9).
      - cmfb (common_mode_settling at 20 ns, phase margin in both states of
        the loop) at every corner, `make two-tone` at the three corners, and
-       the time table of design notes 3.8.
+       the time table of design notes 3.10.
