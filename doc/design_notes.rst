@@ -222,7 +222,9 @@ the value that centres it. About 19 fF of the remaining node wiring belongs
 to the couplers themselves. Extracted alone, one 2 pF coupler has 14 fF from
 its Metal5 plate and 5 fF from its top plate to the substrate. The tank
 bench gives 15.0 dB of conversion gain at 5.5 GHz and a 1 dB band from
-4.67 GHz to beyond 6.5 GHz (runs/tank.csv). The core bench of the sign-off
+4.67 GHz to beyond 6.5 GHz (runs/tank.csv at commit 5a9b293; the rerun
+after the channel was split gives a crossing at 5.497 GHz and the band
+from 4.68 GHz). The core bench of the sign-off
 gives 15.0 dB at tt, 16.3 dB at ss_cold and 13.8 dB at ff_hot. With the same
 coils the schematic core crosses at 6.46 GHz and gives 14.5 dB at 5.5 GHz
 (runs/tank_schematic.csv), because the coils are tuned for the extracted

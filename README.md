@@ -139,13 +139,13 @@ Each record under runs/ states the command and commit that wrote it.
 | runs/layout.csv | smallest space beside a wide line, Metal1 to Metal5 | 1, 0.5, 0.45, 0.3 and 0.7 um against 0.22 and 0.24 um; no line on TopMetal2 is wide enough to judge |
 | runs/layout.csv | largest twin difference of d, s, lo and if in the extracted core (at most 2% or 1 fF) | 0.25 fF (d) |
 | runs/layout.csv | violations of the kit's antenna deck (antenna.drc, 31 rules) | none |
-| runs/tank.csv | tank resonance with 7 nH coils, extracted core at tt (5.225 to 5.775 GHz) | 5.494 GHz |
-| runs/tank.csv | conversion gain at 5.5 GHz and 1 dB band, extracted core at tt | 15.0 dB, 4.67 GHz to beyond 6.5 GHz |
+| runs/tank.csv | tank resonance with 7 nH coils, extracted core at tt (5.225 to 5.775 GHz) | 5.497 GHz |
+| runs/tank.csv | conversion gain at 5.5 GHz and 1 dB band, extracted core at tt | 15.0 dB, 4.68 GHz to beyond 6.5 GHz |
 
 The sign-off DRC leaves antennas out, so `make layout-report` also runs the
 kit's antenna deck on one thread and fails when it cannot run or its report
 cannot be read. With this layout the core bench on the extracted core
-(`signoff sim signoff/mixer_core.toml core --corner tt`) gave 15.04 dB.
+(`signoff sim signoff/mixer_core.toml core --corner tt`) gave 15.02 dB.
 
 ## 4. Start-up
 
