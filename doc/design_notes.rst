@@ -425,7 +425,13 @@ try with a 3 uA running tail (unity gain 13 to 20 MHz, gain 0.62 to 0.99 at
 the 4 pF loop, because vb_lo moved more at the beat (7.66 against 7.36 mV
 at tt, -25 dBm a tone). With 2.3 uA the two_tone bench gives -4.74 dBm at
 tt, -6.02 dBm at ss_cold and -3.56 dBm at ff_hot, against -4.70, -6.11 and
--3.41 dBm before. The
+-3.41 dBm before. At the four crossings (``make crossings``, both samples,
+runs/crossings.csv) the settling is 0.26 to 1.47% and the margin with reset
+held 45.4 to 67.4 degrees, running 68.8 to 78.9 degrees. The least, 45.4
+degrees at ff, 1.32 V, -40 C with wcs passives (sample 1), meets the 45
+degrees with little room. A smaller fast tail would raise it and slow the
+start, which has room (1.64% worst against 3%); it was not tried, because
+every record would be rerun. The
 output carries no DC current, so only the OTA's dynamic imbalance moves
 vb_lo at release (section 1.16). The mixer needs reset for its search in
 any case, so the tail switch adds one inverter and one series device and no
@@ -448,8 +454,9 @@ deck).
 A 37 fF cmim from da to vdd evens the two delays, so the charge moved at
 release nearly cancels. The kick is now -1.1 to -1.3 mV at tt, -2.1 mV at
 ff_hot and 5.1 mV at ss_cold, gone within 10 ns, and the main bench gives
-55.1 and 59.4 dB at tt (54.6 and 59.9 dB with the 2.3 uA tail). The cap slows the fast loop slightly (the error 20
-ns after the LO start rose from 0.25 to 1.39% at ss_cold). Its other side
+55.1 and 59.4 dB at tt (54.6 and 59.9 dB with the 2.3 uA tail). The cap
+slows the fast loop slightly (the error 20 ns after the LO start rose from
+0.25 to 1.39% at ss_cold). Its other side
 is vdd because da sets a pMOS gate, and a cap to vss would put the supply
 tone on the pull-up current.
 
