@@ -209,19 +209,19 @@ results under runs/, failures included.
 | `make results`, `make datasheet` | README results and doc/datasheet.rst with its plots, from runs/ | README.md, doc/datasheet.rst, doc/img/ |
 
 runs/crossings.csv comes from the design as it stands (extracted core,
-4 pF on vb_lo, widened DAC, commit 528d8d0), with mismatch samples 1 and 2
-for every bench. All 20 bench and crossing pairs pass. The lowest gain is
-12.5 dB (ss, 85 C, 1.08 V, bcs), the lowest DAC headroom 71.3 mV (ss,
--40 C, bcs), the worst residual 3.23 mV (cal_offset at ff, -40 C), and the
-loop margin 61.0 to 79.4 degrees. At ff, 85 C, 1.08 V the OTA's output
-device sits 9 mV inside triode in sample 1 (ota_margin_mv), as at ff_hot,
-and the loop still settles and keeps 77 degrees. runs/crossings_trim.csv
-and runs/crossings_cal_offset.csv are earlier subsets on earlier designs.
-runs/mismatch_cal.csv comes from an earlier design too, before the slower
-loop and the wider DAC, and was not rerun. It ran on the extracted core
-with 7 nH coils at reltol 1e-3 (commit 7740d54). Its 40 samples all took
-6 cycles, with offsets before trim of up to 5.3 mV and a worst residual of
-4.09 mV (tt).
+split channel, loop fast until reset release, commit 48c4fa1), with
+mismatch samples 1 and 2 for every bench. All 20 bench and crossing pairs
+pass. The lowest gain is 12.4 dB (ss, 85 C, 1.08 V, bcs), the lowest DAC
+headroom 77.6 mV (ss, -40 C, bcs), the worst residual 3.71 mV (cal_offset at
+ff, -40 C, 1.32 V), the common-mode error 20 ns after the LO start 0.26 to
+1.47%, the loop margin 45.4 to 67.4 degrees with reset held and 68.8 to
+78.9 degrees running, and the OTA's output keeps at least 61.2 mV from
+triode (ff, 85 C, 1.08 V). runs/crossings_trim.csv and
+runs/crossings_cal_offset.csv are earlier subsets on earlier designs.
+runs/mismatch_cal.csv is cal over mismatch seeds 1 to 20 at tt and ss_cold
+on the same design (commit 48c4fa1, with uncommitted edits to the docs
+only): all 40 samples took 6 cycles, with offsets before trim from -2.3 to
+4.1 mV and a worst residual of 3.33 mV (tt).
 
 The crossing corners are added in a configuration written under build/, so
 CI never runs them. The tank bench likewise lives in a configuration under
