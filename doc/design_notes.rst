@@ -20,7 +20,7 @@ of the whole circuit.
 ================
 
 1.1 Wide single-finger devices gave wrong currents
----------------------------------------------------
+--------------------------------------------------
 
 An sg13_lv_pmos drawn as one 30 um finger carried 7 uA where the same width
 in six fingers carried 56 uA. Every device is now fingered at 5 um or less.
@@ -29,7 +29,7 @@ for fingered devices, and sizes taken from them were checked in the block
 benches.
 
 1.2 The transconductor replica biased the pair at 1.08 mA
-----------------------------------------------------------
+---------------------------------------------------------
 
 The first replica was a narrow 1:32 device at VDS = VGS, while the pair
 itself sits at VDD through the coils, so drain-induced barrier lowering
@@ -44,7 +44,7 @@ simple nMOS-input OTA stops near 0.55 V. cm_loop now uses a one-stage OTA
 with mirrored outputs, which reaches 0.18 V.
 
 1.4 The tank node was half the capacitance assumed
----------------------------------------------------
+--------------------------------------------------
 
 The merged transconductor drain, coupler and quad source node came out near
 100 fF rather than 210 fF, so 8 nH coils resonated too high. The coils were
@@ -60,7 +60,7 @@ for over 50 ns. Minimum-length cascodes and small drivers bring the bump to
 about 10 mV.
 
 1.6 The DAC source left saturation during a code change
---------------------------------------------------------
+-------------------------------------------------------
 
 The pull-up turned the old cascode off about 2 ns before the new one turned
 on, so the shared source node rose 0.17 V and disturbed vbp. The driver now
@@ -68,7 +68,7 @@ has a weak, long pull-up and a strong switch to vbc, so the new path
 conducts first.
 
 1.7 Comparator offset sigma was 6.2 mV
----------------------------------------
+--------------------------------------
 
 With a strong tail and small latch devices the latch mismatch reached the
 input almost undivided. A weak tail, larger latch nMOS and a 24 um2 input
@@ -76,7 +76,7 @@ pair brought sigma to 2.03 mV over seeds 1 to 20 at tt, and 1 mV still
 resolves in 3.2 ns at ss_cold.
 
 1.8 The DAC unit current ran 5% low
-------------------------------------
+-----------------------------------
 
 Against a plain diode reference the cell source, which sits at 0.18 V
 source-drain, carried 5% less than the diode at 0.45 V. The vbp reference
@@ -319,7 +319,7 @@ corners and crossings. The cal_offset bench at ss_cold, nominal die
 The vcm_ref mismatch itself is left to the common-mode design.
 
 1.14 The common-mode loop put the RF beat on the quad gates
-------------------------------------------------------------
+-----------------------------------------------------------
 
 Two RF tones 20 MHz apart make the RF envelope beat at 20 MHz. The quad's
 sources sit at 0 V through the coils, so its mean current follows the
@@ -460,6 +460,15 @@ slows the fast loop slightly (the error 20 ns after the LO start rose from
 is vdd because da sets a pMOS gate, and a cap to vss would put the supply
 tone on the pull-up current.
 
+In the clean-clone sign-off of commit 5753a1a (section 3.10) the worst
+supply rejection is 51.1 dB at ss_cold sample 2, against 63.8 dB at ss_cold
+sample 1 of commit 6803e7c, whose window opened 100 ns after the LO start,
+and the worst full-code rejection of trim 39.5 dB (ss_cold sample 2)
+against 43.2 dB. Both limits are 30 dB. The window now opens at release,
+and ss_cold has the largest kick (5.1 mV). That the kick is the cause at
+ss_cold is taken from the tt reruns above; the reruns were not repeated at
+ss_cold.
+
 2. Logic
 ========
 
@@ -479,7 +488,7 @@ Given only .sv files, vlnggen writes a library named .so, and it returns 0
 even when the build fails. The make rule checks for the file and renames it.
 
 2.3 The model's search ran a different sequence from the logic
----------------------------------------------------------------
+--------------------------------------------------------------
 
 sar_search in the model turned the half-unit cell on with the sign and tried
 every bit against levels already shifted by half an LSB, while offset_sar
@@ -504,7 +513,7 @@ and IF offset before trim 3.68 to 4.91 mV. The fitted DAC unit is 1.58 to
 1.69 mV at the IF, below the 1.8 mV design value.
 
 2.4 The yield record refused a run without a mismatch seed
------------------------------------------------------------
+----------------------------------------------------------
 
 The model bench names its mismatch seed in its closing note, and a run
 without samples leaves SIGNOFF_SEED empty, so the first pass of
@@ -555,19 +564,19 @@ signoff/loifmixer.toml that differed only in reltol, at commit cebc01c on
 the extracted core. The reltol 1e-4 figures of main, trim and cal_offset come
 from the clean-clone sign-off of b2334a9, whose circuit is the same.
 
-==================================  ===========  ===========  =========
-Figure (corner)                     reltol 1e-4  reltol 1e-3  Limit
-==================================  ===========  ===========  =========
-cal residual, tt samples 1 and 2    2.06, 0.92   1.94, 0.86   10 mV
-cal offset before, tt               3.07, 1.95   2.94, 1.90   printed
-cal run time, both samples          432 s        221 s
-main gain, tt samples 1 and 2       15.00, 15.27 15.00, 15.27 10 dB
-main supply rejection, tt           63.6, 63.8   63.6, 64.5   30 dB
-main power, tt                      5.37, 5.61   5.37, 5.61   9 mW
-trim headroom, ff_hot               65.6         67.8         50 mV
-trim full-code rejection, ff_hot    45.3         46.7         30 dB
-cal_offset residual +/-, ss_cold    0.97, 0.90   0.88, 0.98   10 mV
-==================================  ===========  ===========  =========
+==================================  ============  ============  =========
+Figure (corner)                     reltol 1e-4   reltol 1e-3   Limit
+==================================  ============  ============  =========
+cal residual, tt samples 1 and 2    2.06, 0.92    1.94, 0.86    10 mV
+cal offset before, tt               3.07, 1.95    2.94, 1.90    printed
+cal run time, both samples          432 s         221 s
+main gain, tt samples 1 and 2       15.00, 15.27  15.00, 15.27  10 dB
+main supply rejection, tt           63.6, 63.8    63.6, 64.5    30 dB
+main power, tt                      5.37, 5.61    5.37, 5.61    9 mW
+trim headroom, ff_hot               65.6          67.8          50 mV
+trim full-code rejection, ff_hot    45.3          46.7          30 dB
+cal_offset residual +/-, ss_cold    0.97, 0.90    0.88, 0.98    10 mV
+==================================  ============  ============  =========
 
 Gain and power agree to 0.01. Supply rejection and headroom moved by up to
 1.5 dB and 2.2 mV, which is small against their limits. No run stopped on a
@@ -588,7 +597,7 @@ stopped with an empty netlist. The kit's compact models are loaded by the
 deck. Such a rerun must set SPICE_USERINIT_DIR to that folder.
 
 3.5 A sampled project row ran at typical alone
----------------------------------------------
+----------------------------------------------
 
 The two trim rows of signoff/loifmixer.toml (rejection_full_code and
 trim_headroom) were given two mismatch samples and no corners. In the
@@ -647,7 +656,7 @@ was -10.74 dBm at ss_cold, so the iip3 row still fails, and model_agreement
 missed as well at 1.04 dB.
 
 3.8 A 20 ns hold after power-up left the DAC without bias
---------------------------------------------------------
+---------------------------------------------------------
 
 With the loop fast until reset release, the cal bench was first given the
 same 20 ns hold after power-up as the other benches. At ss_cold both
@@ -668,7 +677,7 @@ the DAC's current, which the full-code supply rejection row guards. The
 power-up hold stands in signoff/pending.
 
 3.9 One transient for both offset searches, three for trim
-------------------------------------------------------------
+----------------------------------------------------------
 
 cal_offset ran its two searches as two 270 ns transients from power-up,
 540 ns in all. With the loop fast until reset release and the supply
@@ -687,6 +696,96 @@ run, so each state after the first needed about 120 ns of settling before its
 100 ns window, and one transient would run about 440 ns against three
 transients of 120 ns (360 ns), each with its own 20 ns start-up. trim keeps
 three transients, down from three of 200 ns (600 ns).
+
+3.10 Time of every sign-off run
+-------------------------------
+
+The clean-clone run of .ci/run on commit 5753a1a with an empty HOME took
+1,427 s on 8 cores: 71 s for the build and the tests, 1,141 s for the spec
+check of signoff/loifmixer.toml, 215 s for its three planted faults, and
+the two configurations side by side (runs/signoff/). The clean-clone run of
+commit 6803e7c, before the loop ran fast until reset release, took 2,330 s
+on the same kind of machine, with 1,525 s for the spec check and 758 s for
+the faults. The table below is ``make time-table SOURCE=DIR`` on the
+clean clone of commit 5753a1a. Wall s runs from the start of ngspice or of
+the bench command to its last log; Thread s is the same for a deck bench
+and the sum of its simulations for the model bench, which runs up to four
+side by side. A fault's row is the bench that signoff reran with the patch
+applied.
+
+=============  ============================  =======  =======  ======  ========
+Configuration  Bench                         Corner   Sample   Wall s  Thread s
+=============  ============================  =======  =======  ======  ========
+loifmixer      cal                           ff_hot   1        207     207
+loifmixer      cal                           ff_hot   2        221     221
+loifmixer      cal                           ss_cold  1        291     291
+loifmixer      cal                           ss_cold  2        303     303
+loifmixer      cal                           tt       1        274     274
+loifmixer      cal                           tt       2        282     282
+loifmixer      cal_offset                    ff_hot   nominal  248     248
+loifmixer      cal_offset                    ss_cold  nominal  280     280
+loifmixer      cal_offset                    tt       nominal  310     310
+loifmixer      cmfb                          ff_hot   nominal  194     194
+loifmixer      cmfb                          ss_cold  nominal  101     101
+loifmixer      cmfb                          tt       nominal  96      96
+loifmixer      main                          ff_hot   1        267     266
+loifmixer      main                          ff_hot   2        268     267
+loifmixer      main                          ss_cold  1        274     273
+loifmixer      main                          ss_cold  2        285     284
+loifmixer      main                          tt       1        274     273
+loifmixer      main                          tt       2        259     258
+loifmixer      model                         ff_hot   nominal  168     416
+loifmixer      model                         ss_cold  nominal  194     458
+loifmixer      model                         tt       nominal  188     427
+loifmixer      noise                         tt       nominal  111     111
+loifmixer      sar_bench                     tt       nominal  21      21
+loifmixer      sar_flow                      tt       nominal  108     108
+loifmixer      trim                          ff_hot   nominal  289     289
+loifmixer      trim                          ff_hot   1        274     274
+loifmixer      trim                          ff_hot   2        263     263
+loifmixer      trim                          ss_cold  nominal  296     296
+loifmixer      trim                          ss_cold  1        299     299
+loifmixer      trim                          ss_cold  2        286     286
+loifmixer      trim                          tt       nominal  295     295
+loifmixer      trim                          tt       1        330     330
+loifmixer      trim                          tt       2        300     300
+loifmixer      cm_loop_mirror_width: cmfb    ff_hot   nominal  87      87
+loifmixer      cm_loop_mirror_width: cmfb    ss_cold  nominal  113     113
+loifmixer      cm_loop_mirror_width: cmfb    tt       nominal  115     115
+loifmixer      gm_replica_width: model       ff_hot   nominal  95      224
+loifmixer      gm_replica_width: model       ss_cold  nominal  118     285
+loifmixer      gm_replica_width: model       tt       nominal  122     287
+loifmixer      sar_keep_polarity: sar_bench  tt       nominal  15      15
+mixer_core     core                          ff_hot   nominal  133     133
+mixer_core     core                          ss_cold  nominal  138     138
+mixer_core     core                          tt       nominal  140     140
+=============  ============================  =======  =======  ======  ========
+
+=============  ====  ==============
+Configuration  Runs  Thread-minutes
+=============  ====  ==============
+loifmixer      40    162.1
+mixer_core     3     6.8
+All            43    168.9
+=============  ====  ==============
+
+The runs sum to 168.9 thread-minutes against the budget of 200. cmfb,
+noise and core take 96 to 194 s a run; main, trim, cal and cal_offset,
+whose transients carry a search or three code states, take 207 to 330 s. The model
+bench takes 7 to 8 thread-minutes at each corner, in 2.8 to 3.2 minutes of
+wall time. Each planted fault reruns the shortest bench with a binding row
+that it fails: cmfb for the loop's mirror (87 to 115 s), the model bench for
+the transconductor's replica (the main bench, which also reads that bias,
+takes twice as long with its two samples; cmfb was not tried on that
+fault), and sar_bench for the search's polarity (15 s).
+
+On 2 cores, with each run one thread as here and the model bench's four
+simulations sharing the two, the runs need at least 168.9 / 2 = 84.5
+minutes; with the 71 s of build and tests and a tail of up to one run of
+5.5 minutes, the estimate is 86 to 92 minutes, inside the 120-minute limit
+and past the specification's 30 minutes. The I/Q pair's about 250
+thread-minutes would take that to about 210 minutes on 2 cores, and to
+about 52 minutes of runs on 8.
 
 4. Drawn core
 =============
@@ -746,7 +845,7 @@ ff_hot, because the deck's .save line dropped the gate nets before the
 operating point was read. They are now saved as well.
 
 4.7 The input blocks broke the antenna ratio of the transconductor gates
--------------------------------------------------------------------------
+------------------------------------------------------------------------
 
 The kit's antenna deck (antenna.drc on one thread, with the options that
 ``make layout-report`` now uses) found 96 violations in the layout of commit
@@ -797,7 +896,7 @@ impedance in the frozen-LO AC run. The DC gm1 and gm3 are used only for the
 third order. The error is then 0.35 to 0.48 dB at the three corners.
 
 5.2 Every mismatch copy drew the same numbers
-----------------------------------------------
+---------------------------------------------
 
 The model rows run without mismatch samples, so the sign-off header loads
 the corner libraries without mismatch, and the eight comparators, four DACs
@@ -814,7 +913,7 @@ extrapolates the last slope, so the third window ramped instead of holding.
 The table now ends with a flat point after the last window.
 
 5.4 The model's IIP3 read 6.8 dB high against the two-tone run
----------------------------------------------------------------
+--------------------------------------------------------------
 
 The first model took the quad side's third order from a single-tone test
 current, whose transfer fell only 0.9% from 0.1 to 0.5 mA a side, and gave
