@@ -117,7 +117,8 @@ carries 1.2 uA, and the mirror is 6 um wide. It sits in weak inversion,
 where the kit's saturation voltage levels off near 0.13 V at 85 C. cmfb
 gives 55.2 mV of margin at ff_hot, 147 mV at tt and 250 mV at ss_cold, and
 the project row common_mode_range holds it at 30 mV or more at every
-corner.
+corner. At the four crossings it is 61.2 mV or more, the least at ff, 85 C,
+1.08 V (``make crossings``, runs/crossings.csv).
 
 The I/Q pair may drive the quad ports up to 0.50 V, which lowers vb_lo
 further. ``make cmfb-drive`` runs cmfb at ff_hot with the LO raised so that
@@ -696,6 +697,26 @@ run, so each state after the first needed about 120 ns of settling before its
 100 ns window, and one transient would run about 440 ns against three
 transients of 120 ns (360 ns), each with its own 20 ns start-up. trim keeps
 three transients, down from three of 200 ns (600 ns).
+
+The worst figures of the two benches in the clean-clone sign-off before
+(commit 6803e7c, two transients of 270 ns and three of 200 ns, window from
+100 ns after the LO start) and after (commit 5753a1a, section 3.10) are
+below. Both runs also differ in the loop (section 1.15).
+
+==========================================  ==============  ==============  ===============
+Row (worst corner after)                    6803e7c         5753a1a         Limit
+==========================================  ==============  ==============  ===============
+trim_span (ff_hot)                          56.05 mV        56.08 mV        at least 40 mV
+rejection_full_code (ss_cold sample 2)      43.22 dB        39.48 dB        at least 30 dB
+trim_headroom (ff_hot sample 1)             79.05 mV        81.18 mV        at least 50 mV
+calibration_cycles_plus and _minus          6, 6            6, 6            at most 8
+residual_offset_plus (ff_hot)               1.275 mV        1.282 mV        at most 10 mV
+residual_offset_minus (ff_hot)              1.203 mV        1.199 mV        at most 10 mV
+==========================================  ==============  ==============  ===============
+
+trim's run time at the nine corner and sample runs was 263 to 330 s and
+cal_offset's 248 to 310 s (section 3.10). The full-code rejection is the one
+figure that moved by more than 3%; section 1.16 gives its cause.
 
 3.10 Time of every sign-off run
 -------------------------------
