@@ -20,17 +20,10 @@ def crossings(t, x, level, rising=True):
 
 
 def search_times(t, rst_n, done, vdd):
-    """Reset release and the first rise of done after it."""
-    releases = crossings(t, rst_n, vdd / 2, rising=True)
-    if len(releases) == 0:
-        raise MeasureError("reset is never released")
-    release = releases[0]
-
-    rises = crossings(t, done, vdd / 2, rising=True)
-    rises = rises[rises > release]
-    if len(rises) == 0:
-        raise MeasureError("done never rises after reset release")
-    return release, rises[0]
+    """Reset release and the first rise of done after it, for the record's
+    first search (see searches)."""
+    release, done_time, _ = searches(t, rst_n, done, vdd)[0]
+    return release, done_time
 
 
 def cycles(t, clk, release, done_time, vdd):
