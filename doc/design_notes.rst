@@ -800,6 +800,11 @@ the transconductor's replica (the main bench, which also reads that bias,
 takes twice as long with its two samples; cmfb was not tried on that
 fault), and sar_bench for the search's polarity (15 s).
 
+A second clean-clone run, of commit 515d14f, whose circuits and benches are
+those of 5753a1a, took 1,526 s (spec check 1,227 s, faults 236 s), and its
+runs summed to 177.6 thread-minutes, so the times move by 5 to 7% from one
+run to the next on this machine.
+
 On 2 cores, with each run one thread as here and the model bench's four
 simulations sharing the two, the runs need at least 168.9 / 2 = 84.5
 minutes; with the 71 s of build and tests and a tail of up to one run of
