@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import calibration, loop, mixer, noise, trim
+from measure import calibration, lo_path, loop, mixer, noise, trim
 from measure.spectrum import amplitude, mean, window
 from measure.waveform import MeasureError, read_table
 
@@ -26,6 +26,15 @@ START_UP      = 20e-9
 WINDOW_LENGTH = 100e-9
 WINDOW        = (START_UP, START_UP + WINDOW_LENGTH)
 CMFB_LO_START, CMFB_STOP = 5e-9, 85e-9
+
+# lo_path: VDD ramps at 0, the LO starts after it, and the windows open
+# after the start-up wait. The quad ports are read over 137 LO periods and
+# the rail's tone over one period of 30 MHz.
+LO_PATH_LO_START = 2e-9
+LO_PATH_START    = LO_PATH_LO_START + START_UP
+LO_PATH_PORTS    = (LO_PATH_START, LO_PATH_START + 137 / F_LO)
+LO_PATH_TONE     = (LO_PATH_START, LO_PATH_START + 1 / F_TONE)
+RAIL_SETTLED     = 0.02
 
 # cal starts from power-up and holds reset for the bias generator's start-up
 # (100 ns); the main bench's search starts from a steady supply and holds it
@@ -351,8 +360,54 @@ def run_noise(folder):
     emit("nf_dsb_db", noise.dsb_noise_figure_db(gain, rf, if_band))
 
 
+# ------------------------------------------------------------------
+# LO path
+# ------------------------------------------------------------------
+LO_PATH_VECTORS = ("time", "v(li_p)", "v(li_n)", "v(lq_p)", "v(lq_n)", "v(vlo)", "v(vdd_lo)",
+                   "i(vdd_lo_tone)")
+
+
+def lo_path_figures(folder):
+    path = os.path.join(folder, "lo_path.dat")
+    table = read_table(path, required=LO_PATH_VECTORS)
+    check_stop(table, path, max(LO_PATH_PORTS[1], LO_PATH_TONE[1]))
+    t = table["time"]
+
+    ports = {name: table[f"v({name})"] for name in lo_path.SEQUENCE}
+    phasors = lo_path.port_phasors(t, ports, F_LO, *LO_PATH_PORTS)
+    figures = {f"{name}_mv": 1e3 * abs(value) for name, value in zip(lo_path.SEQUENCE, phasors)}
+    figures["port_min_mv"] = min(figures.values())
+    figures["port_max_mv"] = max(figures[f"{name}_mv"] for name in lo_path.SEQUENCE)
+    figures["quad_error_deg"] = lo_path.quadrature_error_deg(phasors)
+
+    # rail level, its start-up from the VDD ramp and its rejection of the tone
+    rail = mean(t, table["v(vlo)"], *LO_PATH_TONE)
+    figures["rail_v"] = rail
+    grid, smooth = lo_path.period_average(t, table["v(vlo)"], 1 / F_LO, 1 / F_LO, LO_PATH_START)
+    figures["rail_startup_ns"] = 1e9 * lo_path.settle_time(grid, smooth, rail, RAIL_SETTLED,
+                                                           grid[0], grid[-1])
+    figures["rail_rejection_db"] = lo_path.rejection_db(t, table["v(vdd_lo)"], table["v(vlo)"],
+                                                        F_TONE, F_LO, *LO_PATH_TONE)
+    figures["buffer_power_mw"] = mixer.supply_power_mw(t, table["v(vdd_lo)"],
+                                                       table["i(vdd_lo_tone)"], *LO_PATH_PORTS)
+
+    ac_path = os.path.join(folder, "lo_path_ac.dat")
+    ac = read_table(ac_path, required=("frequency", "loop_re", "loop_im"))
+    try:
+        figures["rail_pm_deg"] = loop.phase_margin_deg(ac["frequency"],
+                                                       ac["loop_re"] + 1j * ac["loop_im"])
+    except MeasureError as error:
+        raise MeasureError(f"{ac_path}: {error}") from None
+    return figures
+
+
+def run_lo_path(folder):
+    for name, value in lo_path_figures(folder).items():
+        emit(name, value)
+
+
 COMMANDS = {"cal": run_cal, "cal_offset": run_cal_offset, "cmfb": run_cmfb, "core": run_core,
-            "noise": run_noise, "trim": run_trim}
+            "lo_path": run_lo_path, "noise": run_noise, "trim": run_trim}
 
 
 def main(argv=None):

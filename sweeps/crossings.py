@@ -18,6 +18,9 @@ RECORD = ROOT / "runs/crossings.csv"
 BENCHES = ("main", "cal", "trim", "cal_offset", "cmfb")
 SAMPLES = 2
 
+# benches of other configurations, run only when named
+OTHER_CONFIGS = {"lo_path": "signoff/loifmixer_iq.toml"}
+
 # ------------------------------------------------------------------
 # Crossing corners
 # ------------------------------------------------------------------
@@ -48,22 +51,23 @@ def sampled_rows(text, benches):
     return "".join(parts)
 
 
-def configuration(benches=BENCHES):
+def configuration(benches=BENCHES, config=None):
     """The project configuration under build/, every row of benches sampled and the crossings added.
 
     Rows of the locked limits can be given samples only in a copy, so the
     copy holds the limits file and the project file in one, and includes
     neither.
     """
-    project = (ROOT / CONFIG).read_text()
+    config = config or CONFIG
+    project = (ROOT / config).read_text()
     includes = re.findall(r'(?m)^include\s*=\s*"([^"]+)"\s*\n', project)
     if len(includes) != 1:
-        raise MeasureError(f"{CONFIG}: expected one include line, found {len(includes)}")
+        raise MeasureError(f"{config}: expected one include line, found {len(includes)}")
     limits = (ROOT / includes[0]).read_text()
     body = re.sub(r'(?m)^include\s*=.*\n', "", project, count=1)
 
     lines = ["# written by sweeps/crossings.py, not part of the sign-off",
-             f"# {includes[0]} and {CONFIG}, with {SAMPLES} samples on every row of "
+             f"# {includes[0]} and {config}, with {SAMPLES} samples on every row of "
              + ", ".join(benches), "",
              sampled_rows(limits, benches).rstrip("\n"), "",
              sampled_rows(body, benches).rstrip("\n")]
@@ -83,7 +87,7 @@ def configuration(benches=BENCHES):
     if unsampled:
         raise MeasureError(f"rows left without {SAMPLES} samples: {', '.join(unsampled)}")
 
-    path = WORK / "loifmixer.toml"
+    path = WORK / Path(config).name
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
     return path.relative_to(ROOT)
@@ -143,10 +147,12 @@ def run_one(config, bench, crossing):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="benches at the crossing corners")
-    parser.add_argument("benches", nargs="*", help=f"some of {', '.join(BENCHES)} (default all)")
+    parser.add_argument("benches", nargs="*",
+                        help=f"some of {', '.join(BENCHES + tuple(OTHER_CONFIGS))} "
+                             f"(default {', '.join(BENCHES)})")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs at once")
     args = parser.parse_args(argv)
-    unknown = [bench for bench in args.benches if bench not in BENCHES]
+    unknown = [bench for bench in args.benches if bench not in BENCHES + tuple(OTHER_CONFIGS)]
     if unknown:
         parser.error(f"unknown bench {', '.join(unknown)}")
     benches = args.benches or list(BENCHES)
@@ -154,20 +160,26 @@ def main(argv=None):
         "crossings_" + "_".join(benches) + ".csv")
 
     commit = commit_id()
-    config = configuration(benches)
+    configs = {}
+    for bench in benches:
+        configs.setdefault(OTHER_CONFIGS.get(bench, CONFIG), []).append(bench)
+    written = {name: configuration(group, name) for name, group in configs.items()}
+    config_of = {bench: written[name] for name, group in configs.items() for bench in group}
     jobs = [(bench, crossing) for bench in benches for crossing in CROSSINGS]
     rows = [{"bench": bench, "crossing": crossing[0], "status": "not run"}
             for bench, crossing in jobs]
     header = ["written by: make crossings (python3 -m sweeps.crossings "
               f"{' '.join(benches)} --jobs {args.jobs})",
               f"commit: {commit}",
-              f"configuration: {config}, {CONFIG} with the crossing corners added and "
-              f"{SAMPLES} samples on every row of the benches run",
+              "configuration: " + ", ".join(f"{path} ({name} with the crossing corners added)"
+                                            for name, path in written.items())
+              + f", {SAMPLES} samples on every row of the benches run",
               f"every bench runs mismatch samples 1 to {SAMPLES} (figure@sample) and no nominal die"]
 
     # the record is rewritten as each run ends, so a stopped sweep still leaves one
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        running = {pool.submit(run_one, config, *job): index for index, job in enumerate(jobs)}
+        running = {pool.submit(run_one, config_of[job[0]], *job): index
+                   for index, job in enumerate(jobs)}
         for done in as_completed(running):
             rows[running[done]] = done.result()
             write_record(record, header, COLUMNS, rows)

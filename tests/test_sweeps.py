@@ -223,3 +223,18 @@ def test_main_figures_come_from_its_command_log(tmp_path):
         (folder / "search.log").write_text("cg_db = 0\n")
     logs = crossings.figure_logs(tmp_path, "main")
     assert crossings.joined_figures(logs) == {"cg_db@1": 18, "cg_db@2": 19}
+
+
+def test_lo_path_crossings_use_the_pair_configuration(tmp_path, monkeypatch):
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "WORK", tmp_path / "build/crossings")
+    (tmp_path / "signoff").mkdir()
+    for name in ("loifmixer_iq.toml", "loifmixer_iq.limits.toml"):
+        (tmp_path / "signoff" / name).write_text((PROJECT_ROOT / "signoff" / name).read_text())
+    path = tmp_path / crossings.configuration(["lo_path"], crossings.OTHER_CONFIGS["lo_path"])
+    assert path.name == "loifmixer_iq.toml"
+    text = path.read_text()
+    rows = {row["name"]: row for row in tomllib.loads(text)["spec"]}
+    assert rows["quadrature_error"]["samples"] == 2 and rows["quadrature_error"]["max"] == 2
+    assert rows["lo_buffer_startup"]["min"] == 380
+    assert all(f'name    = "{name}"' in text for name, *_ in crossings.CROSSINGS)
