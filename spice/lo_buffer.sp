@@ -61,10 +61,10 @@ XRLQ270 vdd      pre_q270 vss rppd w=2u l=7.2u b=0
 * gate sits on vbp (vbf in the final stage) through 5 kohm. The quiescent
 * current is then mirrored, 20 uA per um of Wp, and both devices keep
 * about 0.2 V of overdrive at ss_cold, where a trip-point inverter has
-* 0.04 V and loses swing at 5.48 GHz. The coupling caps are about ten
-* times the gate they drive. A chain has four inner stages at a fanout
-* of 1.6, because at ss_cold a fanout of 2 no longer regenerates a 0.2 V
-* input. Five inversions put li_p in phase with ph0.
+* 0.04 V and loses swing at 5.48 GHz. The coupling caps are at least
+* ten times the gate they drive. A chain has four inner stages at a
+* fanout of 1.6, because at ss_cold a fanout of 2 no longer regenerates a
+* 0.2 V input. Five inversions put li_p in phase with ph0.
 
 * chain li_p
 * stage 1, 4/8 um, 160 uA
@@ -95,14 +95,21 @@ XRN4IP  s4_ip  n4_ip vss rppd w=0.5u l=9.5u b=0
 XRP4IP  vbp    p4_ip vss rppd w=0.5u l=9.5u b=0
 XMN4IP  s4_ip  n4_ip vss vss sg13_lv_nmos w=12u l=0.13u ng=6
 XMP4IP  s4_ip  p4_ip vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
-* final stage on vlo, 16/40 um, 200 uA, edges 24 ps (tt) and 38 ps (ss_cold)
+* Final stage on vlo, 16/40 um, 200 uA quiescent. Its nMOS gate settles
+* to the average of top_ip, about vlo/2, which is below the ss threshold
+* on the 0.79 V rail. A 60 uA feed from vbp through the 5 kohm lifts that
+* gate 0.3 V above the average, which keeps the pull-down strong on a low
+* rail. Edges are 25 ps (tt) and 29 ps (ss_cold).
 XCNFIP  s4_ip  n5_ip cap_cmim w=14.3u l=14.3u
 XCPFIP  s4_ip  p5_ip cap_cmim w=21.2u l=21.2u
 XRNFIP  top_ip n5_ip vss rppd w=0.5u l=9.5u b=0
 XRPFIP  vbf    p5_ip vss rppd w=0.5u l=9.5u b=0
+XMOFIP  n5_ip vbp vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMNFIP  top_ip n5_ip vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 XMPFIP  top_ip p5_ip vlo vlo sg13_lv_pmos w=40u l=0.13u ng=20
-* divider top, 1.32 pF, and the port's DC path, 10 kohm
+* Divider top, 1.32 pF. The port node lies between this cap and the
+* quad's own DC block, so 10 kohm to vss gives it a DC level. It loads the
+* port's 150 ohm of reactance by about 1 %.
 XCSIP   top_ip li_p  cap_cmim w=29.7u l=29.7u
 XRDIP   li_p   vss   vss rppd w=0.5u l=19u b=0
 
@@ -135,6 +142,7 @@ XCNFIN  s4_in  n5_in cap_cmim w=14.3u l=14.3u
 XCPFIN  s4_in  p5_in cap_cmim w=21.2u l=21.2u
 XRNFIN  top_in n5_in vss rppd w=0.5u l=9.5u b=0
 XRPFIN  vbf    p5_in vss rppd w=0.5u l=9.5u b=0
+XMOFIN  n5_in vbp vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMNFIN  top_in n5_in vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 XMPFIN  top_in p5_in vlo vlo sg13_lv_pmos w=40u l=0.13u ng=20
 XCSIN   top_in li_n  cap_cmim w=29.7u l=29.7u
@@ -169,6 +177,7 @@ XCNFQP  s4_qp  n5_qp cap_cmim w=14.3u l=14.3u
 XCPFQP  s4_qp  p5_qp cap_cmim w=21.2u l=21.2u
 XRNFQP  top_qp n5_qp vss rppd w=0.5u l=9.5u b=0
 XRPFQP  vbf    p5_qp vss rppd w=0.5u l=9.5u b=0
+XMOFQP  n5_qp vbp vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMNFQP  top_qp n5_qp vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 XMPFQP  top_qp p5_qp vlo vlo sg13_lv_pmos w=40u l=0.13u ng=20
 XCSQP   top_qp lq_p  cap_cmim w=29.7u l=29.7u
@@ -203,6 +212,7 @@ XCNFQN  s4_qn  n5_qn cap_cmim w=14.3u l=14.3u
 XCPFQN  s4_qn  p5_qn cap_cmim w=21.2u l=21.2u
 XRNFQN  top_qn n5_qn vss rppd w=0.5u l=9.5u b=0
 XRPFQN  vbf    p5_qn vss rppd w=0.5u l=9.5u b=0
+XMOFQN  n5_qn vbp vdd vdd sg13_lv_pmos w=3u l=0.13u
 XMNFQN  top_qn n5_qn vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 XMPFQN  top_qn p5_qn vlo vlo sg13_lv_pmos w=40u l=0.13u ng=20
 XCSQN   top_qn lq_n  cap_cmim w=29.7u l=29.7u

@@ -104,6 +104,8 @@ let buffer_at_vdd_mw = -1e3*(i_vdd_avg + i_vlo_avg)*v(vdd_buf)[0]
 * ------------------------------------------------------------------
 let level_low  = 0.2*vlo_avg
 let level_high = 0.8*vlo_avg
+* A measure that finds no crossing leaves its name stale. Every name is
+* used again below, so signoff rejects such a run.
 let edges = vector(8)
 let edge_index = 0
 foreach node top_ip top_in top_qp top_qn
