@@ -24,7 +24,7 @@ XMRB    vb    iref  vss   vss  sg13_lv_nmos w=0.5u l=1u
 * XMRC gate, two diodes on 5 uA, started through XRCS
 * XMCL sits near the reference diode's VGS and XMCU near XMRC's, so XMRP
 * keeps 50 to 90 mV below the diode's VDS at every corner. Its current
-* then stays within 1 % of 48.5 uA, and VDD moves vlo by 0.9 % from 1.08
+* then stays within 1 % of 48.5 uA, and VDD moves vlo by 1.2 % from 1.08
 * to 1.32 V.
 XMPN    pnc   pb    vdd   vdd  sg13_lv_pmos w=16u  l=2u
 XMPNC   vcn   pc    pnc   vdd  sg13_lv_pmos w=4u   l=0.5u
@@ -90,11 +90,13 @@ XMN1    da    nb    vss   vss  sg13_lv_nmos w=1.5u l=1u
 XRB     dd    nb    vss   rppd w=0.5u l=288u b=0
 XCC     da    nb    cap_cmim w=36.5u l=36.5u
 
-* gate driver, five times XMN1, 16 uA standing plus 1/200 of the load
-* XMPG keeps XMNO near XMN1's operating point from no load to full load.
-* CC then holds little voltage between da and nb, so the diode action
-* above the corner is not offset and the fast path still reaches 5 mA.
-XMNO    gate  da    vss   vss  sg13_lv_nmos w=7.5u l=1u
+* gate driver, 4.7 times XMN1, 16 uA standing plus 1/200 of the load
+* XMPG keeps XMNO near XMN1's operating point from no load to full load,
+* so CC holds little voltage between da and nb and the diode action above
+* the corner is not offset. XMNO's width puts da within about 10 mV of dd at
+* 3.5 mA at every corner, so the charge CC takes during start-up leaves
+* no slow tail on vlo.
+XMNO    gate  da    vss   vss  sg13_lv_nmos w=7u   l=1u
 XMPG    gate  pb    vdd   vdd  sg13_lv_pmos w=48u  l=2u ng=3
 
 * ------------------------------------------------------------------
