@@ -994,3 +994,91 @@ The first run of ``make flow`` stopped at the power grid with PDN-0185,
 because the platform's TopMetal1 straps (75.6 um pitch, 13.6 um offset) do
 not fit a core 52 um wide. flow/pdn.tcl keeps the platform's ring and
 Metal1 rails and ends the rails on the ring, with no straps.
+
+7. LO path of the I/Q pair
+==========================
+
+The pair's LO path is lo_polyphase followed by lo_buffer. lo_buffer is two
+current-steering nMOS pairs, one for I and one for Q, each with a tail
+mirrored from the reference and a tuned load: a lumped 6 nH coil of Q 10
+from each drain to VDD, 1.4 pF into the quad port and 1 kohm of rppd from
+the port to vss. The plan's regulated rail and inverter chains were built
+first and dropped for the reasons below. The port amplitude is set by the
+tail current and the tank, so it follows neither VDD nor the inverter
+edges. Unless a section says otherwise, the figures come from lo_path
+(extracted cores, nominal die) on scratch configurations that add the
+crossing corners, which are not part of the repository.
+
+7.1 The regulated rail could not carry the LO's start
+-----------------------------------------------------
+
+The first cut of lo_rail (commit 278d601, benches/blocks/lo_rail.sp at that
+commit, schematic) was a 300 um pMOS pass device under an OTA, its
+reference three rppd units carrying a copy of the reference current, and a
+240 pF reservoir (0.16 mm2) that set the dominant pole. The block bench
+gave a phase margin of 57.3 to 66.9 degrees and a rail of 0.770 to
+0.947 V over the three corners and four crossings, but the 30 MHz tone on
+VDD reached the rail only 8.6 to 14.5 dB down, the rail took 160 to 394 ns
+to start after VDD, and a 3.5 mA load step from no load pulled it below
+0.5 V with no recovery within 80 ns. At 1.08 V the pass device sits in
+triode, so its conductance passes the tone, and a loop crossing 3 to
+4.5 MHz cannot answer a load that starts with the LO inside the 20 ns
+start-up wait. In lo_path with the first chain cut (tt, both samples) the
+rail averaged 0.63 to 0.66 V over the window instead of 0.86 V. By
+estimate, recovering inside the wait needs a crossing near 100 MHz on that
+reservoir. The rail was dropped, and lo_rail.sp was removed with it.
+
+7.2 Inverter chains took 15 to 18 mW and missed the window at hot crossings
+---------------------------------------------------------------------------
+
+The first chain cut (commit 71641b1, its block bench with the rail as a
+bench source) had the rppd-loaded pre-amplifiers, five AC-coupled inverter
+stages a chain and a 1.32 pF divider. It gave 0.460 V at the ports at tt,
+0.476 V at ss_cold and 0.418 V at ff_hot, but 0.342 V at ss, 85 C, 1.08 V
+with bcs passives and 0.385 V at ss, -40 C, 1.08 V with bcs passives, drew
+15.2 mW at tt counted at VDD, and its quadrature error with mismatch was
+1.79 and 1.35 degrees at ss_cold. A second cut, not kept, held the window
+at the crossings (0.403 V at ss_hot) with a series rppd in each divider,
+but drew 17.8 mW at tt and gave 1.96 degrees in one ss_cold sample. A
+sensitivity run of that cut showed that the kit draws a length mismatch of
+about 2 nm for each instance, which at minimum length moves a pMOS stage's
+delay by 0.45 to 0.64 degrees. The
+chains' own switching dominates the power, and every stage adds delay
+mismatch.
+
+7.3 A pre-amplifier ahead of the tuned drivers carried VDD into the drive
+-------------------------------------------------------------------------
+
+With the rppd-loaded pre-amplifiers of the chain cut kept in front of the
+tuned drivers, the port amplitude at ff, 85 C fell from 0.406 V at 1.32 V
+to 0.370 V at 1.08 V, and the 30 MHz tone on VDD reached the drive
+amplitude only 14.8 to 16.6 dB down at tt. The pre-amplifier's output sits
+0.52 V below VDD, so at 1.08 V its devices enter triode at the peaks and
+its gain follows the supply. The drivers now take the polyphase outputs
+directly through 0.6 pF couplers. They are themselves the current-biased
+differential pairs with mirrored tails that the first stage must be at
+ss_cold, and their gain from polyphase output to port is about 1.8.
+
+7.4 The bias sources followed the supply
+----------------------------------------
+
+The gate bias of the drivers came from a 0.13 um pMOS copy of a diode, so
+its current, and with it the tail voltage, moved with VDD. At 0.5 um the
+copy holds, and the tone on the drive amplitude fell from 22.5 dB below the
+supply tone to 24.2 dB (tt, scratch runs that also changed the coil and the
+tail, so the share of each change was not separated).
+
+7.5 Centring the window
+-----------------------
+
+The drivers steer their tails only partly with the 0.25 V phases, so the
+amplitude follows the pairs' gm as well as the rppd and the tail. With
+12 um pairs the hot crossings fell 13% below tt against 5% above at
+ss_cold. The pairs were widened to 24 um, the couplers raised from 0.3 to
+0.6 pF so that more of each phase reaches the gate, and the coil set near
+the tank's peak (6 nH, 1.7 mA tails). The nominal die then gives 0.441 V at
+tt, 0.461 V at ss_cold, 0.423 V at ff_hot, 0.406 V at ss, 85 C, 1.08 V with
+bcs passives, 0.471 V at ff, -40 C, 1.32 V with wcs passives, 0.405 V at
+ff, 85 C, 1.08 V with bcs passives and 0.442 V at ss, -40 C, 1.08 V with
+bcs passives, inside 0.40 to 0.50 V everywhere, with 3.4 to 4.5 mW from
+VDD and a quadrature error of 0.22 to 0.30 degrees.

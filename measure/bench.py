@@ -27,14 +27,14 @@ WINDOW_LENGTH = 100e-9
 WINDOW        = (START_UP, START_UP + WINDOW_LENGTH)
 CMFB_LO_START, CMFB_STOP = 5e-9, 85e-9
 
-# lo_path: VDD ramps at 0, the LO starts after it, and the windows open
-# after the start-up wait. The quad ports are read over 137 LO periods and
-# the rail's tone over one period of 30 MHz.
+# lo_path starts from its operating point, the LO starts after 2 ns, and the
+# windows open after the start-up wait. The quad ports are read over 137 LO
+# periods and the supply tone over one period of 30 MHz.
 LO_PATH_LO_START = 2e-9
 LO_PATH_START    = LO_PATH_LO_START + START_UP
 LO_PATH_PORTS    = (LO_PATH_START, LO_PATH_START + 137 / F_LO)
 LO_PATH_TONE     = (LO_PATH_START, LO_PATH_START + 1 / F_TONE)
-RAIL_SETTLED     = 0.02
+DRIVE_SETTLED    = 0.02
 
 # cal starts from power-up and holds reset for the bias generator's start-up
 # (100 ns); the main bench's search starts from a steady supply and holds it
@@ -363,7 +363,7 @@ def run_noise(folder):
 # ------------------------------------------------------------------
 # LO path
 # ------------------------------------------------------------------
-LO_PATH_VECTORS = ("time", "v(li_p)", "v(li_n)", "v(lq_p)", "v(lq_n)", "v(vlo)", "v(vdd_lo)",
+LO_PATH_VECTORS = ("time", "v(li_p)", "v(li_n)", "v(lq_p)", "v(lq_n)", "v(vdd_lo)",
                    "i(vdd_lo_tone)")
 
 
@@ -376,28 +376,25 @@ def lo_path_figures(folder):
     ports = {name: table[f"v({name})"] for name in lo_path.SEQUENCE}
     phasors = lo_path.port_phasors(t, ports, F_LO, *LO_PATH_PORTS)
     figures = {f"{name}_mv": 1e3 * abs(value) for name, value in zip(lo_path.SEQUENCE, phasors)}
-    figures["port_min_mv"] = min(figures.values())
-    figures["port_max_mv"] = max(figures[f"{name}_mv"] for name in lo_path.SEQUENCE)
+    amplitudes = list(figures.values())
+    figures["port_min_mv"] = min(amplitudes)
+    figures["port_max_mv"] = max(amplitudes)
     figures["quad_error_deg"] = lo_path.quadrature_error_deg(phasors)
 
-    # rail level, its start-up from the VDD ramp and its rejection of the tone
-    rail = mean(t, table["v(vlo)"], *LO_PATH_TONE)
-    figures["rail_v"] = rail
-    grid, smooth = lo_path.period_average(t, table["v(vlo)"], 1 / F_LO, 1 / F_LO, LO_PATH_START)
-    figures["rail_startup_ns"] = 1e9 * lo_path.settle_time(grid, smooth, rail, RAIL_SETTLED,
-                                                           grid[0], grid[-1])
-    figures["rail_rejection_db"] = lo_path.rejection_db(t, table["v(vdd_lo)"], table["v(vlo)"],
-                                                        F_TONE, F_LO, *LO_PATH_TONE)
+    # the supply tone on each port's amplitude, and each port's settling
+    # from the LO start to its amplitude in the window
+    figures["drive_rejection_db"] = min(
+        lo_path.modulation_rejection_db(t, table["v(vdd_lo)"], wave, F_TONE, F_LO, *LO_PATH_TONE)
+        for wave in ports.values())
+    settling = []
+    for wave, value in zip(ports.values(), phasors):
+        grid, amplitude = lo_path.envelope(t, wave, F_LO, LO_PATH_LO_START + 1 / F_LO,
+                                           LO_PATH_START)
+        settled = lo_path.settle_time(grid, amplitude, abs(value), DRIVE_SETTLED, grid[0], grid[-1])
+        settling.append(grid[0] - LO_PATH_LO_START + settled)
+    figures["drive_settle_ns"] = 1e9 * max(settling)
     figures["buffer_power_mw"] = mixer.supply_power_mw(t, table["v(vdd_lo)"],
                                                        table["i(vdd_lo_tone)"], *LO_PATH_PORTS)
-
-    ac_path = os.path.join(folder, "lo_path_ac.dat")
-    ac = read_table(ac_path, required=("frequency", "loop_re", "loop_im"))
-    try:
-        figures["rail_pm_deg"] = loop.phase_margin_deg(ac["frequency"],
-                                                       ac["loop_re"] + 1j * ac["loop_im"])
-    except MeasureError as error:
-        raise MeasureError(f"{ac_path}: {error}") from None
     return figures
 
 

@@ -1,9 +1,9 @@
 # ------------------------------------------------------------------
-# lo_path.py  LO path figures, quad ports and rail
+# lo_path.py  LO path figures at the quad ports
 # ------------------------------------------------------------------
 import numpy as np
 
-from measure.spectrum import mean, phasor, window
+from measure.spectrum import phasor, window
 from measure.waveform import MeasureError
 
 # Quad ports in sequence order. Each lags the one before it by 90 degrees
@@ -38,36 +38,41 @@ def quadrature_error_deg(phasors):
     return float(np.degrees(np.max(np.abs(deviation))))
 
 
-def period_average(t, x, period, t_start, t_stop, points=64):
-    """x averaged over one period before each point of a uniform grid on
-    [t_start, t_stop], which removes the carrier and its harmonics."""
+def envelope(t, x, carrier, t_start, t_stop, points=64):
+    """Amplitude of x at the carrier over the one carrier period before each
+    point of a uniform grid on [t_start, t_stop]."""
+    period = 1 / carrier
     if t_start - period < t[0] - 1e-15:
         raise MeasureError(f"no full period of record before {t_start:g} s")
     step = period / points
     count = int(round((t_stop - t_start + period) / step)) + 1
     grid = t_start - period + step * np.arange(count)
     times, values = window(t, x, grid[0], grid[-1])
-    integral = np.concatenate(([0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1]) / 2)))
-    cumulative = np.interp(grid, times, integral)
-    averaged = (cumulative[points:] - cumulative[:-points]) / period
-    return grid[points:], averaged
+    omega = 2 * np.pi * carrier
+
+    def running(product):
+        integral = np.concatenate(([0.0], np.cumsum(np.diff(times) * (product[1:] + product[:-1]) / 2)))
+        cumulative = np.interp(grid, times, integral)
+        return (cumulative[points:] - cumulative[:-points]) / period
+
+    # The trapezoid rule on the mixed products needs the record's steps well
+    # under the carrier period (lo_path saves at most 2 ps apart).
+    in_phase = running(values * np.cos(omega * times))
+    quadrature = running(values * np.sin(omega * times))
+    return grid[points:], 2 * np.hypot(in_phase, quadrature)
 
 
-def rejection_db(t, supply, rail, tone, carrier, t_start, t_stop):
-    """Supply tone over the rail's content at the tone's frequency.
-
-    The rail is first averaged over one carrier period, so its ripple at the
-    carrier does not leak into the tone's bin.
-    """
-    grid, smooth = period_average(t, rail, 1 / carrier, t_start, t_stop)
+def modulation_rejection_db(t, supply, x, tone, carrier, t_start, t_stop):
+    """Supply tone over the tone that it leaves on the carrier's amplitude."""
+    grid, amplitude = envelope(t, x, carrier, t_start, t_stop)
     supply_tone = abs(phasor(t, supply, tone, t_start, t_stop))
-    rail_tone = abs(phasor(grid, smooth, tone, t_start, t_stop))
-    # 1 uV and 1 nV are far below any tone the benches apply or a rail passes
+    carrier_tone = abs(phasor(grid, amplitude, tone, t_start, t_stop))
+    # 1 uV and 1 nV are far below any tone the benches apply or a drive passes
     if supply_tone < 1e-6:
         raise MeasureError(f"no supply tone in the window ({supply_tone:g} V)")
-    if rail_tone < 1e-9:
-        raise MeasureError(f"no tone on the rail ({rail_tone:g} V), so it is not simulated")
-    return float(20 * np.log10(supply_tone / rail_tone))
+    if carrier_tone < 1e-9:
+        raise MeasureError(f"no tone on the carrier's amplitude ({carrier_tone:g} V)")
+    return float(20 * np.log10(supply_tone / carrier_tone))
 
 
 def settle_time(t, x, final, tolerance, t_start, t_stop):

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from measure.lo_path import (SEQUENCE, period_average, port_phasors, quadrature_error_deg,
-                             rejection_db, settle_time)
+from measure.lo_path import (SEQUENCE, envelope, modulation_rejection_db, port_phasors,
+                             quadrature_error_deg, settle_time)
 from measure.waveform import MeasureError
 
 F_LO = 5.48e9
@@ -87,47 +87,63 @@ def test_window_of_partial_periods_fails(t):
 
 
 # ------------------------------------------------------------------
-# Rail rejection
+# Drive modulation by the supply tone
 # ------------------------------------------------------------------
 WINDOW_30M = (22e-9, 22e-9 + 1 / 30e6)
 
 
-def rail_case(t, rail_tone, ripple=0.02):
+def modulated(t, depth, amplitude=0.45):
+    """A port whose amplitude carries depth (relative) at 30 MHz, with a DC
+    level that also moves at 30 MHz, under a 10 mV supply tone."""
     supply = 1.08 + 0.01 * np.sin(2 * np.pi * 30e6 * t)
-    rail = (0.95 + rail_tone * np.sin(2 * np.pi * 30e6 * t + 0.7)
-            + ripple * np.cos(2 * np.pi * 2 * F_LO * t))
-    return supply, rail
+    envelope = amplitude * (1 + depth * np.sin(2 * np.pi * 30e6 * t + 0.4))
+    port = 0.002 * np.sin(2 * np.pi * 30e6 * t) + envelope * np.cos(2 * np.pi * F_LO * t)
+    return supply, port
 
 
-def test_rejection_of_known_tone(t):
-    supply, rail = rail_case(t, 0.01 / 31.6228)
-    value = rejection_db(t, supply, rail, 30e6, F_LO, *WINDOW_30M)
-    assert value == pytest.approx(30.0, abs=0.05)
+def test_envelope_of_steady_carrier(t):
+    grid, amplitude = envelope(t, 0.45 * np.cos(2 * np.pi * F_LO * t + 1.0), F_LO, *WINDOW_30M)
+    assert np.max(np.abs(amplitude - 0.45)) < 0.0005
 
 
-def test_rejection_orders_with_the_rail_tone(t):
-    supply, weak = rail_case(t, 0.0001)
-    _, strong = rail_case(t, 0.001)
-    assert rejection_db(t, supply, weak, 30e6, F_LO, *WINDOW_30M) == pytest.approx(40.0, abs=0.05)
-    assert rejection_db(t, supply, strong, 30e6, F_LO, *WINDOW_30M) == pytest.approx(20.0, abs=0.05)
+def test_rejection_of_known_modulation(t):
+    # 0.1 % of 0.45 V is 0.45 mV against 10 mV, 26.9 dB
+    supply, port = modulated(t, 0.001)
+    value = modulation_rejection_db(t, supply, port, 30e6, F_LO, *WINDOW_30M)
+    assert value == pytest.approx(20 * np.log10(0.01 / 0.00045), abs=0.2)
 
 
-def test_carrier_ripple_is_removed(t):
-    # 20 mV of ripple at twice the LO against 0.1 mV of tone
-    grid, smooth = period_average(t, rail_case(t, 0.0001)[1], 1 / F_LO, *WINDOW_30M)
-    assert np.max(np.abs(smooth - 0.95)) < 0.00011
+def test_rejection_orders_with_the_depth(t):
+    supply, shallow = modulated(t, 0.0005)
+    _, deep = modulated(t, 0.005)
+    low = modulation_rejection_db(t, supply, deep, 30e6, F_LO, *WINDOW_30M)
+    high = modulation_rejection_db(t, supply, shallow, 30e6, F_LO, *WINDOW_30M)
+    assert high - low == pytest.approx(20.0, abs=0.3)
 
 
-def test_rail_without_tone_fails(t):
-    supply = 1.08 + 0 * t
+def test_level_shift_is_not_modulation(t):
+    # the 2 mV DC wander alone leaves the amplitude steady
+    supply, port = modulated(t, 0.0)
+    assert modulation_rejection_db(t, supply, port, 30e6, F_LO, *WINDOW_30M) > 90
+
+
+def test_steady_carrier_without_any_tone_fails(t):
+    supply = 1.08 + 0.01 * np.sin(2 * np.pi * 30e6 * t)
+    port = 0.45 * np.cos(2 * np.pi * F_LO * t)
     with pytest.raises(MeasureError):
-        rejection_db(t, supply, 0.95 + 0 * t, 30e6, F_LO, *WINDOW_30M)
+        modulation_rejection_db(t, supply, port, 30e6, F_LO, *WINDOW_30M)
 
 
-def test_rejection_needs_a_period_before_the_window(t):
-    supply, rail = rail_case(t, 0.001)
+def test_missing_supply_tone_fails(t):
+    _, port = modulated(t, 0.001)
     with pytest.raises(MeasureError):
-        rejection_db(t, supply, rail, 30e6, F_LO, 0.0, 1 / 30e6)
+        modulation_rejection_db(t, 1.08 + 0 * t, port, 30e6, F_LO, *WINDOW_30M)
+
+
+def test_envelope_needs_a_period_before_the_window(t):
+    supply, port = modulated(t, 0.001)
+    with pytest.raises(MeasureError):
+        modulation_rejection_db(t, supply, port, 30e6, F_LO, 0.0, 1 / 30e6)
 
 
 # ------------------------------------------------------------------

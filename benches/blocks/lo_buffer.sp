@@ -2,130 +2,80 @@ lo_buffer block bench, LO at the quad ports of two mixer cores
 * ------------------------------------------------------------------
 * lo_buffer.sp  LO buffer driving the I and Q mixer cores
 * ------------------------------------------------------------------
+* The polyphase is driven at 0 dBm from 100 ohm (lo_half sets the open
+* circuit peak of each 50 ohm half; 0.3354 gives the -2.5 dB start-up
+* case). The cores are schematics with their coils, vb_lo is held at
+* 0.25 V, and the IF nodes carry the bench load.
 
 .include spice/tank_coil.sp
 
-* ------------------------------------------------------------------
-* Stimulus
-* ------------------------------------------------------------------
-* The phase amplitude is 0.2 V, and 0.15 V for the start-up run
-* (--at lo_amp=0.15).
-.param lo_amp = 0.2
-.param f_lo   = 5.48e9
-
-* The rail of lo_rail follows its rppd reference, so the stand-in reads the
-* rppd corner from the sheet resistance the models set.
-.param vlo_rail = {rsh_rppd > 270 ? 0.95 : (rsh_rppd < 250 ? 0.79 : 0.87)}
+.param lo_half=0.4472 f_lo=5.48G
 
 * ------------------------------------------------------------------
-* Supplies and references
+* Supplies, reference and LO
 * ------------------------------------------------------------------
 Vdd     vdd      0 {vdd}
 Vbuf    vdd_buf  0 {vdd}
-Vlo     vlo_src  0 {vlo_rail}
-Rlo     vlo_src  vlo 1
-XClo    vlo      0 cap_cmim w=258u l=258u
-
-* LO reference, 50 uA into the one diode that stands in for lo_rail's
-Iref    vdd      iref DC 50u
-XMREF   iref iref 0 0 sg13_lv_nmos w=5u l=1u
-
-* core bias from its own generator, vb_lo held
+Iref    vdd_buf  iref DC 50u
 Icore   vdd      iref_core DC 50u
 Xbias   vdd 0 iref_core vb_gm vcm_ref vbn vbp vbc bias_gen
 Vblo    vb_lo    0 0.25
 
-* ------------------------------------------------------------------
-* Polyphase stand-in, 200 ohm a phase
-* ------------------------------------------------------------------
-Vp0     src0     0 DC 0 AC 1 0 SIN(0 {lo_amp} {f_lo} 0 0 0)
-Vp90    src90    0 DC 0 AC 1 90 SIN(0 {lo_amp} {f_lo} 0 0 90)
-Vp180   src180   0 DC 0 AC 1 180 SIN(0 {lo_amp} {f_lo} 0 0 180)
-Vp270   src270   0 DC 0 AC 1 270 SIN(0 {lo_amp} {f_lo} 0 0 270)
-Rp0     src0     ph0   200
-Rp90    src90    ph90  200
-Rp180   src180   ph180 200
-Rp270   src270   ph270 200
+Vlo_p   lo_src_p 0 SIN(0 {lo_half}  {f_lo} 1n)
+Vlo_n   lo_src_n 0 SIN(0 {-lo_half} {f_lo} 1n)
+Rlo_p   lo_src_p lo_p 50
+Rlo_n   lo_src_n lo_n 50
+Xpoly   lo_p lo_n ph0 ph90 ph180 ph270 0 lo_polyphase
 
-* ------------------------------------------------------------------
-* Buffer under test
-* ------------------------------------------------------------------
-Xbuf    vdd_buf 0 vlo iref ph0 ph90 ph180 ph270 li_p li_n lq_p lq_n lo_buffer
+Xbuf    vdd_buf 0 iref ph0 ph90 ph180 ph270 li_p li_n lq_p lq_n lo_buffer
 
 * ------------------------------------------------------------------
 * Mixer cores I and Q
 * ------------------------------------------------------------------
-Xcore_i vdd 0 rfi_p rfi_n li_p li_n ifi_p ifi_n vb_gm vb_lo di_p di_n si_p si_n mixer_core
+Xcore_i vdd 0 rf_p rf_n li_p li_n ifi_p ifi_n vb_gm vb_lo di_p di_n si_p si_n mixer_core
 XLIDP   vdd  di_p tank_coil
 XLIDN   vdd  di_n tank_coil
 XLISP   si_p 0    tank_coil
 XLISN   si_n 0    tank_coil
-Rrfip   rfi_p 0 50
-Rrfin   rfi_n 0 50
-Cifip   ifi_p 0 200f
-Cifin   ifi_n 0 200f
+XCIFIP  ifi_p 0   cap_cmim w=11.5u l=11.5u
+XCIFIN  ifi_n 0   cap_cmim w=11.5u l=11.5u
 
-Xcore_q vdd 0 rfq_p rfq_n lq_p lq_n ifq_p ifq_n vb_gm vb_lo dq_p dq_n sq_p sq_n mixer_core
+Xcore_q vdd 0 rf_p rf_n lq_p lq_n ifq_p ifq_n vb_gm vb_lo dq_p dq_n sq_p sq_n mixer_core
 XLQDP   vdd  dq_p tank_coil
 XLQDN   vdd  dq_n tank_coil
 XLQSP   sq_p 0    tank_coil
 XLQSN   sq_n 0    tank_coil
-Rrfqp   rfq_p 0 50
-Rrfqn   rfq_n 0 50
-Cifqp   ifq_p 0 200f
-Cifqn   ifq_n 0 200f
+XCIFQP  ifq_p 0   cap_cmim w=11.5u l=11.5u
+XCIFQN  ifq_n 0   cap_cmim w=11.5u l=11.5u
 
-.save v(li_p) v(li_n) v(lq_p) v(lq_n) v(vlo) v(vdd_buf)
-.save v(xbuf.top_ip) v(xbuf.top_in) v(xbuf.top_qp) v(xbuf.top_qn)
+Rrfp    rf_p 0 50
+Rrfn    rf_n 0 50
+
+.save v(li_p) v(li_n) v(lq_p) v(lq_n) i(vbuf) v(vdd_buf)
 .save v(xbuf.gi0) v(xbuf.gi180) v(xbuf.gq90) v(xbuf.gq270)
 .save v(xbuf.pre_i0) v(xbuf.pre_i180) v(xbuf.pre_q90) v(xbuf.pre_q270)
-.save i(vbuf) i(vlo)
 
 .control
 set num_threads=1
 
-* 10 ns of settling, then 137 LO periods (25 ns)
-tran 1p 35n 0 2p
+* 5 ns of settling, then 137 LO periods (25 ns)
+tran 2p 31n 0 2p
 
 * ------------------------------------------------------------------
-* Supplies
+* Supply
 * ------------------------------------------------------------------
-meas tran i_vdd_avg avg i(vbuf) from=10n to=35n
-meas tran i_vlo_avg avg i(vlo)  from=10n to=35n
-meas tran vlo_avg   avg v(vlo)  from=10n to=35n
-let buffer_vdd_ma = -1e3*i_vdd_avg
-let buffer_vlo_ma = -1e3*i_vlo_avg
-let buffer_vdd_mw = -1e3*i_vdd_avg*v(vdd_buf)[0]
-let buffer_vlo_mw = -1e3*i_vlo_avg*vlo_avg
-let buffer_at_vdd_mw = -1e3*(i_vdd_avg + i_vlo_avg)*v(vdd_buf)[0]
-
-* ------------------------------------------------------------------
-* Final-stage edges, 20 to 80 % of the rail
-* ------------------------------------------------------------------
-let level_low  = 0.2*vlo_avg
-let level_high = 0.8*vlo_avg
-* A measure that finds no crossing leaves its name stale. Every name is
-* used again below, so signoff rejects such a run.
-let edges = vector(8)
-let edge_index = 0
-foreach node top_ip top_in top_qp top_qn
-  meas tran rise_start when v(xbuf.$node)=$&level_low  rise=1 td=30n
-  meas tran rise_end   when v(xbuf.$node)=$&level_high rise=1 td=$&rise_start
-  meas tran fall_start when v(xbuf.$node)=$&level_high fall=1 td=30n
-  meas tran fall_end   when v(xbuf.$node)=$&level_low  fall=1 td=$&fall_start
-  let edges[edge_index] = rise_end - rise_start
-  let edges[edge_index + 1] = fall_end - fall_start
-  let edge_index = edge_index + 2
-end
-let edge_ps = 1e12*vecmax(edges)
-print edge_ps
-print buffer_vdd_ma buffer_vdd_mw buffer_vlo_ma buffer_vlo_mw buffer_at_vdd_mw vlo_avg
+meas tran supply_current avg i(vbuf)     from=6n to=31n
+meas tran supply_level   avg v(vdd_buf)  from=6n to=31n
+let buffer_ma = -1e3*supply_current
+let buffer_mw = -1e3*supply_current*supply_level
+print buffer_ma buffer_mw
 
 * ------------------------------------------------------------------
 * Fundamentals over the window
 * ------------------------------------------------------------------
+* linearize starts a new plot, so every transient figure is printed above
 linearize v(li_p) v(li_n) v(lq_p) v(lq_n) v(xbuf.gi0) v(xbuf.gi180) v(xbuf.gq90) v(xbuf.gq270) v(xbuf.pre_i0) v(xbuf.pre_i180) v(xbuf.pre_q90) v(xbuf.pre_q270)
-let window = time ge 10n
+let window = time ge 6n
 let omega = 2*pi*5.48e9
 let cosine = cos(omega*time)*window
 let sine   = sin(omega*time)*window
@@ -147,13 +97,12 @@ let ports[3] = lq_n_v
 let port_min_v = vecmin(ports)
 let port_max_v = vecmax(ports)
 
-* Quadrature error: each port turned back by its ideal phase, then
-* compared with li_p, so no angle wraps.
-let w_ip = z_ip
-let w_qp = -j(z_qp)
+* Quadrature error: lq_p lags li_p, so each port is turned forward by its
+* place in the sequence li_p, lq_p, li_n, lq_n and compared with li_p.
+let w_qp = j(z_qp)
 let w_in = -z_in
-let w_qn = j(z_qn)
-let reference = real(w_ip) - j(imag(w_ip))
+let w_qn = -j(z_qn)
+let reference = real(z_ip) - j(imag(z_ip))
 let phases = vector(4)
 let phases[0] = 0
 let phases[1] = ph(w_qp*reference)
