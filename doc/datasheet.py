@@ -30,6 +30,7 @@ NETLIST = {
     "sar_bench": "RTL (Verilator, Icarus)",
     "sar_flow": "routed netlist with parasitics",
     "core": "extracted core, schematic neighbours",
+    "lo_path": "LO path schematic into two extracted cores",
 }
 
 PINS = [
@@ -82,7 +83,12 @@ def signoff_run(name):
 CONFIG_FILES = {
     "loifmixer": ("signoff/loifmixer.limits.toml", "signoff/loifmixer.toml"),
     "mixer_core": ("signoff/mixer_core.limits.toml", "signoff/mixer_core.toml"),
+    "loifmixer_iq": ("signoff/loifmixer_iq.limits.toml", "signoff/loifmixer_iq.toml"),
 }
+
+# lo_path figures of the crossings record, in table order
+CROSSING_FIGURES = ("port_min_mv", "port_max_mv", "quad_error_deg", "drive_rejection_db",
+                    "buffer_power_mw")
 
 
 def rows_of(path):
@@ -314,6 +320,20 @@ def record_line(header):
     return f"{header_value(header, 'command')} at commit {header_value(header, 'commit')}"
 
 
+def lo_path_crossings():
+    """lo_path figures at each crossing and sample of the crossings record."""
+    header, rows = read_record(RUNS / "crossings_lo_path.csv")
+    table = []
+    for row in rows:
+        figures = dict(item.split("=", 1) for item in row["figures"].split("; ") if "=" in item)
+        samples = sorted({key.split("@")[1] for key in figures})
+        for sample in samples or ["-"]:
+            values = [figures.get(f"{name}@{sample}", "") for name in CROSSING_FIGURES]
+            table.append((row["crossing"], sample, *(f"{float(v):.4g}" if v else "none"
+                                                    for v in values), row["status"]))
+    return header, table
+
+
 def main():
     spec = limits()
     out = ["loifmixer datasheet", "===================", "",
@@ -434,6 +454,31 @@ def main():
     out += rst_table(("Item", "Value", "Limit", "Unit", "Verdict"),
                      [(r["item"], r["value"], r["limit"], r["unit"], r["verdict"]) for r in rows]) + [""]
     out += [".. image:: img/mixer_core.png", ""]
+
+    # LO path of the pair
+    iq_run, iq_table, iq_missing = results_table("loifmixer_iq", spec)
+    out += heading("10. LO path of the I/Q pair", "-")
+    out += ["The I/Q pair drives its two quads from one LO path. lo_polyphase, two RC",
+            "stages of rppd and cmim with poles at 4.7 and 6.2 GHz, turns the LO into",
+            "four phases of about 0.25 V. lo_buffer steers a tail current mirrored from",
+            "the LO path's own 50 uA reference in one nMOS pair for I and one for Q,",
+            "each drain tuned by an off-core 6 nH coil of Q 10 and coupled into its",
+            "quad port, which 1 kohm of rppd de-Qs. The drive therefore follows the",
+            "tail current and the tank rather than VDD. The pair itself (both channels",
+            "on this LO path) is not built yet.", ""]
+    out += [f"The table below is the sign-off of signoff/loifmixer_iq.toml ({iq_run['command']},",
+            f"commit {iq_run['commit']}, verdict SIGNOFF {iq_run['verdict']}), whose lo_path",
+            "bench drives the LO ports of two extracted cores with their coils, IF",
+            "loads and common-mode loops.", ""]
+    out += rst_table(("Row", "Worst", "Unit", "Limit", "Where", "Netlist"), iq_table) + [""]
+    if iq_missing:
+        out += ["These rows of the configuration gave no value, because their benches come",
+                "with the pair and stand in signoff/pending: " + ", ".join(iq_missing) + ".", ""]
+    header, table = lo_path_crossings()
+    out += ["lo_path was also run at the four crossings with both mismatch samples",
+            f"({header_value(header, 'written by')} at commit {header_value(header, 'commit')}).", ""]
+    out += rst_table(("Crossing", "Sample", "Port min (mV)", "Port max (mV)", "Quad error (deg)",
+                      "Tone rejection (dB)", "Power (mW)", "Status"), table) + [""]
 
     OUTPUT.write_text("\n".join(out))
     print(f"datasheet: wrote {OUTPUT.relative_to(ROOT)}")

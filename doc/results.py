@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGS = ("loifmixer", "mixer_core")
+CONFIGS = ("loifmixer", "mixer_core", "loifmixer_iq")
 RECORDS = ROOT / "runs/signoff"
 BEGIN = "<!-- results begin: written by doc/results.py -->"
 END = "<!-- results end -->"
