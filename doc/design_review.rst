@@ -308,8 +308,9 @@ covers each one.
 Section 14 of the plan, the I/Q pair, was reviewed by reading and hand
 calculation on the project's gm/ID and delay tables, and the landing of the
 model's third order by a clean-clone run of .ci/run. Section 14 and the run
-time plan were then reviewed again. The pair is not built yet, so its rows
-name the runs that will cover them.
+time plan were then reviewed again. The LO path of the pair is built and
+judged by lo_path. The pair itself is not built yet, so its rows name the
+runs that will cover them.
 
 .. list-table::
    :header-rows: 1
@@ -325,30 +326,46 @@ name the runs that will cover them.
        ss_cold and less than unity gain at 5.48 GHz, so the LO buffer's
        first stages would shrink the LO.
      - high
-     - Current-biased differential pre-amplifiers with rppd loads.
-     - Not built yet (lo_path at every corner and the crossings).
+     - Current-biased differential pairs with mirrored tails. In the kept
+       LO path the first stage is the tuned driver itself (design notes
+       7.3).
+     - lo_path (quad_drive_low and quad_drive_high, both samples) at every
+       corner, and lo_path at the four crossings (runs/crossings_lo_path.csv),
+       including ss, 85 C, 1.08 V.
    * - DR20
      - A rail-to-rail LO drive raises the quad's mean current beyond what
        the common-mode loop can hold.
      - high
-     - The quad drive is held in a window of 0.40 to 0.50 V.
-     - Not built yet (iq: lo_amplitude_mv, vb_lo, quad current).
+     - The quad drive is held in a window of 0.40 to 0.50 V by the drivers'
+       mirrored tails and tuned loads (design notes 7.5).
+     - lo_path (quad_drive_low, quad_drive_high) at every corner and the
+       crossings. The pair's own bench is not built yet (iq:
+       lo_amplitude_mv, vb_lo, quad current).
    * - DR21
      - A drive that follows VDD carries the supply tone through the offset
        into the IF.
      - high
-     - A regulated rail for the final stages.
-     - Not built yet (iq supply rejection, `make iq-psr-offset`).
+     - The plan's regulated rail passed the tone 8.6 to 14.5 dB down at 1.08 V
+       and was dropped. The drive is set by mirrored tails and tuned loads,
+       not by VDD (design notes 7.1, 7.3 and 7.4).
+     - lo_path prints the tone on the drive amplitude (drive_rejection) at
+       every corner. Not built yet: iq supply rejection and
+       `make iq-psr-offset`.
    * - DR22
      - The buffer's power budget was below C V^2 f of its loads.
      - medium
-     - The buffer is budgeted from C V^2 f.
-     - Not built yet (iq power_mw at tt).
+     - The buffer is budgeted from its tail currents, since the tuned loads
+       return the ports' reactive energy, and the chains' C V^2 f of 15 to
+       18 mW was the reason to drop them (design notes 7.2 and 7.6).
+     - lo_path (buffer_power, printed) at every corner. Not built yet: iq
+       power_mw at tt.
    * - DR23
      - The pair's benches push CI past its aim.
      - medium
      - iq and iq_cal are timed before the configuration is written.
-     - Not built yet (clean-clone time of the three configurations).
+     - lo_path is timed in the clean-clone run of the three configurations
+       and iq and iq_cal are estimated from it (design notes 3.11). The
+       pair's benches are not built yet.
    * - DR25
      - The clean-clone run took 3,461 s on a slower machine, and the pair
        would bring CI near its 120-minute limit.
@@ -373,8 +390,11 @@ name the runs that will cover them.
        ss_cold.
      - high
      - Inner stages on VDD, the final stage on a 0.95 V rail through a cmim
-       divider.
-     - Not built yet (lo_path, lo_buffer_startup).
+       divider. That design drew 15 to 18 mW and its rail could not carry
+       the LO's start, so tuned current-steering drivers replace chains and
+       rail (design notes 7.1 to 7.3).
+     - lo_path at every corner and the crossings. lo_buffer_startup is a row
+       of the pair's bench iq, which is not built yet.
    * - DR28
      - Each channel's own bias replica gives an I/Q gain imbalance that
        fails image rejection on 10 to 40% of dies.
@@ -387,9 +407,10 @@ name the runs that will cover them.
    * - DR29
      - The phase budget left out the buffer chains' delay mismatch.
      - medium
-     - The chains' first two stages are sized for mismatch and kept short.
-     - Not built yet (lo_path phase error with samples,
-       `make iq-mismatch`).
+     - The chains are gone. The quadrature error is the polyphase's and the
+       drivers' mismatch, and the 24 um driver pairs are sized for it.
+     - lo_path (quadrature_error, both samples) at every corner and the
+       crossings. Not built yet: `make iq-mismatch`.
    * - DR30
      - The levers of DR25 save wall time, not CPU time, and slowing the loop
        had moved the settling row from 20 to 100 ns after the LO start.

@@ -27,6 +27,21 @@ sign-magnitude pMOS current DAC that injects into the IF nodes. It serves a
 The drawn core (mixer_core) holds the transconductor, the couplers, the
 quad and the load. The four coils are lumped models of off-core parts.
 
+The quadrature I/Q pair that follows puts two channels on one LO path,
+which is built and signed off on its own so far. The LO enters a two-stage
+RC polyphase, and one current-steering nMOS pair for each channel, its tail
+mirrored from the LO path's own reference, drives the two quad LO ports
+through a tuned load (an off-core 6 nH coil of Q 10 from each drain to VDD,
+1.4 pF into the port, 1 kohm of rppd from the port to ground).
+
+```
+ lo_p/n ──► lo_polyphase ──► ph0, ph90, ph180, ph270
+ (100 ohm)  (rppd, cmim,        │ 0.6 pF couplers
+             2 stages)          ▼
+ irefl ──► lo_buffer: I pair (ph0 against ph180) ──► coils to VDD ──► 1.4 pF ──► li_p, li_n ──► quad of channel I
+                      Q pair (ph90 against ph270) ──► coils to VDD ──► 1.4 pF ──► lq_p, lq_n ──► quad of channel Q
+```
+
 ## 2. Results
 
 The tables below come from the sign-off of both configurations in a clean
@@ -185,7 +200,7 @@ Run the tests of the measurement code:
 
 Both install what they need first: the Python packages of
 `requirements.txt`, the co-simulation library and the drawn core's GDS.
-`make signoff` runs both configurations side by side, as CI does through
+`make signoff` runs the three configurations side by side, as CI does through
 `.ci/run`. The sweeps below run outside the sign-off and record their
 results under runs/, failures included.
 
@@ -197,6 +212,8 @@ results under runs/, failures included.
 | `make tank` | admittance of the tank node by AC, gain from 4.5 to 6.5 GHz, extracted core at tt | runs/tank.csv |
 | `make tank SCHEMATIC=1` | the same on the schematic core | runs/tank_schematic.csv |
 | `make crossings` | main, cal, trim, cal_offset and cmfb at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs, ff 85 C 1.08 V bcs and ss -40 C 1.08 V bcs | runs/crossings.csv |
+| `make crossings CROSSING_BENCHES=lo_path` | lo_path of signoff/loifmixer_iq.toml at the same four crossings | runs/crossings_lo_path.csv |
+| `signoff sim benches/blocks/blocks.toml BENCH --corner C` | a block bench of the LO path (lo_polyphase, lo_buffer) on schematic cores, at a corner or crossing; the file lies outside signoff/, so CI never runs it | printed |
 | `make mismatch` | cal at tt and ss_cold over mismatch seeds 1 to 20 | runs/mismatch_cal.csv |
 | `make two-tone CORNER=C` | tones at 5.52 and 5.54 GHz at -35, -30 and -25 dBm on the extracted core at corner C, and the model bench at C | runs/two_tone_C.csv |
 | `make two-tone-held CORNER=C` | the same tones, each level also run with vb_lo held at the mean of its own run (diagnostic deck benches/two_tone_held.sp) | runs/two_tone_held_C.csv |
