@@ -1082,3 +1082,41 @@ bcs passives, 0.471 V at ff, -40 C, 1.32 V with wcs passives, 0.405 V at
 ff, 85 C, 1.08 V with bcs passives and 0.442 V at ss, -40 C, 1.08 V with
 bcs passives, inside 0.40 to 0.50 V everywhere, with 3.4 to 4.5 mW from
 VDD and a quadrature error of 0.22 to 0.30 degrees.
+
+At the four crossings with both mismatch samples (``make crossings
+CROSSING_BENCHES=lo_path``, runs/crossings_lo_path.csv, commit 30f585a) the
+ports read 403.8 mV (ff, 85 C, 1.08 V, bcs, sample 2) to 474.6 mV (ff,
+-40 C, 1.32 V, wcs, sample 1), the quadrature error 0.24 to 0.40 degrees,
+and all eight runs pass the rows of lo_path. The two hot crossings at
+1.08 V keep 3.8 to 7.3 mV above the window's floor, the least margin in
+the LO path.
+
+7.6 Power of the drivers
+------------------------
+
+The drivers draw their tails from VDD whatever the swing, so their budget
+is the DC current: two tails of 1.7 mA, the 50 uA reference and the 88 uA
+of the bias replica, 3.54 mA or 4.25 mW at 1.2 V by hand from the sizes.
+The tails' simple mirrors sit at a lower drain voltage than the reference
+diode and give a little less, so lo_path reads 3.3 to 4.5 mW over the
+corners and samples of the sign-off. The tanks return the ports' reactive
+energy, so the RF power actually left in them is V^2 / 2R for each port,
+0.44 V squared over twice about 670 ohm (1 kohm of rppd beside the coil's
+2.07 kohm), 0.14 mW a port and 0.58 mW for the four. Driving the same four
+ports rail to rail costs C V^2 f of their capacitance whatever the
+amplitude, 6.3 mW for 0.2 pF at 1.2 V (design review DR22), and the chain
+cut of section 7.2 drew 15.2 mW at tt.
+
+7.7 The drive still carries part of the supply tone
+---------------------------------------------------
+
+The 30 MHz tone on VDD reaches each port's amplitude 19.3 to 23.8 dB below
+the tone in the sign-off's lo_path runs and 19.9 to 22.1 dB at the
+crossings, about 0.25% of modulation at worst. The coils hold the drains at
+VDD, so the pairs' drain voltage, the tails' mirrors and the gate bias all
+see the tone; which of them carries it was not separated. With the
+quad current's sensitivity of 3.4 to the drive (design review DR21), that
+is about 0.85% of quad current, or roughly 35 dB of supply rejection with
+20 mV of offset left at code zero and 30 dB with the 38 mV of
+`make iq-psr-offset`. The pair's own benches will measure it; until they
+exist this is an estimate.

@@ -52,8 +52,7 @@ Rrfp    rf_p 0 50
 Rrfn    rf_n 0 50
 
 .save v(li_p) v(li_n) v(lq_p) v(lq_n) i(vbuf) v(vdd_buf)
-.save v(xbuf.gi0) v(xbuf.gi180) v(xbuf.gq90) v(xbuf.gq270)
-.save v(xbuf.pre_i0) v(xbuf.pre_i180) v(xbuf.pre_q90) v(xbuf.pre_q270)
+.save v(ph0) v(ph90) v(ph180) v(ph270)
 
 .control
 set num_threads=1
@@ -74,7 +73,7 @@ print buffer_ma buffer_mw
 * Fundamentals over the window
 * ------------------------------------------------------------------
 * linearize starts a new plot, so every transient figure is printed above
-linearize v(li_p) v(li_n) v(lq_p) v(lq_n) v(xbuf.gi0) v(xbuf.gi180) v(xbuf.gq90) v(xbuf.gq270) v(xbuf.pre_i0) v(xbuf.pre_i180) v(xbuf.pre_q90) v(xbuf.pre_q270)
+linearize v(li_p) v(li_n) v(lq_p) v(lq_n) v(ph0) v(ph90) v(ph180) v(ph270)
 let window = time ge 6n
 let omega = 2*pi*5.48e9
 let cosine = cos(omega*time)*window
@@ -110,29 +109,20 @@ let phases[2] = ph(w_in*reference)
 let phases[3] = ph(w_qn*reference)
 let quad_error_deg = 180/pi*vecmax(abs(phases - mean(phases)))
 
-* pre-amplifier gain, differential output over differential gate swing
-let gate_i = v(xbuf.gi0) - v(xbuf.gi180)
-let gate_q = v(xbuf.gq90) - v(xbuf.gq270)
-let out_i  = v(xbuf.pre_i0) - v(xbuf.pre_i180)
-let out_q  = v(xbuf.pre_q90) - v(xbuf.pre_q270)
-let gain_i = mag(mean(out_i*cosine) - j(mean(out_i*sine)))/mag(mean(gate_i*cosine) - j(mean(gate_i*sine)))
-let gain_q = mag(mean(out_q*cosine) - j(mean(out_q*sine)))/mag(mean(gate_q*cosine) - j(mean(gate_q*sine)))
-let preamp_gain = gain_i
+* driver gain, differential port over differential polyphase output
+let phase_i = v(ph0) - v(ph180)
+let phase_q = v(ph90) - v(ph270)
+let port_i  = v(li_p) - v(li_n)
+let port_q  = v(lq_p) - v(lq_n)
+let gain_i = mag(mean(port_i*cosine) - j(mean(port_i*sine)))/mag(mean(phase_i*cosine) - j(mean(phase_i*sine)))
+let gain_q = mag(mean(port_q*cosine) - j(mean(port_q*sine)))/mag(mean(phase_q*cosine) - j(mean(phase_q*sine)))
+let driver_gain = gain_i
 if gain_q < gain_i
-  let preamp_gain = gain_q
+  let driver_gain = gain_q
 end
 
 print li_p_v li_n_v lq_p_v lq_n_v port_min_v port_max_v
-print quad_error_deg preamp_gain
+print quad_error_deg driver_gain
 
-* small-signal pre-amplifier gain at the operating point
-ac lin 1 5.48e9 5.48e9
-let small_i = mag(v(xbuf.pre_i0) - v(xbuf.pre_i180))/mag(v(xbuf.gi0) - v(xbuf.gi180))
-let small_q = mag(v(xbuf.pre_q90) - v(xbuf.pre_q270))/mag(v(xbuf.gq90) - v(xbuf.gq270))
-let preamp_gain_small = small_i
-if small_q < small_i
-  let preamp_gain_small = small_q
-end
-print preamp_gain_small
 .endc
 .end
