@@ -472,8 +472,9 @@ def main():
             "loads and common-mode loops.", ""]
     out += rst_table(("Row", "Worst", "Unit", "Limit", "Where", "Netlist"), iq_table) + [""]
     if iq_missing:
-        out += ["These rows of the configuration gave no value, because their benches come",
-                "with the pair and stand in signoff/pending: " + ", ".join(iq_missing) + ".", ""]
+        out += ["These rows of the configuration gave no value, because their benches iq",
+                "and iq_cal come with the pair, which signoff/pending lists as not built: "
+                + ", ".join(iq_missing) + ".", ""]
     header, table = lo_path_crossings()
     out += ["lo_path was also run at the four crossings with both mismatch samples",
             f"({header_value(header, 'written by')} at commit {header_value(header, 'commit')}).", ""]

@@ -813,6 +813,113 @@ and past the specification's 30 minutes. The I/Q pair's about 250
 thread-minutes would take that to about 210 minutes on 2 cores, and to
 about 52 minutes of runs on 8.
 
+
+3.11 Time with the LO path's configuration
+------------------------------------------
+
+The clean-clone run of .ci/run on commit 41c60df with an empty HOME took
+2,049 s on 8 cores, 1,951 s of it for the three configurations side by
+side (runs/signoff/). signoff/loifmixer.toml took 1,701 s for its spec
+check and 249 s for its faults, signoff/loifmixer_iq.toml 300 s and 245 s,
+signoff/mixer_core.toml 324 s and 4 s. Each configuration starts up to 8
+runs at once, so with three side by side a run waits for a core, and
+every wall time below is longer than the same run alone. lo_path took 283
+to 299 s a run there and 94 s alone at tt (``signoff sim
+signoff/loifmixer_iq.toml lo_path --corner tt --samples 0`` on an idle
+machine, commit 61d1dc5), and core took 319 to 322 s against 133 to 140 s
+in the run of section 3.10. Some of the first 10 minutes also shared the
+machine with the crossings record of lo_path. The table below is ``make
+time-table SOURCE=DIR`` on that clean clone. The planted fault of the LO
+path reruns lo_path at every corner with both samples, because its row
+has two.
+
+=============  ============================  =======  =======  ======  ========
+Configuration  Bench                         Corner   Sample   Wall s  Thread s
+=============  ============================  =======  =======  ======  ========
+loifmixer      cal                           ff_hot   1        246     246
+loifmixer      cal                           ff_hot   2        238     238
+loifmixer      cal                           ss_cold  1        434     434
+loifmixer      cal                           ss_cold  2        431     431
+loifmixer      cal                           tt       1        597     597
+loifmixer      cal                           tt       2        589     589
+loifmixer      cal_offset                    ff_hot   nominal  287     287
+loifmixer      cal_offset                    ss_cold  nominal  325     325
+loifmixer      cal_offset                    tt       nominal  364     364
+loifmixer      cmfb                          ff_hot   nominal  261     261
+loifmixer      cmfb                          ss_cold  nominal  116     116
+loifmixer      cmfb                          tt       nominal  118     118
+loifmixer      main                          ff_hot   1        591     588
+loifmixer      main                          ff_hot   2        581     579
+loifmixer      main                          ss_cold  1        577     574
+loifmixer      main                          ss_cold  2        580     578
+loifmixer      main                          tt       1        597     594
+loifmixer      main                          tt       2        588     585
+loifmixer      model                         ff_hot   nominal  200     497
+loifmixer      model                         ss_cold  nominal  250     584
+loifmixer      model                         tt       nominal  262     609
+loifmixer      noise                         tt       nominal  125     125
+loifmixer      sar_bench                     tt       nominal  26      26
+loifmixer      sar_flow                      tt       nominal  101     101
+loifmixer      trim                          ff_hot   nominal  451     451
+loifmixer      trim                          ff_hot   1        361     361
+loifmixer      trim                          ff_hot   2        343     343
+loifmixer      trim                          ss_cold  nominal  428     428
+loifmixer      trim                          ss_cold  1        359     359
+loifmixer      trim                          ss_cold  2        356     356
+loifmixer      trim                          tt       nominal  365     365
+loifmixer      trim                          tt       1        374     374
+loifmixer      trim                          tt       2        369     369
+loifmixer      cm_loop_mirror_width: cmfb    ff_hot   nominal  118     118
+loifmixer      cm_loop_mirror_width: cmfb    ss_cold  nominal  117     117
+loifmixer      cm_loop_mirror_width: cmfb    tt       nominal  125     125
+loifmixer      gm_replica_width: model       ff_hot   nominal  122     286
+loifmixer      gm_replica_width: model       ss_cold  nominal  125     301
+loifmixer      gm_replica_width: model       tt       nominal  128     310
+loifmixer      sar_keep_polarity: sar_bench  tt       nominal  16      16
+loifmixer_iq   lo_path                       ff_hot   1        289     289
+loifmixer_iq   lo_path                       ff_hot   2        283     283
+loifmixer_iq   lo_path                       ss_cold  1        286     286
+loifmixer_iq   lo_path                       ss_cold  2        289     289
+loifmixer_iq   lo_path                       tt       1        299     299
+loifmixer_iq   lo_path                       tt       2        291     291
+loifmixer_iq   lo_driver_phase: lo_path      ff_hot   1        227     227
+loifmixer_iq   lo_driver_phase: lo_path      ff_hot   2        224     224
+loifmixer_iq   lo_driver_phase: lo_path      ss_cold  1        242     242
+loifmixer_iq   lo_driver_phase: lo_path      ss_cold  2        237     237
+loifmixer_iq   lo_driver_phase: lo_path      tt       1        239     239
+loifmixer_iq   lo_driver_phase: lo_path      tt       2        219     219
+mixer_core     core                          ff_hot   nominal  313     313
+mixer_core     core                          ss_cold  nominal  322     322
+mixer_core     core                          tt       nominal  319     319
+=============  ============================  =======  =======  ======  ========
+
+=============  ====  ==============
+Configuration  Runs  Thread-minutes
+=============  ====  ==============
+loifmixer      40    235.4
+loifmixer_iq   12    52.1
+mixer_core     3     15.9
+All            55    303.4
+=============  ====  ==============
+
+The runs sum to 303.4 thread-minutes as measured, against 168.9 in the run
+of section 3.10 with two configurations, the difference being waiting for
+cores. The pair's benches are estimated from lo_path alone, which
+simulates 55.4 ns of two cores, their loops and the LO path in 94 s, about
+1.7 s a nanosecond. With the comparators and DACs of both channels (about
+a third more) iq's 120 ns would take about 4.5 minutes and iq_cal's 200 ns
+(reset released 20 ns after the LO start, nine clock cycles) about 7.5
+minutes, 27 and 45 thread-minutes for six runs each at one run a core. On
+that basis the single channel (168.9), lo_path with its fault (12 runs,
+19 thread-minutes), iq and iq_cal and a planted fault of the pair on a
+short bench (about 10) come to about 270 thread-minutes, inside the 400 of
+design review DR30, and about 34 minutes of runs on 8 cores. Measured as
+this run measured them, with the waiting included, the same runs would
+come near 500 thread-minutes, so the pair's own clean-clone run must be
+timed before its configuration is final. On 2 cores the single channel and
+the LO path alone need at least (168.9 + 19) / 2 = 94 minutes, and the
+pair would take that to about 135 minutes, past the 120-minute limit.
+
 4. Drawn core
 =============
 
@@ -1057,7 +1164,11 @@ amplitude only 14.8 to 16.6 dB down at tt. The pre-amplifier's output sits
 its gain follows the supply. The drivers now take the polyphase outputs
 directly through 0.6 pF couplers. They are themselves the current-biased
 differential pairs with mirrored tails that the first stage must be at
-ss_cold, and their gain from polyphase output to port is about 1.8.
+ss_cold. Their gain at 5.48 GHz from the polyphase output to the port,
+differential over differential, is 2.36 at tt, 2.44 at ss_cold and 1.96 at
+ss, 85 C, 1.08 V with bcs passives (benches/blocks/lo_buffer.sp, schematic
+cores with vb_lo held at 0.25 V, commit 61d1dc5), against the 1.5 that the
+first stage needs at the slow corners.
 
 7.4 The bias sources followed the supply
 ----------------------------------------

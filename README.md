@@ -44,34 +44,39 @@ through a tuned load (an off-core 6 nH coil of Q 10 from each drain to VDD,
 
 ## 2. Results
 
-The tables below come from the sign-off of both configurations in a clean
-clone, on the commit named above them. In every bench of
+The tables below come from the sign-off of the three configurations in a
+clean clone, on the commit named above them. In every bench of
 `signoff/loifmixer.toml` the core (mixer_core) is its extracted layout
 (capacitance only) and the other blocks are schematic transistors with
 estimated wire loads, so the gain, supply rejection, power and noise rows
 are on the extracted core, and the calibration, trim and loop rows on the
 extracted core with schematic neighbours. `signoff/mixer_core.toml` holds
 the drawn core alone: DRC with the kit's KLayout deck, LVS with netgen, the
-Magic extraction, area and the core bench at every corner. signoff prints
-"on the schematic" beside rows whose bench also holds schematic blocks. The
-model rows (iip3, model_agreement, offset_yield) come from the Python model,
+Magic extraction, area and the core bench at every corner.
+`signoff/loifmixer_iq.toml` holds the I/Q pair's locked limits and, so far,
+its LO path's bench lo_path, which drives the LO ports of two extracted
+cores from the schematic polyphase and buffer. signoff prints "on the
+schematic" beside rows whose bench also holds schematic blocks. The model
+rows (iip3, model_agreement, offset_yield) come from the Python model,
 fitted at each corner to block runs on the extracted core, and the logic
-rows from the offset search's own RTL bench and its routed netlist. Both
-configurations ended SIGNOFF PASS. The clean-clone run of `.ci/run` that
-made these tables took 1,427 s on 8 cores, with 1,141 s for the spec check
-of `signoff/loifmixer.toml` and 215 s for its three planted faults, inside
-the 30-minute aim. Every bench reads its figures from reset release, 20 ns
-after the LO start, except cal, which starts from power-up and holds reset
-100 ns (listed in `signoff/pending`). The runs of that sign-off sum to
-169 thread-minutes (design notes 3.10). The model's IIP3 agrees within
-0.3 dB with the two-tone runs of the extracted core at the three corners
-(-4.74, -6.02 and -3.56 dBm at tt, ss_cold and ff_hot,
-runs/two_tone_tt.csv and its twins), and the aim of -3 dBm at every corner
-is missed and listed in `signoff/pending`. The datasheet,
-doc/datasheet.rst, is generated from these tables and the records under
-runs/.
+rows from the offset search's own RTL bench and its routed netlist.
+`signoff/loifmixer.toml` and `signoff/mixer_core.toml` ended SIGNOFF PASS.
+`signoff/loifmixer_iq.toml` ended SIGNOFF OPEN, because the rows of the
+pair's benches iq and iq_cal cannot run until the pair is built and stand
+in `signoff/pending`; its lo_path rows passed. The clean-clone run of
+`.ci/run` that made these tables took 2,049 s on 8 cores, 1,951 s of it for
+the three configurations side by side, inside the 60-minute budget and
+past the specification's 30-minute aim (design notes 3.11). Every bench
+reads its figures from reset release, 20 ns after the LO start, except cal,
+which starts from power-up and holds reset 100 ns (listed in
+`signoff/pending`). The model's IIP3 agrees within 0.3 dB with the two-tone
+runs of the extracted core at the three corners (-4.74, -6.02 and
+-3.56 dBm at tt, ss_cold and ff_hot, runs/two_tone_tt.csv and its twins),
+and the aim of -3 dBm at every corner is missed and listed in
+`signoff/pending`. The datasheet, doc/datasheet.rst, is generated from
+these tables and the records under runs/.
 
-Four planted faults, each a patch in tests/faults/ that signoff applies to a
+Five planted faults, each a patch in tests/faults/ that signoff applies to a
 copy, were caught in that run.
 
 | Fault | Slip | Caught by |
@@ -80,9 +85,10 @@ copy, were caught in that run.
 | gm_replica_width | the transconductor replica in bias_gen typed ten times too wide | iip3 (model) |
 | sar_keep_polarity | the search keeps a bit on the wrong comparator polarity | logic_bench |
 | quad_gate_crossed | a quad gate wired to the other LO phase in the layout | lvs of mixer_core.toml |
+| lo_driver_phase | the Q driver's ph90 coupler tied to ph180 in lo_buffer | quadrature_error (lo_path, 25.5 to 29.5 degrees) |
 
 <!-- results begin: written by doc/results.py -->
-Tables of the sign-off at commit 5753a1ac4a4d (.ci/run on a clean clone with an empty HOME), copied from runs/signoff/NAME/table.md.
+Tables of the sign-off at commit 41c60dfbc5cf (.ci/run on a clean clone with an empty HOME), copied from runs/signoff/NAME/table.md.
 
 `signoff run signoff/loifmixer.toml` ended SIGNOFF PASS.
 
@@ -124,6 +130,32 @@ Tables of the sign-off at commit 5753a1ac4a4d (.ci/run on a clean clone with an 
 | Conversion gain with the extracted core, neighbours as schematics, code zero | at least 6 | 13.752 | dB | ff_hot | 13.752 | 16.287 | met |
 
 Figures of the drawn checks: mixer_core.area_um2 = 27120, mixer_core.wiring_fF = 356.811.
+
+`signoff run signoff/loifmixer_iq.toml` ended SIGNOFF OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Conversion gain of channel I at typical | at least 10 |  | dB |  |  |  | not measured |
+| Conversion gain of channel I at every corner | at least 6 |  | dB |  |  |  | not measured |
+| Conversion gain of channel Q at typical | at least 10 |  | dB |  |  |  | not measured |
+| Conversion gain of channel Q at every corner | at least 6 |  | dB |  |  |  | not measured |
+| Channel I IF at 30 MHz below the VDD tone | at least 30 |  | dB |  |  |  | not measured |
+| Channel Q IF at 30 MHz below the VDD tone | at least 30 |  | dB |  |  |  | not measured |
+| Smallest LO fundamental of the four quad ports, buffer start-up | at least 380 |  | mV |  |  |  | not measured |
+| Image rejection from gain and phase imbalance (printed) | no limit |  | dB |  |  |  | not measured (stretch) |
+| I/Q phase error at the IF (printed) | no limit |  | deg |  |  |  | not measured (stretch) |
+| I/Q gain imbalance (printed) | no limit |  | dB |  |  |  | not measured (stretch) |
+| Supply power of the pair with its LO buffer (printed) | no limit |  | mW |  |  |  | not measured (stretch) |
+| Channel I clock cycles from reset release to done | at most 8 |  | cycles |  |  |  | not measured |
+| Channel I IF offset after trim | at most 10 |  | mV |  |  |  | not measured |
+| Channel Q clock cycles from reset release to done | at most 8 |  | cycles |  |  |  | not measured |
+| Channel Q IF offset after trim | at most 10 |  | mV |  |  |  | not measured |
+| Smallest LO fundamental of the four quad ports | at least 400 | 422.02 | mV | ff_hot sample 2 | 422.02 | 462.33 | met on the schematic |
+| Largest LO fundamental of the four quad ports | at most 500 | 465 | mV | ss_cold sample 1 | 422.98 | 465 | met on the schematic |
+| Quadrature error of the four quad port phases | at most 2 | 0.49132 | deg | tt sample 2 | 0.239 | 0.49132 | met on the schematic |
+| VDD tone at 30 MHz over its tone on the quad drive amplitude (printed) | no limit | 21.838 | dB | tt sample 1 | 19.312 | 23.822 | measured on the schematic (stretch) |
+| LO start to every quad drive within 2 % (printed) | no limit | 2.4949 | ns | tt sample 1 | 0.68716 | 8.2516 | measured on the schematic (stretch) |
+| LO path supply power from VDD (printed) | no limit | 3.9875 | mW | tt sample 1 | 3.2925 | 4.4933 | measured on the schematic (stretch) |
 
 <!-- results end -->
 
