@@ -817,92 +817,93 @@ about 52 minutes of runs on 8.
 3.11 Time with the LO path's configuration
 ------------------------------------------
 
-The clean-clone run of .ci/run on commit 41c60df with an empty HOME took
-2,049 s on 8 cores, 1,951 s of it for the three configurations side by
-side (runs/signoff/). signoff/loifmixer.toml took 1,701 s for its spec
-check and 249 s for its faults, signoff/loifmixer_iq.toml 300 s and 245 s,
-signoff/mixer_core.toml 324 s and 4 s. Each configuration starts up to 8
-runs at once, so with three side by side a run waits for a core, and
-every wall time below is longer than the same run alone. lo_path took 283
-to 299 s a run there and 94 s alone at tt (``signoff sim
-signoff/loifmixer_iq.toml lo_path --corner tt --samples 0`` on an idle
-machine, commit 61d1dc5), and core took 319 to 322 s against 133 to 140 s
-in the run of section 3.10. Some of the first 10 minutes also shared the
-machine with the crossings record of lo_path. The table below is ``make
-time-table SOURCE=DIR`` on that clean clone. The planted fault of the LO
-path reruns lo_path at every corner with both samples, because its row
-has two.
+The clean-clone run of .ci/run on commit 0108516 with an empty HOME took
+1,890 s on 8 cores, 1,799 s of it for the three configurations side by
+side (runs/signoff/). signoff/loifmixer.toml took 1,560 s for its spec
+check and 238 s for its faults, signoff/loifmixer_iq.toml 263 s and 226 s,
+signoff/mixer_core.toml 297 s and 4 s. An earlier clean-clone run of commit
+41c60df, whose circuits and benches are the same, took 2,049 s while the
+crossings record of lo_path shared the machine for part of it, and gave
+the same tables. Each configuration starts up to 8 runs at once, so with
+three side by side a run waits for a core, and every wall time below is
+longer than the same run alone. lo_path took 245 to 261 s a run there and
+94 s alone at tt (``signoff sim signoff/loifmixer_iq.toml lo_path --corner
+tt --samples 0`` on an idle machine, commit 61d1dc5), and core took 286 to
+295 s against 133 to 140 s in the run of section 3.10. The table below is
+``make time-table SOURCE=DIR`` on the clean clone of commit 0108516. The
+planted fault of the LO path reruns lo_path at every corner with both
+samples, because its row has two.
 
 =============  ============================  =======  =======  ======  ========
 Configuration  Bench                         Corner   Sample   Wall s  Thread s
 =============  ============================  =======  =======  ======  ========
-loifmixer      cal                           ff_hot   1        246     246
-loifmixer      cal                           ff_hot   2        238     238
-loifmixer      cal                           ss_cold  1        434     434
-loifmixer      cal                           ss_cold  2        431     431
-loifmixer      cal                           tt       1        597     597
-loifmixer      cal                           tt       2        589     589
-loifmixer      cal_offset                    ff_hot   nominal  287     287
-loifmixer      cal_offset                    ss_cold  nominal  325     325
-loifmixer      cal_offset                    tt       nominal  364     364
-loifmixer      cmfb                          ff_hot   nominal  261     261
-loifmixer      cmfb                          ss_cold  nominal  116     116
-loifmixer      cmfb                          tt       nominal  118     118
-loifmixer      main                          ff_hot   1        591     588
-loifmixer      main                          ff_hot   2        581     579
-loifmixer      main                          ss_cold  1        577     574
-loifmixer      main                          ss_cold  2        580     578
-loifmixer      main                          tt       1        597     594
-loifmixer      main                          tt       2        588     585
-loifmixer      model                         ff_hot   nominal  200     497
-loifmixer      model                         ss_cold  nominal  250     584
-loifmixer      model                         tt       nominal  262     609
-loifmixer      noise                         tt       nominal  125     125
-loifmixer      sar_bench                     tt       nominal  26      26
-loifmixer      sar_flow                      tt       nominal  101     101
-loifmixer      trim                          ff_hot   nominal  451     451
-loifmixer      trim                          ff_hot   1        361     361
-loifmixer      trim                          ff_hot   2        343     343
-loifmixer      trim                          ss_cold  nominal  428     428
-loifmixer      trim                          ss_cold  1        359     359
-loifmixer      trim                          ss_cold  2        356     356
-loifmixer      trim                          tt       nominal  365     365
-loifmixer      trim                          tt       1        374     374
-loifmixer      trim                          tt       2        369     369
-loifmixer      cm_loop_mirror_width: cmfb    ff_hot   nominal  118     118
-loifmixer      cm_loop_mirror_width: cmfb    ss_cold  nominal  117     117
-loifmixer      cm_loop_mirror_width: cmfb    tt       nominal  125     125
-loifmixer      gm_replica_width: model       ff_hot   nominal  122     286
-loifmixer      gm_replica_width: model       ss_cold  nominal  125     301
-loifmixer      gm_replica_width: model       tt       nominal  128     310
-loifmixer      sar_keep_polarity: sar_bench  tt       nominal  16      16
-loifmixer_iq   lo_path                       ff_hot   1        289     289
-loifmixer_iq   lo_path                       ff_hot   2        283     283
-loifmixer_iq   lo_path                       ss_cold  1        286     286
-loifmixer_iq   lo_path                       ss_cold  2        289     289
-loifmixer_iq   lo_path                       tt       1        299     299
-loifmixer_iq   lo_path                       tt       2        291     291
-loifmixer_iq   lo_driver_phase: lo_path      ff_hot   1        227     227
-loifmixer_iq   lo_driver_phase: lo_path      ff_hot   2        224     224
-loifmixer_iq   lo_driver_phase: lo_path      ss_cold  1        242     242
-loifmixer_iq   lo_driver_phase: lo_path      ss_cold  2        237     237
-loifmixer_iq   lo_driver_phase: lo_path      tt       1        239     239
-loifmixer_iq   lo_driver_phase: lo_path      tt       2        219     219
-mixer_core     core                          ff_hot   nominal  313     313
-mixer_core     core                          ss_cold  nominal  322     322
-mixer_core     core                          tt       nominal  319     319
+loifmixer      cal                           ff_hot   1        260     260
+loifmixer      cal                           ff_hot   2        257     257
+loifmixer      cal                           ss_cold  1        346     346
+loifmixer      cal                           ss_cold  2        411     411
+loifmixer      cal                           tt       1        535     535
+loifmixer      cal                           tt       2        549     549
+loifmixer      cal_offset                    ff_hot   nominal  252     252
+loifmixer      cal_offset                    ss_cold  nominal  319     319
+loifmixer      cal_offset                    tt       nominal  335     335
+loifmixer      cmfb                          ff_hot   nominal  219     219
+loifmixer      cmfb                          ss_cold  nominal  150     150
+loifmixer      cmfb                          tt       nominal  139     139
+loifmixer      main                          ff_hot   1        527     525
+loifmixer      main                          ff_hot   2        534     533
+loifmixer      main                          ss_cold  1        531     529
+loifmixer      main                          ss_cold  2        535     533
+loifmixer      main                          tt       1        530     528
+loifmixer      main                          tt       2        541     540
+loifmixer      model                         ff_hot   nominal  221     527
+loifmixer      model                         ss_cold  nominal  239     565
+loifmixer      model                         tt       nominal  233     551
+loifmixer      noise                         tt       nominal  154     154
+loifmixer      sar_bench                     tt       nominal  27      27
+loifmixer      sar_flow                      tt       nominal  104     104
+loifmixer      trim                          ff_hot   nominal  322     322
+loifmixer      trim                          ff_hot   1        338     338
+loifmixer      trim                          ff_hot   2        332     332
+loifmixer      trim                          ss_cold  nominal  365     365
+loifmixer      trim                          ss_cold  1        337     337
+loifmixer      trim                          ss_cold  2        327     327
+loifmixer      trim                          tt       nominal  388     388
+loifmixer      trim                          tt       1        379     379
+loifmixer      trim                          tt       2        375     375
+loifmixer      cm_loop_mirror_width: cmfb    ff_hot   nominal  100     100
+loifmixer      cm_loop_mirror_width: cmfb    ss_cold  nominal  115     115
+loifmixer      cm_loop_mirror_width: cmfb    tt       nominal  115     115
+loifmixer      gm_replica_width: model       ff_hot   nominal  109     248
+loifmixer      gm_replica_width: model       ss_cold  nominal  127     315
+loifmixer      gm_replica_width: model       tt       nominal  133     295
+loifmixer      sar_keep_polarity: sar_bench  tt       nominal  17      17
+loifmixer_iq   lo_path                       ff_hot   1        245     245
+loifmixer_iq   lo_path                       ff_hot   2        261     261
+loifmixer_iq   lo_path                       ss_cold  1        247     247
+loifmixer_iq   lo_path                       ss_cold  2        257     257
+loifmixer_iq   lo_path                       tt       1        255     255
+loifmixer_iq   lo_path                       tt       2        253     253
+loifmixer_iq   lo_driver_phase: lo_path      ff_hot   1        213     213
+loifmixer_iq   lo_driver_phase: lo_path      ff_hot   2        211     211
+loifmixer_iq   lo_driver_phase: lo_path      ss_cold  1        223     223
+loifmixer_iq   lo_driver_phase: lo_path      ss_cold  2        220     220
+loifmixer_iq   lo_driver_phase: lo_path      tt       1        210     210
+loifmixer_iq   lo_driver_phase: lo_path      tt       2        200     200
+mixer_core     core                          ff_hot   nominal  291     291
+mixer_core     core                          ss_cold  nominal  286     286
+mixer_core     core                          tt       nominal  295     295
 =============  ============================  =======  =======  ======  ========
 
 =============  ====  ==============
 Configuration  Runs  Thread-minutes
 =============  ====  ==============
-loifmixer      40    235.4
-loifmixer_iq   12    52.1
-mixer_core     3     15.9
-All            55    303.4
+loifmixer      40    220.9
+loifmixer_iq   12    46.6
+mixer_core     3     14.5
+All            55    282.1
 =============  ====  ==============
 
-The runs sum to 303.4 thread-minutes as measured, against 168.9 in the run
+The runs sum to 282.1 thread-minutes as measured, against 168.9 in the run
 of section 3.10 with two configurations, the difference being waiting for
 cores. The pair's benches are estimated from lo_path alone, which
 simulates 55.4 ns of two cores, their loops and the LO path in 94 s, about

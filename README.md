@@ -64,7 +64,7 @@ rows from the offset search's own RTL bench and its routed netlist.
 `signoff/loifmixer_iq.toml` ended SIGNOFF OPEN, because the rows of the
 pair's benches iq and iq_cal cannot run until the pair is built and stand
 in `signoff/pending`; its lo_path rows passed. The clean-clone run of
-`.ci/run` that made these tables took 2,049 s on 8 cores, 1,951 s of it for
+`.ci/run` that made these tables took 1,890 s on 8 cores, 1,799 s of it for
 the three configurations side by side, inside the 60-minute budget and
 past the specification's 30-minute aim (design notes 3.11). Every bench
 reads its figures from reset release, 20 ns after the LO start, except cal,
@@ -88,7 +88,7 @@ copy, were caught in that run.
 | lo_driver_phase | the Q driver's ph90 coupler tied to ph180 in lo_buffer | quadrature_error (lo_path, 25.5 to 29.5 degrees) |
 
 <!-- results begin: written by doc/results.py -->
-Tables of the sign-off at commit 41c60dfbc5cf (.ci/run on a clean clone with an empty HOME), copied from runs/signoff/NAME/table.md.
+Tables of the sign-off at commit 0108516d9fd7 (.ci/run on a clean clone with an empty HOME), copied from runs/signoff/NAME/table.md.
 
 `signoff run signoff/loifmixer.toml` ended SIGNOFF PASS.
 
