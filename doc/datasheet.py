@@ -320,6 +320,12 @@ def record_line(header):
     return f"{header_value(header, 'command')} at commit {header_value(header, 'commit')}"
 
 
+def signoff_caption(name, run):
+    """Opening of the sentence that introduces a configuration's sign-off table."""
+    return [f"The table below is the sign-off of signoff/{name}.toml ({run['command']},",
+            f"commit {run['commit']}, verdict SIGNOFF {run['verdict']})"]
+
+
 def lo_path_crossings():
     """lo_path figures at each crossing and sample of the crossings record."""
     header, rows = read_record(RUNS / "crossings_lo_path.csv")
@@ -377,8 +383,8 @@ def main():
     # results
     out += heading("4. Results", "-")
     run, table, missing = results_table("loifmixer", spec)
-    out += [f"The table below is the sign-off of signoff/loifmixer.toml ({run['command']},",
-            f"commit {run['commit']}, verdict SIGNOFF {run['verdict']}). Each value is the",
+    caption = signoff_caption("loifmixer", run)
+    out += [caption[0], caption[1] + ". Each value is the",
             "worst over the corners and mismatch samples that the row names, and the",
             "netlist column says what was simulated.", ""]
     out += rst_table(("Row", "Worst", "Unit", "Limit", "Where", "Netlist"), table) + [""]
@@ -466,8 +472,8 @@ def main():
             "quad port, which 1 kohm of rppd de-Qs. The drive therefore follows the",
             "tail current and the tank rather than VDD. The pair itself (both channels",
             "on this LO path) is not built yet.", ""]
-    out += [f"The table below is the sign-off of signoff/loifmixer_iq.toml ({iq_run['command']},",
-            f"commit {iq_run['commit']}, verdict SIGNOFF {iq_run['verdict']}), whose lo_path",
+    caption = signoff_caption("loifmixer_iq", iq_run)
+    out += [caption[0], caption[1] + ", whose lo_path",
             "bench drives the LO ports of two extracted cores with their coils, IF",
             "loads and common-mode loops.", ""]
     out += rst_table(("Row", "Worst", "Unit", "Limit", "Where", "Netlist"), iq_table) + [""]

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------
-# test_lo_path.py  quad port phases, rail rejection and settling
+# test_lo_path.py  quad port phases, drive modulation and settling
 # ------------------------------------------------------------------
 import numpy as np
 import pytest
@@ -161,7 +161,7 @@ def test_settle_time_of_late_dip(t):
     assert settle_time(t, x, 0.87, 0.02, 0.0, 20e-9) == pytest.approx(9e-9, abs=0.01e-9)
 
 
-def test_unsettled_rail_fails(t):
+def test_unsettled_drive_fails(t):
     x = 0.5 + 0 * t
     with pytest.raises(MeasureError):
         settle_time(t, x, 0.87, 0.02, 0.0, 20e-9)
