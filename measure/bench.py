@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from measure import calibration, lo_path, loop, mixer, noise, trim
-from measure.spectrum import amplitude, mean, window
+from measure import calibration, iq, lo_path, loop, mixer, noise, trim
+from measure.spectrum import amplitude, mean, phasor, window
 from measure.waveform import MeasureError, read_table
 
 F_IF, F_RF, F_TONE, F_LO = 20e6, 5.50e9, 30e6, 5.48e9
@@ -189,6 +189,81 @@ def main_figures(path):
                                           F_TONE, *WINDOW)
     power = mixer.supply_power_mw(t, table["v(vdd)"], table["i(vdd)"], *WINDOW)
     return {"cg_db": gain, "supply_rejection_db": rejection, "power_mw": power}
+
+
+# ------------------------------------------------------------------
+# I/Q pair
+# ------------------------------------------------------------------
+# The pair is read in the main bench's window. Quad currents are compared
+# with the single channel's over the first period of the supply tone after
+# reset release, where the reference run ends.
+IQ_VECTORS = ("time", "v(ifi_p)", "v(ifi_n)", "v(ifq_p)", "v(ifq_n)", "v(rf_p)", "v(rf_n)",
+              "v(vdd)", "i(vdd)", "li_p", "li_n", "lq_p", "lq_n", "vb_lo_i", "vb_lo_q",
+              "quad_i", "quad_q", "vdsat_low_i", "vdsat_high_i", "vdsat_low_q", "vdsat_high_q")
+IQ_REFERENCE_VECTORS = ("time", "v(vdd)", "vb_lo", "quad")
+QUAD_WINDOW = (START_UP, START_UP + 1 / F_TONE)
+
+
+def if_phasor(table, channel):
+    t = table["time"]
+    return phasor(t, table[f"v(if{channel}_p)"] - table[f"v(if{channel}_n)"], F_IF, *WINDOW)
+
+
+def quad_current_ma(table, name):
+    current = 1e3 * mean(table["time"], table[name], *QUAD_WINDOW)
+    if current <= 0:
+        raise MeasureError(f"{name}: quad current {current:g} mA is not positive")
+    return current
+
+
+def iq_figures(path, reference_path):
+    table = read_table(path, required=IQ_VECTORS)
+    check_stop(table, path, WINDOW[1])
+    reference = read_table(reference_path, required=IQ_REFERENCE_VECTORS)
+    check_stop(reference, reference_path, QUAD_WINDOW[1])
+    t = table["time"]
+    figures = {}
+
+    # gains, balance and image rejection
+    rf = amplitude(t, table["v(rf_p)"] - table["v(rf_n)"], F_RF, *WINDOW)
+    if rf <= 0:
+        raise MeasureError(f"{path}: no RF tone at the pins")
+    in_phase, quadrature = if_phasor(table, "i"), if_phasor(table, "q")
+    figures["cg_i_db"] = 20 * np.log10(abs(in_phase) / rf)
+    figures["cg_q_db"] = 20 * np.log10(abs(quadrature) / rf)
+    error = iq.phase_error_deg(in_phase, quadrature)
+    ratio = iq.gain_ratio(in_phase, quadrature)
+    figures["phase_error_deg"] = abs(error)
+    figures["gain_imbalance_db"] = abs(iq.gain_imbalance_db(in_phase, quadrature))
+    figures["image_rejection_db"] = iq.image_rejection_db(ratio, error)
+
+    for channel in ("i", "q"):
+        figures[f"supply_rejection_{channel}_db"] = mixer.supply_rejection_db(
+            t, table["v(vdd)"], table[f"v(if{channel}_p)"], table[f"v(if{channel}_n)"],
+            F_TONE, *WINDOW)
+
+    # LO drive, smallest fundamental of the four quad ports
+    figures["lo_amplitude_mv"] = 1e3 * min(amplitude(t, table[port], F_LO, *WINDOW)
+                                           for port in ("li_p", "li_n", "lq_p", "lq_n"))
+
+    # each channel's loop and quad
+    supply = mean(t, table["v(vdd)"], *WINDOW)
+    single = quad_current_ma(reference, "quad")
+    figures["quad_single_ma"] = single
+    for channel in ("i", "q"):
+        vb_lo = mean(t, table[f"vb_lo_{channel}"], *WINDOW)
+        low = mean(t, table[f"vdsat_low_{channel}"], *WINDOW)
+        high = abs(mean(t, table[f"vdsat_high_{channel}"], *WINDOW))
+        figures[f"vb_lo_{channel}_v"] = vb_lo
+        figures[f"loop_margin_{channel}_mv"] = 1e3 * loop.swing_margin(vb_lo, supply, low, high)
+        current = quad_current_ma(table, f"quad_{channel}")
+        figures[f"quad_{channel}_ma"] = current
+        figures[f"quad_deviation_{channel}_pct"] = iq.deviation_pct(current, single)
+    figures["loop_margin_mv"] = min(figures["loop_margin_i_mv"], figures["loop_margin_q_mv"])
+    figures["quad_deviation_pct"] = max(abs(figures["quad_deviation_i_pct"]),
+                                        abs(figures["quad_deviation_q_pct"]))
+    figures["power_mw"] = mixer.supply_power_mw(t, table["v(vdd)"], table["i(vdd)"], *WINDOW)
+    return figures
 
 
 # ------------------------------------------------------------------
