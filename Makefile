@@ -9,7 +9,7 @@ CORNER     ?= tt
 JOBS       ?= 4
 
 .PHONY: all deps tables cosim layout test main bench signoff results clean \
-        layout-report layout-png tank crossings mismatch flow sar-bench \
+        layout-report layout-png tank crossings mismatch iq-mismatch iq-psr-offset flow sar-bench \
         two-tone two-tone-held cmfb-drive datasheet-records signoff-record datasheet \
         offset-yield timing time-table
 
@@ -130,6 +130,14 @@ crossings: deps cosim layout
 
 mismatch: deps cosim layout
 	$(PYTHON) -m sweeps.mismatch --jobs $(JOBS)
+
+# I/Q pair: iq at tt over 20 seeds, and supply rejection with 38 mV planted
+# in channel I at its trimmed code
+iq-mismatch: deps cosim layout
+	$(PYTHON) -m sweeps.iq mismatch --jobs $(JOBS)
+
+iq-psr-offset: deps cosim layout
+	$(PYTHON) -m sweeps.iq psr-offset --jobs $(JOBS)
 
 # ------------------------------------------------------------------
 # Offset search place and route

@@ -19,7 +19,11 @@ BENCHES = ("main", "cal", "trim", "cal_offset", "cmfb")
 SAMPLES = 2
 
 # benches of other configurations, run only when named
-OTHER_CONFIGS = {"lo_path": "signoff/loifmixer_iq.toml"}
+OTHER_CONFIGS = {"lo_path": "signoff/loifmixer_iq.toml", "iq": "signoff/loifmixer_iq.toml",
+                 "iq_cal": "signoff/loifmixer_iq.toml"}
+
+# command benches print their figures in command.log
+COMMAND_BENCHES = ("main", "iq")
 
 # ------------------------------------------------------------------
 # Crossing corners
@@ -95,7 +99,7 @@ def configuration(benches=BENCHES, config=None):
 
 def figure_logs(out, bench):
     """The logs that hold the bench's printed figures, one for each run folder."""
-    name = "command.log" if bench == "main" else "post.log"
+    name = "command.log" if bench in COMMAND_BENCHES else "post.log"
     expected = SAMPLES
     found = sorted((out / "spec" / bench).glob(f"*/{name}"))
     if len(found) != expected:

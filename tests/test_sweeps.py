@@ -7,7 +7,7 @@ import tomllib
 import pytest
 
 from measure.waveform import MeasureError
-from sweeps import crossings, mismatch
+from sweeps import crossings, iq, mismatch
 from sweeps.record import ROOT as PROJECT_ROOT
 from sweeps.record import read_figures, row_verdicts, write_record
 
@@ -238,3 +238,45 @@ def test_lo_path_crossings_use_the_pair_configuration(tmp_path, monkeypatch):
     assert rows["quadrature_error"]["samples"] == 2 and rows["quadrature_error"]["max"] == 2
     assert rows["lo_buffer_startup"]["min"] == 380
     assert all(f'name    = "{name}"' in text for name, *_ in crossings.CROSSINGS)
+
+
+def test_iq_crossings_read_the_command_log(tmp_path):
+    for sample, error in ((1, 0.5), (2, 1.5)):
+        folder = tmp_path / "spec/iq" / f"ss_hot_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"phase_error_deg = {error}\n")
+        (folder / "pair.log").write_text("phase_error_deg = 0\n")
+    logs = crossings.figure_logs(tmp_path, "iq")
+    assert crossings.joined_figures(logs) == {"phase_error_deg@1": 0.5, "phase_error_deg@2": 1.5}
+    assert crossings.OTHER_CONFIGS["iq"] == crossings.OTHER_CONFIGS["iq_cal"] == \
+        "signoff/loifmixer_iq.toml"
+
+
+def test_iq_record_row(tmp_path):
+    (tmp_path / "header.spice").write_text("* run\n.option seed=13 method=gear\n")
+    (tmp_path / "command.log").write_text("phase_error_deg = 0.75\nimage_rejection_db = 41.5\n"
+                                          "gain_imbalance_db = 0.02\ncg_i_db = 15\ncg_q_db = 14.9\n")
+    row = iq.folder_row(tmp_path, "command.log", iq.MISMATCH_FIGURES)
+    assert (row["seed"], row["status"]) == (13, "measured")
+    assert (row["phase_error_deg"], row["image_rejection_db"]) == ("0.75", "41.5")
+
+
+@pytest.mark.parametrize("log, header, message", [
+    ("phase_error_deg = 0.75\n", ".option seed=2\n", "missing"),
+    ("error: ngspice failed in pair\n", ".option seed=2\n", "ngspice failed"),
+    ("phase_error_deg = 0.75\n", "* no seed\n", "no seed")])
+def test_iq_record_row_without_figures(tmp_path, log, header, message):
+    (tmp_path / "header.spice").write_text(header)
+    (tmp_path / "command.log").write_text(log)
+    row = iq.folder_row(tmp_path, "command.log", iq.MISMATCH_FIGURES)
+    assert row["status"].startswith("error:") and message in row["status"]
+    assert row["image_rejection_db"] == ""
+
+
+def test_psr_configuration_adds_only_its_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(iq, "PSR_OUT", tmp_path / "build")
+    monkeypatch.setattr(iq, "ROOT", tmp_path)
+    text = (tmp_path / iq.psr_configuration()).read_text()
+    parsed = tomllib.loads(text)
+    assert parsed["include"] == iq.CONFIG
+    assert [bench["name"] for bench in parsed["bench"]] == ["iq_psr_offset"]
