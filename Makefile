@@ -50,7 +50,12 @@ SAR_RTL   := rtl/offset_sar_cosim.sv rtl/offset_sar.sv
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/offset_sar.so
 
-cosim: $(COSIM_LIB)
+# the I/Q pair's two searches in one library, built in its own folder
+SAR_IQ_RTL    := rtl/offset_sar_iq_cosim.sv rtl/offset_sar.sv
+COSIM_IQ_DIR  := $(COSIM_DIR)/iq
+COSIM_IQ_LIB  := $(COSIM_DIR)/offset_sar_iq.so
+
+cosim: $(COSIM_LIB) $(COSIM_IQ_LIB)
 
 # vlnggen names its library after the first argument ending in .v, so with
 # only .sv sources it writes a file called ".so", which is renamed here. It
@@ -62,6 +67,14 @@ $(COSIM_LIB): $(SAR_RTL)
 	    $(abspath $(SAR_RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
 	test -f $(COSIM_DIR)/.so || (cat $(COSIM_DIR)/vlnggen.log; false)
 	mv $(COSIM_DIR)/.so $@
+
+$(COSIM_IQ_LIB): $(SAR_IQ_RTL)
+	rm -rf $(COSIM_IQ_DIR)
+	mkdir -p $(COSIM_IQ_DIR)
+	cd $(COSIM_IQ_DIR) && ngspice vlnggen -- --top-module offset_sar_iq_cosim \
+	    $(abspath $(SAR_IQ_RTL)) > vlnggen.log 2>&1 || (cat vlnggen.log; false)
+	test -f $(COSIM_IQ_DIR)/.so || (cat $(COSIM_IQ_DIR)/vlnggen.log; false)
+	mv $(COSIM_IQ_DIR)/.so $@
 
 # ------------------------------------------------------------------
 # Drawn mixer core

@@ -242,6 +242,56 @@ def run_cal_offset(folder):
         emit(name, value)
 
 
+# ------------------------------------------------------------------
+# Calibration of the I/Q pair
+# ------------------------------------------------------------------
+# iq_cal holds reset for the start-up wait after the LO start, as the main
+# bench's search does, and ends nine clock periods after the release. That
+# leaves time to read the residual after a search of up to seven cycles.
+IQ_CAL_RELEASE = POWER_UP + START_UP
+IQ_CAL_STOP    = IQ_CAL_RELEASE + 9 * CLOCK_PERIOD
+IQ_CAL_VECTORS = ("time", "v(ifi_p)", "v(ifi_n)", "v(ifq_p)", "v(ifq_n)", "v(clk)", "v(rst_n)",
+                  "v(stopi)", "v(stopq)", "v(vdd)")
+IQ_CHANNELS    = ("i", "q")
+
+
+def iq_cal_figures(folder):
+    """Cycles, residual and offset before release of each channel's search."""
+    path = os.path.join(folder, "iq_cal.dat")
+    table = read_table(path, required=IQ_CAL_VECTORS)
+    check_stop(table, path, IQ_CAL_STOP)
+    vdd = supply_level(table)
+
+    figures = {}
+    for channel in IQ_CHANNELS:
+        try:
+            release, done_time = calibration.search_times(table["time"], table["v(rst_n)"],
+                                                           table[f"v(stop{channel})"], vdd)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: channel {channel.upper()}: {error}") from None
+        if abs(release - IQ_CAL_RELEASE) > CLOCK_PERIOD / 20:
+            raise MeasureError(f"{path}: reset released at {release:g} s, not at "
+                               f"{IQ_CAL_RELEASE:g} s (the deck's t_release)")
+
+        view = {name: table[name] for name in ("time", "v(clk)", "v(vdd)")}
+        view["v(if_p)"] = table[f"v(if{channel}_p)"]
+        view["v(if_n)"] = table[f"v(if{channel}_n)"]
+        try:
+            search = search_figures(view, release, done_time, IQ_CAL_STOP)
+        except MeasureError as error:
+            raise MeasureError(f"{path}: channel {channel.upper()}: {error}") from None
+
+        figures[f"cycles_{channel}"] = search["cycles"]
+        figures[f"residual_{channel}_mv"] = search["residual_mv"]
+        figures[f"offset_before_{channel}_mv"] = search["offset_before_mv"]
+    return figures
+
+
+def run_iq_cal(folder):
+    for name, value in iq_cal_figures(folder).items():
+        emit(name, value)
+
+
 def run_core(folder):
     path = os.path.join(folder, "core.dat")
     table = read_table(path, required=GAIN_VECTORS)
@@ -404,6 +454,7 @@ def run_lo_path(folder):
 
 
 COMMANDS = {"cal": run_cal, "cal_offset": run_cal_offset, "cmfb": run_cmfb, "core": run_core,
+            "iq_cal": run_iq_cal,
             "lo_path": run_lo_path, "noise": run_noise, "trim": run_trim}
 
 

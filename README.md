@@ -302,7 +302,7 @@ everything that failed is on the pending list.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit for each block, and the top level |
-| rtl/ | offset search logic and its d_cosim wrapper |
+| rtl/ | offset search logic and its d_cosim wrappers for one channel and for the pair |
 | tb/ | the offset search's own testbench and reset test |
 | flow/ | the OpenROAD flow of the offset search and its timing script |
 | model/ | the Python model of gain, third order, offset, supply coupling and noise |
