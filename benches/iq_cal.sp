@@ -23,6 +23,8 @@ Iref  vdd iref  DC 50u
 Irefl vdd irefl DC 50u
 
 .save v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(clk) v(rst_n) v(stopi) v(stopq) v(vdd)
++ v(signi) v(halfi) v(mi4) v(mi3) v(mi2) v(mi1) v(mi0)
++ v(signq) v(halfq) v(mq4) v(mq3) v(mq2) v(mq1) v(mq0)
 
 .control
 set num_threads=1
@@ -31,6 +33,6 @@ set wr_vecnames
 option numdgt=9
 
 tran 10p $&t_stop 0 10p
-wrdata iq_cal.dat v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(clk) v(rst_n) v(stopi) v(stopq) v(vdd)
+wrdata iq_cal.dat v(ifi_p) v(ifi_n) v(ifq_p) v(ifq_n) v(clk) v(rst_n) v(stopi) v(stopq) v(vdd) v(signi) v(halfi) v(mi4) v(mi3) v(mi2) v(mi1) v(mi0) v(signq) v(halfq) v(mq4) v(mq3) v(mq2) v(mq1) v(mq0)
 .endc
 .end

@@ -156,16 +156,24 @@ def calibration_figures(path, t_stop):
         raise MeasureError(f"{path}: {error}") from None
 
 
-def trim_code(path):
+def code_pins(channel=""):
+    """DAC pin vectors of the single channel, or of the pair's channel i or q."""
+    return ((f"v(sign{channel})", f"v(half{channel})")
+            + tuple(f"v(m{channel}{k})" for k in range(4, -1, -1)))
+
+
+def trim_code(path, channel=""):
     """Signed trim code read from the DAC pins at the end of the calibration run.
 
     A positive code injects into if_n, so it lowers if_p - if_n.
     """
-    table = read_table(path, required=("time", "v(vdd)") + CODE_PINS)
+    pins = code_pins(channel)
+    table = read_table(path, required=("time", "v(vdd)") + pins)
     vdd = supply_level(table)
-    bits = {name: table[name][-1] > vdd / 2 for name in CODE_PINS}
-    magnitude = sum(bits[f"v(m{k})"] << k for k in range(5))
-    return (1 if bits["v(sign)"] else -1) * magnitude, bits["v(sign)"], bits["v(half)"]
+    bits = {name: table[name][-1] > vdd / 2 for name in pins}
+    magnitude = sum(bits[f"v(m{channel}{k})"] << k for k in range(5))
+    sign, half = bits[pins[0]], bits[pins[1]]
+    return (1 if sign else -1) * magnitude, sign, half
 
 
 # ------------------------------------------------------------------

@@ -129,3 +129,26 @@ def test_deck_times_follow_the_schedule():
     assert spice_seconds(values["t_release"]) == pytest.approx(bench.IQ_CAL_RELEASE, abs=1e-15)
     assert spice_seconds(values["t_stop"]) == pytest.approx(bench.IQ_CAL_STOP, abs=1e-15)
     bench.check_release(bench.IQ_CAL_RELEASE)
+
+
+@pytest.mark.parametrize("codes", [((1.2, 0, 1.2, 0, 0, 1.2, 1.2), (0, 1.2, 0, 0, 1.2, 0, 0)),
+                                   ((0, 1.2, 0, 0, 1.2, 0, 0), (1.2, 0, 1.2, 0, 0, 1.2, 1.2))])
+def test_trim_code_of_each_channel(tmp_path, codes):
+    t = np.linspace(0, 10e-9, 11)
+    columns = {"time": t, "v(vdd)": 1.2 + 0 * t}
+    for channel, levels in zip(("i", "q"), codes):
+        columns.update({pin: level + 0 * t for pin, level in zip(bench.code_pins(channel), levels)})
+    write_table(tmp_path / "iq_cal.dat", columns)
+    expected = {(1.2, 0, 1.2, 0, 0, 1.2, 1.2): (19, True, False),
+                (0, 1.2, 0, 0, 1.2, 0, 0): (-4, False, True)}
+    for channel, levels in zip(("i", "q"), codes):
+        assert bench.trim_code(tmp_path / "iq_cal.dat", channel) == expected[levels]
+
+
+def test_trim_code_of_a_missing_channel_fails(tmp_path):
+    t = np.linspace(0, 10e-9, 11)
+    columns = {"time": t, "v(vdd)": 1.2 + 0 * t}
+    columns.update({pin: 0 * t for pin in bench.code_pins("i")})
+    write_table(tmp_path / "iq_cal.dat", columns)
+    with pytest.raises(MeasureError, match="missing"):
+        bench.trim_code(tmp_path / "iq_cal.dat", "q")
