@@ -20,7 +20,7 @@ from measure.waveform import MeasureError, read_table  # noqa: E402
 # 38 mV across R_IF (690 ohm, as in cal_offset), into ifi_p
 PLANT = [".param plant_offset=38m r_if=690",
          "Iplant 0 ifi_p DC {plant_offset / r_if}"]
-CODE_SOURCE = re.compile(r"^\s*V(sign|half|m[0-4])[iq]\s", re.IGNORECASE)
+CODE_SOURCE = re.compile(r"^\s*V(sign[iq]|half[iq]|m[iq][0-4])\s", re.IGNORECASE)
 
 
 def pair_pins(channel, code, half):
@@ -49,6 +49,9 @@ def main():
 
     # the pair at the found codes, plant still in
     run = main_bench.body(ROOT / "benches/iq_run.sp", skip=CODE_SOURCE) + PLANT
+    held = [line for line in main_bench.expand(ROOT / "benches/iq_run.sp") if CODE_SOURCE.match(line)]
+    if len(held) != 14:
+        raise MeasureError(f"iq_run.sp: {len(held)} code pin sources to replace, not 14")
     for channel, (code, sign, half) in codes.items():
         run += pair_pins(channel, code, half)
     main_bench.simulate(work, "measured", "loifmixer_iq planted offset, measured run", run)
