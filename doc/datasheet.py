@@ -31,6 +31,8 @@ NETLIST = {
     "sar_flow": "routed netlist with parasitics",
     "core": "extracted core, schematic neighbours",
     "lo_path": "LO path schematic into two extracted cores",
+    "iq": "extracted core in both channels, schematic neighbours and LO path",
+    "iq_cal": "extracted core in both channels, schematic neighbours and LO path",
 }
 
 PINS = [
@@ -44,6 +46,24 @@ PINS = [
     ("stop", "output", "calibration done, holds the comparator clock off"),
     ("comp", "output", "comparator decision, for test"),
     ("sign, half, m0 to m4", "internal", "trim code from the offset search"),
+]
+
+
+PAIR_PINS = [
+    ("vdd", "supply", "1.08 to 1.32 V"),
+    ("vss", "ground", ""),
+    ("rf_p, rf_n", "input", "RF, shared by both channels, 100 ohm differential source"),
+    ("lo_p, lo_n", "input", "LO into the polyphase, 0 dBm from 100 ohm differential"),
+    ("ifi_p, ifi_n", "output", "IF of channel I, 200 fF load each"),
+    ("ifq_p, ifq_n", "output", "IF of channel Q, leads channel I by 90 degrees for RF above the LO"),
+    ("iref", "input", "reference current of both channels, 50 uA drawn from vdd"),
+    ("irefl", "input", "reference current of the LO path, 50 uA drawn from vdd"),
+    ("rst_n", "input", "reset of both offset searches, low for the start-up wait"),
+    ("clk", "input", "calibration clock of both channels, 50 MHz"),
+    ("stopi, stopq", "output", "calibration done of each channel"),
+    ("compi, compq", "output", "comparator decision of each channel, for test"),
+    ("signi, halfi, mi0 to mi4", "internal", "trim code of channel I"),
+    ("signq, halfq, mq0 to mq4", "internal", "trim code of channel Q"),
 ]
 
 
@@ -86,9 +106,15 @@ CONFIG_FILES = {
     "loifmixer_iq": ("signoff/loifmixer_iq.limits.toml", "signoff/loifmixer_iq.toml"),
 }
 
-# lo_path figures of the crossings record, in table order
+# figures of the crossings records, in table order
 CROSSING_FIGURES = ("port_min_mv", "port_max_mv", "quad_error_deg", "drive_rejection_db",
                     "buffer_power_mw")
+IQ_CROSSING_FIGURES = {
+    "iq": ("cg_i_db", "cg_q_db", "image_rejection_db", "phase_error_deg", "gain_imbalance_db",
+           "supply_rejection_i_db", "supply_rejection_q_db", "lo_amplitude_mv",
+           "quad_deviation_pct", "loop_margin_mv"),
+    "iq_cal": ("cycles_i", "cycles_q", "residual_i_mv", "residual_q_mv"),
+}
 
 
 def rows_of(path):
@@ -289,6 +315,22 @@ def plot_spectrum(sample):
     return save(figure, "if_spectrum.png"), header, rows
 
 
+def plot_iq_mismatch():
+    """Image rejection of every seed of the mismatch record, against its row."""
+    header, rows = read_record(RUNS / "iq_mismatch.csv")
+    measured = [r for r in rows if r["status"] == "measured"]
+    figure, axis = plt.subplots(figsize=(5, 3))
+    axis.plot([int(r["seed"]) for r in measured], [float(r["image_rejection_db"]) for r in measured],
+              "o")
+    axis.axhline(30, color="red", linestyle="--", label="project row, 30 dB")
+    axis.set_xlabel("Mismatch seed, iq at tt")
+    axis.set_ylabel("Image rejection (dB)")
+    axis.set_xticks(range(1, len(rows) + 1, 2))
+    axis.legend(fontsize=7)
+    axis.grid(True)
+    return save(figure, "iq_image_rejection.png"), header, rows
+
+
 # ------------------------------------------------------------------
 # Document
 # ------------------------------------------------------------------
@@ -326,18 +368,31 @@ def signoff_caption(name, run):
             f"commit {run['commit']}, verdict SIGNOFF {run['verdict']})"]
 
 
-def lo_path_crossings():
-    """lo_path figures at each crossing and sample of the crossings record."""
-    header, rows = read_record(RUNS / "crossings_lo_path.csv")
+def crossing_table(record, names, bench=None):
+    """Figures at each crossing and sample of a crossings record, of one bench or all."""
+    header, rows = read_record(RUNS / record)
     table = []
     for row in rows:
+        if bench and row["bench"] != bench:
+            continue
         figures = dict(item.split("=", 1) for item in row["figures"].split("; ") if "=" in item)
         samples = sorted({key.split("@")[1] for key in figures})
         for sample in samples or ["-"]:
-            values = [figures.get(f"{name}@{sample}", "") for name in CROSSING_FIGURES]
+            values = [figures.get(f"{name}@{sample}", "") for name in names]
             table.append((row["crossing"], sample, *(f"{float(v):.4g}" if v else "none"
                                                     for v in values), row["status"]))
     return header, table
+
+
+def lo_path_crossings():
+    return crossing_table("crossings_lo_path.csv", CROSSING_FIGURES)
+
+
+def psr_offset_table():
+    header, rows = read_record(RUNS / "iq_psr_offset.csv")
+    names = ("offset_before_i_mv", "code_i", "code_q", "residual_i_mv", "residual_q_mv",
+             "supply_rejection_i_db", "supply_rejection_q_db")
+    return header, [(r["corner"], *(r[name] or "none" for name in names), r["status"]) for r in rows]
 
 
 def main():
@@ -461,26 +516,74 @@ def main():
                      [(r["item"], r["value"], r["limit"], r["unit"], r["verdict"]) for r in rows]) + [""]
     out += [".. image:: img/mixer_core.png", ""]
 
-    # LO path of the pair
+    # I/Q pair
     iq_run, iq_table, iq_missing = results_table("loifmixer_iq", spec)
-    out += heading("10. LO path of the I/Q pair", "-")
-    out += ["The I/Q pair drives its two quads from one LO path. lo_polyphase, two RC",
-            "stages of rppd and cmim with poles at 4.7 and 6.2 GHz, turns the LO into",
-            "four phases of about 0.25 V. lo_buffer steers a tail current mirrored from",
-            "the LO path's own 50 uA reference in one nMOS pair for I and one for Q,",
-            "each drain tuned by an off-core 6 nH coil of Q 10 and coupled into its",
-            "quad port, which 1 kohm of rppd de-Qs. The drive therefore follows the",
-            "tail current and the tank rather than VDD. The pair itself (both channels",
-            "on this LO path) is not built yet.", ""]
+    out += heading("10. I/Q pair", "-")
+    out += ["loifmixer_iq puts two channels, I and Q, on shared RF pins and one LO path.",
+            "One bias generator serves both channels, so both transconductors take",
+            "their current from one replica and one mirror chain. Each channel holds",
+            "the single channel's comparator, DAC, common-mode loop, core and coils and",
+            "trims its own offset, and both searches run on one clock. The LO path of",
+            "section 11 drives channel I from ph0 and ph180 and channel Q from ph90 and",
+            "ph270. For RF above the LO, ifq leads ifi by 90 degrees.", ""]
+    out += ["The ports of the pair's top level (spice/loifmixer_iq.sp) are listed below.", ""]
+    out += rst_table(("Pin", "Type", "Function"), PAIR_PINS) + [""]
     caption = signoff_caption("loifmixer_iq", iq_run)
-    out += [caption[0], caption[1] + ", whose lo_path",
-            "bench drives the LO ports of two extracted cores with their coils, IF",
-            "loads and common-mode loops.", ""]
+    out += [caption[0], caption[1] + ". Its iq bench runs",
+            "the pair at code zero as the main bench runs the single channel, its iq_cal",
+            "bench runs both offset searches, and its lo_path bench drives the LO ports",
+            "of two extracted cores. The quad current row compares each channel with the",
+            "single channel run on the same seed at the same corner.", ""]
     out += rst_table(("Row", "Worst", "Unit", "Limit", "Where", "Netlist"), iq_table) + [""]
     if iq_missing:
-        out += ["These rows of the configuration gave no value, because their benches iq",
-                "and iq_cal come with the pair, which signoff/pending lists as not built: "
+        out += ["These rows of the configuration gave no value in that run: "
                 + ", ".join(iq_missing) + ".", ""]
+
+    image, header, rows = plot_iq_mismatch()
+    measured = [r for r in rows if r["status"] == "measured"]
+    if measured:
+        low = min(measured, key=lambda r: float(r["image_rejection_db"]))
+        phase = max(measured, key=lambda r: float(r["phase_error_deg"]))
+        gain = max(measured, key=lambda r: float(r["gain_imbalance_db"]))
+        out += [f"Over {len(rows)} mismatch seeds of iq at tt ({record_line(header)}),",
+                f"{len(measured)} gave their figures. The image rejection is least at seed",
+                f"{low['seed']} ({float(low['image_rejection_db']):.4g} dB), the phase error is",
+                f"largest at seed {phase['seed']} ({float(phase['phase_error_deg']):.3g} degrees),",
+                f"and the gain imbalance at seed {gain['seed']}",
+                f"({float(gain['gain_imbalance_db']):.3g} dB). Every seed is plotted below.", "",
+                f".. image:: {image}", ""]
+    else:
+        out += [f"No seed of the mismatch record ({record_line(header)}) gave its figures.", ""]
+
+    header, table = psr_offset_table()
+    out += ["With 38 mV planted in channel I, both channels searched and the pair run",
+            "at the found codes as pins, the supply rejection of each channel is listed",
+            f"below for the nominal die at each corner ({record_line(header)}).", ""]
+    out += rst_table(("Corner", "Offset I (mV)", "Code I", "Code Q", "Residual I (mV)",
+                      "Residual Q (mV)", "Rejection I (dB)", "Rejection Q (dB)", "Status"),
+                     table) + [""]
+
+    header, table = crossing_table("crossings_iq_iq_cal.csv", IQ_CROSSING_FIGURES["iq"], "iq")
+    out += ["iq and iq_cal were also run at the four crossings with both mismatch",
+            f"samples ({header_value(header, 'written by')} at commit {header_value(header, 'commit')}).", ""]
+    out += rst_table(("Crossing", "Sample", "CG I (dB)", "CG Q (dB)", "Image (dB)",
+                      "Phase (deg)", "Gain (dB)", "PSR I (dB)", "PSR Q (dB)", "LO (mV)",
+                      "Quad dev. (%)", "Loop (mV)", "Status"), table) + [""]
+    _, table = crossing_table("crossings_iq_iq_cal.csv", IQ_CROSSING_FIGURES["iq_cal"], "iq_cal")
+    out += ["The calibration of both channels at the same crossings is listed below.", ""]
+    out += rst_table(("Crossing", "Sample", "Cycles I", "Cycles Q", "Residual I (mV)",
+                      "Residual Q (mV)", "Status"), table) + [""]
+
+    # LO path of the pair
+    out += heading("11. LO path of the I/Q pair", "-")
+    out += ["lo_polyphase, two RC stages of rppd and cmim with poles at 4.7 and 6.2 GHz,",
+            "turns the LO into four phases of about 0.25 V. lo_buffer steers a tail",
+            "current mirrored from the LO path's own 50 uA reference in one nMOS pair",
+            "for I and one for Q, each drain tuned by an off-core 6 nH coil of Q 10 and",
+            "coupled into its quad port, which 1 kohm of rppd de-Qs. The drive therefore",
+            "follows the tail current and the tank rather than VDD. Its rows (quad_drive,",
+            "quadrature_error and the printed drive figures) are in the table of",
+            "section 10.", ""]
     header, table = lo_path_crossings()
     out += ["lo_path was also run at the four crossings with both mismatch samples",
             f"({header_value(header, 'written by')} at commit {header_value(header, 'commit')}).", ""]

@@ -921,6 +921,18 @@ timed before its configuration is final. On 2 cores the single channel and
 the LO path alone need at least (168.9 + 19) / 2 = 94 minutes, and the
 pair would take that to about 135 minutes, past the 120-minute limit.
 
+3.12 The planted-offset run kept the code-zero sources
+-----------------------------------------------------
+
+The first ``make iq-psr-offset`` (commit e284028) searched both channels
+with the plant in, then failed at every corner in the measured run with a
+singular matrix at vmq3. The bench drops the pair run's code-zero pin
+sources before adding the found codes, and its pattern looked for names
+such as Vm4i where the deck has Vmi4, so each pin had two sources. The
+pattern now matches the deck's names, the bench refuses a run unless
+exactly 14 sources are replaced, and a test reads benches/iq_run.sp
+against the pattern.
+
 4. Drawn core
 =============
 
@@ -1230,5 +1242,40 @@ see the tone; which of them carries it was not separated. With the
 quad current's sensitivity of 3.4 to the drive (design review DR21), that
 is about 0.85% of quad current, or roughly 35 dB of supply rejection with
 20 mV of offset left at code zero and 30 dB with the 38 mV of
-`make iq-psr-offset`. The pair's own benches will measure it; until they
-exist this is an estimate.
+`make iq-psr-offset`. The pair's own runs did better than that estimate.
+With 38 mV planted in channel I and both channels trimmed
+(runs/iq_psr_offset.csv, nominal die, commit 379e9bb with uncommitted
+edits to the documents and signoff/pending only), channel I gave 43.4 dB
+at tt, 40.2 dB at ss_cold and 46.7 dB at ff_hot, and channel Q, left at
+code zero by its own search, 53.4 to 61.8 dB. At code zero the iq bench
+gave 52.0 dB for channel I at tt.
+
+8. I/Q pair
+===========
+
+spice/loifmixer_iq.sp is one bias_gen, two mixer_channel instances (I and
+Q) and the LO path of section 7. The bias generator and channel I come
+first, as in loifmixer.sp, so channel I draws the single channel's
+mismatch for the same seed. The pair has no lo_rail (section 7.1), and it
+has a reset pin, rst_n, shared by both searches. The iq bench runs the pair
+at code zero as the main bench runs the single channel, and beside it a
+short run of the single channel on the same seed for the quad current
+row. iq_cal runs both searches on one clock.
+
+8.1 Two d_cosim instances lost the second search
+------------------------------------------------
+
+The first cut of iq_cal gave each channel its own d_cosim instance of
+build/cosim/offset_sar.so. Two instances on one model card crashed ngspice
+45 after a warning of a duplicate place in cm_irreversible(). With two
+model cards and distinct irreversible values the run completed, but
+channel Q's outputs never changed and its done never rose, with no
+warning. The Verilator shim keeps its memory of the outputs in one static
+array, so the second instance of a library overwrites the first's. Only
+two copies of the library with distinct irreversible values gave each
+channel its own code, checked in both instance orders on small decks. The
+pair's searches now run in one instance of their own library,
+rtl/offset_sar_iq_cosim.sv with two offset_sar instances on one clock and
+reset, built by ``make cosim`` as build/cosim/offset_sar_iq.so. Alone on a
+small deck it gave the codes worked by hand for both channels, done at
+130.07 ns.

@@ -308,9 +308,9 @@ covers each one.
 Section 14 of the plan, the I/Q pair, was reviewed by reading and hand
 calculation on the project's gm/ID and delay tables, and the landing of the
 model's third order by a clean-clone run of .ci/run. Section 14 and the run
-time plan were then reviewed again. The LO path of the pair is built and
-judged by lo_path. The pair itself is not built yet, so its rows name the
-runs that will cover them.
+time plan were then reviewed again. The LO path of the pair is judged by
+lo_path, and the pair by iq and iq_cal, all three in
+signoff/loifmixer_iq.toml.
 
 .. list-table::
    :header-rows: 1
@@ -330,8 +330,9 @@ runs that will cover them.
        LO path the first stage is the tuned driver itself (design notes
        7.3).
      - lo_path (quad_drive_low and quad_drive_high, both samples) at every
-       corner, and lo_path at the four crossings (runs/crossings_lo_path.csv),
-       including ss, 85 C, 1.08 V.
+       corner, iq (lo_buffer_startup) at every corner, and lo_path, iq and
+       iq_cal at the four crossings (runs/crossings_lo_path.csv,
+       runs/crossings_iq_iq_cal.csv), including ss, 85 C, 1.08 V.
    * - DR20
      - A rail-to-rail LO drive raises the quad's mean current beyond what
        the common-mode loop can hold.
@@ -339,8 +340,9 @@ runs that will cover them.
      - The quad drive is held in a window of 0.40 to 0.50 V by the drivers'
        mirrored tails and tuned loads (design notes 7.5).
      - lo_path (quad_drive_low, quad_drive_high) at every corner and the
-       crossings. The pair's own bench is not built yet (iq:
-       lo_amplitude_mv, vb_lo, quad current).
+       crossings, and iq (lo_buffer_startup, quad_current_match against the
+       single channel on the same seed, loop_range_pair, vb_lo and quad
+       currents printed) at every corner and the crossings.
    * - DR21
      - A drive that follows VDD carries the supply tone through the offset
        into the IF.
@@ -349,23 +351,25 @@ runs that will cover them.
        and was dropped. The drive is set by mirrored tails and tuned loads,
        not by VDD (design notes 7.1, 7.3 and 7.4).
      - lo_path prints the tone on the drive amplitude (drive_rejection) at
-       every corner. Not built yet: iq supply rejection and
-       `make iq-psr-offset`.
+       every corner, iq holds supply_rejection_i and supply_rejection_q at
+       every corner, and `make iq-psr-offset` (runs/iq_psr_offset.csv)
+       records both channels with 38 mV planted in channel I at its
+       trimmed code.
    * - DR22
      - The buffer's power budget was below C V^2 f of its loads.
      - medium
      - The buffer is budgeted from its tail currents, since the tuned loads
        return the ports' reactive energy, and the chains' C V^2 f of 15 to
        18 mW was the reason to drop them (design notes 7.2 and 7.6).
-     - lo_path (buffer_power, printed) at every corner. Not built yet: iq
-       power_mw at tt.
+     - lo_path (buffer_power, printed) at every corner, and iq
+       (pair_power_max, at most 32 mW) at tt.
    * - DR23
      - The pair's benches push CI past its aim.
      - medium
      - iq and iq_cal are timed before the configuration is written.
-     - lo_path is timed in the clean-clone run of the three configurations
-       and iq and iq_cal are estimated from it (design notes 3.11). The
-       pair's benches are not built yet.
+     - One iq and one iq_cal run were timed at tt before the configuration
+       was written (design notes 3.13), and the clean-clone run of the
+       three configurations is tabled there.
    * - DR25
      - The clean-clone run took 3,461 s on a slower machine, and the pair
        would bring CI near its 120-minute limit.
@@ -373,8 +377,8 @@ runs that will cover them.
      - Every bench's time is tabled from one clean-clone run, the model
        bench runs its block runs side by side, faults aim at short benches,
        and no row, corner, sample or window is cut.
-     - The time table of design notes 3.10 (`make time-table` on the
-       clean-clone run) and the clean-clone time in runs/signoff/.
+     - The time tables of design notes 3.10 and 3.13 (`make time-table` on
+       the clean-clone run) and the clean-clone time in runs/signoff/.
    * - DR26
      - At ff_hot the loop held vb_lo at 0.194 V with its output device
        14 mV inside triode, and the pair's drive of up to 0.50 V lowers vb_lo
@@ -385,6 +389,9 @@ runs that will cover them.
      - cmfb (common_mode_range) at every corner, 55.2 mV worst (ff_hot), and
        `make cmfb-drive` (runs/cmfb_drive.csv), where 0.50 V of drive leaves
        12.9 mV. That miss stands in signoff/pending (design notes 1.11).
+       With the pair's own drive, iq holds the margin of both channels'
+       loops at 30 mV or more (loop_range_pair) at every corner, and at the
+       crossings in runs/crossings_iq_iq_cal.csv.
    * - DR27
      - Inverter chains on a 0.75 V rail cannot drive the quad ports at
        ss_cold.
@@ -393,8 +400,8 @@ runs that will cover them.
        divider. That design drew 15 to 18 mW and its rail could not carry
        the LO's start, so tuned current-steering drivers replace chains and
        rail (design notes 7.1 to 7.3).
-     - lo_path at every corner and the crossings. lo_buffer_startup is a row
-       of the pair's bench iq, which is not built yet.
+     - lo_path at every corner and the crossings, and iq
+       (lo_buffer_startup) at every corner and the crossings.
    * - DR28
      - Each channel's own bias replica gives an I/Q gain imbalance that
        fails image rejection on 10 to 40% of dies.
@@ -402,15 +409,17 @@ runs that will cover them.
      - One bias generator serves both channels. spice/mixer_channel.sp holds
        the channel without it, and loifmixer.sp is one bias_gen and one
        mixer_channel.
-     - The split is built and every record was rerun on it. The pair is not
-       built yet (iq gain_imbalance_db, `make iq-mismatch`).
+     - iq (image_rejection_min, gain_imbalance printed) with both samples at
+       every corner and the crossings, and `make iq-mismatch`
+       (runs/iq_mismatch.csv, 20 seeds at tt).
    * - DR29
      - The phase budget left out the buffer chains' delay mismatch.
      - medium
      - The chains are gone. The quadrature error is the polyphase's and the
        drivers' mismatch, and the 24 um driver pairs are sized for it.
      - lo_path (quadrature_error, both samples) at every corner and the
-       crossings. Not built yet: `make iq-mismatch`.
+       crossings, iq (phase_error_max, both samples) at every corner and the
+       crossings, and `make iq-mismatch` (runs/iq_mismatch.csv).
    * - DR30
      - The levers of DR25 save wall time, not CPU time, and slowing the loop
        had moved the settling row from 20 to 100 ns after the LO start.
@@ -422,4 +431,5 @@ runs that will cover them.
        code (design notes 3.9).
      - cmfb (common_mode_settling at 20 ns, phase margin in both states of
        the loop) at every corner, `make two-tone` at the three corners, and
-       the time table of design notes 3.10.
+       the time tables of design notes 3.10 and 3.13, the latter with the
+       pair's benches, whose runs must sum to 400 thread-minutes or less.

@@ -27,19 +27,26 @@ sign-magnitude pMOS current DAC that injects into the IF nodes. It serves a
 The drawn core (mixer_core) holds the transconductor, the couplers, the
 quad and the load. The four coils are lumped models of off-core parts.
 
-The quadrature I/Q pair that follows puts two channels on one LO path,
-which is built and signed off on its own so far. The LO enters a two-stage
-RC polyphase, and one current-steering nMOS pair for each channel, its tail
-mirrored from the LO path's own reference, drives the two quad LO ports
-through a tuned load (an off-core 6 nH coil of Q 10 from each drain to VDD,
-1.4 pF into the port, 1 kohm of rppd from the port to ground).
+The quadrature I/Q pair, loifmixer_iq (spice/loifmixer_iq.sp), puts two
+channels, I and Q, on shared RF pins, one bias generator and one LO path.
+Each channel (spice/mixer_channel.sp) holds the single channel's blocks
+without the bias generator and trims its own offset. The LO enters a
+two-stage RC polyphase, and one current-steering nMOS pair for each
+channel, its tail mirrored from the LO path's own reference, drives the two
+quad LO ports through a tuned load (an off-core 6 nH coil of Q 10 from each
+drain to VDD, 1.4 pF into the port, 1 kohm of rppd from the port to
+ground). For RF above the LO, ifq leads ifi by 90 degrees.
 
 ```
  lo_p/n ──► lo_polyphase ──► ph0, ph90, ph180, ph270
  (100 ohm)  (rppd, cmim,        │ 0.6 pF couplers
              2 stages)          ▼
- irefl ──► lo_buffer: I pair (ph0 against ph180) ──► coils to VDD ──► 1.4 pF ──► li_p, li_n ──► quad of channel I
-                      Q pair (ph90 against ph270) ──► coils to VDD ──► 1.4 pF ──► lq_p, lq_n ──► quad of channel Q
+ irefl ──► lo_buffer: I pair (ph0 against ph180) ──► coils to VDD ──► 1.4 pF ──► li_p, li_n
+                      Q pair (ph90 against ph270) ──► coils to VDD ──► 1.4 pF ──► lq_p, lq_n
+ rf_p/n ──┬──► mixer_channel I (lo_p/n = li_p/n) ──► ifi_p, ifi_n    stopi, signi, halfi, mi0..mi4
+          └──► mixer_channel Q (lo_p/n = lq_p/n) ──► ifq_p, ifq_n    stopq, signq, halfq, mq0..mq4
+ iref ──► bias_gen ──► vb_gm, vcm_ref, vbn, vbp, vbc of both channels
+ clk, rst_n ──► both offset searches (one clock, one reset)
 ```
 
 ## 2. Results
@@ -246,7 +253,10 @@ results under runs/, failures included.
 | `make crossings` | main, cal, trim, cal_offset and cmfb at ss 85 C 1.08 V bcs, ff -40 C 1.32 V wcs, ff 85 C 1.08 V bcs and ss -40 C 1.08 V bcs | runs/crossings.csv |
 | `make crossings CROSSING_BENCHES=lo_path` | lo_path of signoff/loifmixer_iq.toml at the same four crossings | runs/crossings_lo_path.csv |
 | `signoff sim benches/blocks/blocks.toml BENCH --corner C` | a block bench of the LO path (lo_polyphase, lo_buffer) on schematic cores, at a corner or crossing; the file lies outside signoff/, so CI never runs it | printed |
+| `make crossings CROSSING_BENCHES="iq iq_cal"` | the I/Q pair's benches iq and iq_cal at the same four crossings | runs/crossings_iq_iq_cal.csv |
 | `make mismatch` | cal at tt and ss_cold over mismatch seeds 1 to 20 | runs/mismatch_cal.csv |
+| `make iq-mismatch` | iq at tt over mismatch seeds 1 to 20: phase error, gain imbalance, image rejection and both gains | runs/iq_mismatch.csv |
+| `make iq-psr-offset` | 38 mV planted in channel I, both searches, then the pair at the found codes: supply rejection of each channel at tt, ss_cold and ff_hot | runs/iq_psr_offset.csv |
 | `make two-tone CORNER=C` | tones at 5.52 and 5.54 GHz at -35, -30 and -25 dBm on the extracted core at corner C, and the model bench at C | runs/two_tone_C.csv |
 | `make two-tone-held CORNER=C` | the same tones, each level also run with vb_lo held at the mean of its own run (diagnostic deck benches/two_tone_held.sp) | runs/two_tone_held_C.csv |
 | `make datasheet-records` | cal, main and the IF offset at 13 trim codes at tt, both mismatch samples, and the rows cal and main gave | runs/cal_sequence.csv, runs/main_spectrum.csv, runs/trim_codes.csv, runs/datasheet_figures.csv |
