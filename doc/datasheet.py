@@ -545,7 +545,8 @@ def main():
         low = min(measured, key=lambda r: float(r["image_rejection_db"]))
         phase = max(measured, key=lambda r: float(r["phase_error_deg"]))
         gain = max(measured, key=lambda r: float(r["gain_imbalance_db"]))
-        out += [f"Over {len(rows)} mismatch seeds of iq at tt ({record_line(header)}),",
+        out += [f"Over {len(rows)} mismatch seeds of iq at tt, extracted core in both channels",
+                f"({record_line(header)}),",
                 f"{len(measured)} gave their figures. The image rejection is least at seed",
                 f"{low['seed']} ({float(low['image_rejection_db']):.4g} dB), the phase error is",
                 f"largest at seed {phase['seed']} ({float(phase['phase_error_deg']):.3g} degrees),",
@@ -558,14 +559,16 @@ def main():
     header, table = psr_offset_table()
     out += ["With 38 mV planted in channel I, both channels searched and the pair run",
             "at the found codes as pins, the supply rejection of each channel is listed",
-            f"below for the nominal die at each corner ({record_line(header)}).", ""]
+            "below for the nominal die at each corner, extracted core in both channels",
+            f"({record_line(header)}).", ""]
     out += rst_table(("Corner", "Offset I (mV)", "Code I", "Code Q", "Residual I (mV)",
                       "Residual Q (mV)", "Rejection I (dB)", "Rejection Q (dB)", "Status"),
                      table) + [""]
 
     header, table = crossing_table("crossings_iq_iq_cal.csv", IQ_CROSSING_FIGURES["iq"], "iq")
     out += ["iq and iq_cal were also run at the four crossings with both mismatch",
-            f"samples ({header_value(header, 'written by')} at commit {header_value(header, 'commit')}).", ""]
+            "samples, extracted core in both channels",
+            f"({header_value(header, 'written by')} at commit {header_value(header, 'commit')}).", ""]
     out += rst_table(("Crossing", "Sample", "CG I (dB)", "CG Q (dB)", "Image (dB)",
                       "Phase (deg)", "Gain (dB)", "PSR I (dB)", "PSR Q (dB)", "LO (mV)",
                       "Quad dev. (%)", "Loop (mV)", "Status"), table) + [""]
