@@ -933,6 +933,128 @@ pattern now matches the deck's names, the bench refuses a run unless
 exactly 14 sources are replaced, and a test reads benches/iq_run.sp
 against the pattern.
 
+3.13 Time with the pair
+-----------------------
+
+Before the pair's benches went into signoff/loifmixer_iq.toml, one run of
+each was timed at tt on the nominal die (``signoff sim
+signoff/loifmixer_iq.toml BENCH --corner tt --samples 0``). iq took 224 s
+and 267 s of threads, the pair and the single channel's reference running
+side by side, and iq_cal took 554 s, each with one other run on the
+machine. On that basis, with the single channel's 168.9 thread-minutes of
+section 3.10 and lo_path's 94 s, the three configurations come to about
+297 thread-minutes: the single channel 168.9, lo_path and its fault 19,
+iq and its fault 53.4 and iq_cal 55.4. That is inside the 400 of design
+review DR30, and the configuration was written with iq_cal, iq and a fault
+of the pair aimed at iq.
+
+The clean-clone run of .ci/run on commit 2dcc194 with an empty HOME took
+2,833 s on 8 cores, 2,742 s of it for the three configurations side by
+side, and every configuration ended SIGNOFF PASS. signoff/loifmixer.toml
+took 2,440 s for its spec check and 300 s for its faults,
+signoff/loifmixer_iq.toml 2,101 s and 621 s, signoff/mixer_core.toml 337 s
+for its spec check, 26 s for DRC and 5 s for its fault. That is inside the
+60-minute budget and misses the specification's 30-minute aim. The table
+below is ``make time-table SOURCE=DIR`` on that clone.
+
+=============  ============================  =======  =======  ======  ========
+Configuration  Bench                         Corner   Sample   Wall s  Thread s
+=============  ============================  =======  =======  ======  ========
+loifmixer      cal                           ff_hot   1        563     563
+loifmixer      cal                           ff_hot   2        594     594
+loifmixer      cal                           ss_cold  1        778     778
+loifmixer      cal                           ss_cold  2        769     769
+loifmixer      cal                           tt       1        694     694
+loifmixer      cal                           tt       2        680     680
+loifmixer      cal_offset                    ff_hot   nominal  375     375
+loifmixer      cal_offset                    ss_cold  nominal  500     500
+loifmixer      cal_offset                    tt       nominal  587     587
+loifmixer      cmfb                          ff_hot   nominal  379     379
+loifmixer      cmfb                          ss_cold  nominal  280     280
+loifmixer      cmfb                          tt       nominal  256     256
+loifmixer      main                          ff_hot   1        654     652
+loifmixer      main                          ff_hot   2        655     653
+loifmixer      main                          ss_cold  1        669     667
+loifmixer      main                          ss_cold  2        677     675
+loifmixer      main                          tt       1        687     684
+loifmixer      main                          tt       2        694     692
+loifmixer      model                         ff_hot   nominal  299     706
+loifmixer      model                         ss_cold  nominal  382     884
+loifmixer      model                         tt       nominal  360     861
+loifmixer      noise                         tt       nominal  196     196
+loifmixer      sar_bench                     tt       nominal  35      35
+loifmixer      sar_flow                      tt       nominal  122     122
+loifmixer      trim                          ff_hot   nominal  816     816
+loifmixer      trim                          ff_hot   1        517     517
+loifmixer      trim                          ff_hot   2        491     491
+loifmixer      trim                          ss_cold  nominal  824     824
+loifmixer      trim                          ss_cold  1        487     487
+loifmixer      trim                          ss_cold  2        493     493
+loifmixer      trim                          tt       nominal  829     829
+loifmixer      trim                          tt       1        587     587
+loifmixer      trim                          tt       2        520     520
+loifmixer      cm_loop_mirror_width: cmfb    ff_hot   nominal  115     115
+loifmixer      cm_loop_mirror_width: cmfb    ss_cold  nominal  160     160
+loifmixer      cm_loop_mirror_width: cmfb    tt       nominal  168     168
+loifmixer      gm_replica_width: model       ff_hot   nominal  133     292
+loifmixer      gm_replica_width: model       ss_cold  nominal  165     397
+loifmixer      gm_replica_width: model       tt       nominal  165     398
+loifmixer      sar_keep_polarity: sar_bench  tt       nominal  21      21
+loifmixer_iq   iq                            ff_hot   1        661     821
+loifmixer_iq   iq                            ff_hot   2        645     803
+loifmixer_iq   iq                            ss_cold  1        660     821
+loifmixer_iq   iq                            ss_cold  2        687     847
+loifmixer_iq   iq                            tt       1        682     843
+loifmixer_iq   iq                            tt       2        684     842
+loifmixer_iq   iq_cal                        ff_hot   1        1416    1416
+loifmixer_iq   iq_cal                        ff_hot   2        1369    1369
+loifmixer_iq   iq_cal                        ss_cold  1        1445    1445
+loifmixer_iq   iq_cal                        ss_cold  2        1440    1440
+loifmixer_iq   iq_cal                        tt       1        1714    1714
+loifmixer_iq   iq_cal                        tt       2        1660    1660
+loifmixer_iq   lo_path                       ff_hot   1        310     310
+loifmixer_iq   lo_path                       ff_hot   2        313     313
+loifmixer_iq   lo_path                       ss_cold  1        228     228
+loifmixer_iq   lo_path                       ss_cold  2        240     240
+loifmixer_iq   lo_path                       tt       1        232     232
+loifmixer_iq   lo_path                       tt       2        233     233
+loifmixer_iq   iq_q_lo_crossed: iq           ff_hot   1        302     365
+loifmixer_iq   iq_q_lo_crossed: iq           ff_hot   2        297     368
+loifmixer_iq   iq_q_lo_crossed: iq           ss_cold  1        331     432
+loifmixer_iq   iq_q_lo_crossed: iq           ss_cold  2        323     428
+loifmixer_iq   iq_q_lo_crossed: iq           tt       1        322     425
+loifmixer_iq   iq_q_lo_crossed: iq           tt       2        317     421
+loifmixer_iq   lo_driver_phase: lo_path      ff_hot   1        104     104
+loifmixer_iq   lo_driver_phase: lo_path      ff_hot   2        111     111
+loifmixer_iq   lo_driver_phase: lo_path      ss_cold  1        165     165
+loifmixer_iq   lo_driver_phase: lo_path      ss_cold  2        159     159
+loifmixer_iq   lo_driver_phase: lo_path      tt       1        166     166
+loifmixer_iq   lo_driver_phase: lo_path      tt       2        165     165
+mixer_core     core                          ff_hot   nominal  331     331
+mixer_core     core                          ss_cold  nominal  336     336
+mixer_core     core                          tt       nominal  327     327
+=============  ============================  =======  =======  ======  ========
+
+=============  ====  ==============
+Configuration  Runs  Thread-minutes
+=============  ====  ==============
+loifmixer      40    339.9
+loifmixer_iq   30    314.8
+mixer_core     3     16.6
+All            73    671.3
+=============  ====  ==============
+
+As measured, the runs sum to 671.3 thread-minutes, which misses the 400
+of DR30. The figure counts waiting for cores: each configuration starts up
+to 8 runs, so 24 runs and iq's reference threads shared 8 cores during the
+spec phase (load average 16), and each run took two to three times its
+time alone (iq 645 to 687 s against 224 s, iq_cal 1,369 to 1,714 s against
+554 s, lo_path 228 to 313 s against 94 s). The sign-off phase offered
+2,742 s on 8 cores, 365.6 core-minutes, so the runs used no more CPU than
+that, and the estimate from runs alone is the 297 above. On 2 cores that
+estimate needs about 149 minutes, past the 120-minute limit of CI, and the
+bound of 365.6 core-minutes about 183 minutes.
+
 4. Drawn core
 =============
 

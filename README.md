@@ -60,20 +60,19 @@ are on the extracted core, and the calibration, trim and loop rows on the
 extracted core with schematic neighbours. `signoff/mixer_core.toml` holds
 the drawn core alone: DRC with the kit's KLayout deck, LVS with netgen, the
 Magic extraction, area and the core bench at every corner.
-`signoff/loifmixer_iq.toml` holds the I/Q pair's locked limits and, so far,
-its LO path's bench lo_path, which drives the LO ports of two extracted
-cores from the schematic polyphase and buffer. signoff prints "on the
+`signoff/loifmixer_iq.toml` holds the I/Q pair: its bench iq runs the pair
+at code zero as the main bench runs the single channel, iq_cal runs both
+offset searches on one clock, and lo_path drives the LO ports of two
+extracted cores from the schematic polyphase and buffer. Both channels'
+cores are extracted in every one of them. signoff prints "on the
 schematic" beside rows whose bench also holds schematic blocks. The model
 rows (iip3, model_agreement, offset_yield) come from the Python model,
 fitted at each corner to block runs on the extracted core, and the logic
 rows from the offset search's own RTL bench and its routed netlist.
-`signoff/loifmixer.toml` and `signoff/mixer_core.toml` ended SIGNOFF PASS.
-`signoff/loifmixer_iq.toml` ended SIGNOFF OPEN, because the rows of the
-pair's benches iq and iq_cal cannot run until the pair is built and stand
-in `signoff/pending`; its lo_path rows passed. The clean-clone run of
-`.ci/run` that made these tables took 1,890 s on 8 cores, 1,799 s of it for
+All three configurations ended SIGNOFF PASS. The clean-clone run of
+`.ci/run` that made these tables took 2,833 s on 8 cores, 2,742 s of it for
 the three configurations side by side, inside the 60-minute budget and
-past the specification's 30-minute aim (design notes 3.11). Every bench
+past the specification's 30-minute aim (design notes 3.13). Every bench
 reads its figures from reset release, 20 ns after the LO start, except cal,
 which starts from power-up and holds reset 100 ns (listed in
 `signoff/pending`). The model's IIP3 agrees within 0.3 dB with the two-tone
@@ -83,7 +82,7 @@ and the aim of -3 dBm at every corner is missed and listed in
 `signoff/pending`. The datasheet, doc/datasheet.rst, is generated from
 these tables and the records under runs/.
 
-Five planted faults, each a patch in tests/faults/ that signoff applies to a
+Six planted faults, each a patch in tests/faults/ that signoff applies to a
 copy, were caught in that run.
 
 | Fault | Slip | Caught by |
@@ -93,9 +92,10 @@ copy, were caught in that run.
 | sar_keep_polarity | the search keeps a bit on the wrong comparator polarity | logic_bench |
 | quad_gate_crossed | a quad gate wired to the other LO phase in the layout | lvs of mixer_core.toml |
 | lo_driver_phase | the Q driver's ph90 coupler tied to ph180 in lo_buffer | quadrature_error (lo_path, 25.5 to 29.5 degrees) |
+| iq_q_lo_crossed | channel Q's LO pair crossed in the pair's top level | phase_error_max (iq, 179.3 to 179.7 degrees) |
 
 <!-- results begin: written by doc/results.py -->
-Tables of the sign-off at commit 0108516d9fd7 (.ci/run on a clean clone with an empty HOME), copied from runs/signoff/NAME/table.md.
+Tables of the sign-off at commit 2dcc194c01ec (.ci/run on a clean clone with an empty HOME), copied from runs/signoff/NAME/table.md.
 
 `signoff run signoff/loifmixer.toml` ended SIGNOFF PASS.
 
@@ -138,31 +138,41 @@ Tables of the sign-off at commit 0108516d9fd7 (.ci/run on a clean clone with an 
 
 Figures of the drawn checks: mixer_core.area_um2 = 27120, mixer_core.wiring_fF = 356.811.
 
-`signoff run signoff/loifmixer_iq.toml` ended SIGNOFF OPEN.
+`signoff run signoff/loifmixer_iq.toml` ended SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain of channel I at typical | at least 10 |  | dB |  |  |  | not measured |
-| Conversion gain of channel I at every corner | at least 6 |  | dB |  |  |  | not measured |
-| Conversion gain of channel Q at typical | at least 10 |  | dB |  |  |  | not measured |
-| Conversion gain of channel Q at every corner | at least 6 |  | dB |  |  |  | not measured |
-| Channel I IF at 30 MHz below the VDD tone | at least 30 |  | dB |  |  |  | not measured |
-| Channel Q IF at 30 MHz below the VDD tone | at least 30 |  | dB |  |  |  | not measured |
-| Smallest LO fundamental of the four quad ports, buffer start-up | at least 380 |  | mV |  |  |  | not measured |
-| Image rejection from gain and phase imbalance (printed) | no limit |  | dB |  |  |  | not measured (stretch) |
-| I/Q phase error at the IF (printed) | no limit |  | deg |  |  |  | not measured (stretch) |
-| I/Q gain imbalance (printed) | no limit |  | dB |  |  |  | not measured (stretch) |
-| Supply power of the pair with its LO buffer (printed) | no limit |  | mW |  |  |  | not measured (stretch) |
-| Channel I clock cycles from reset release to done | at most 8 |  | cycles |  |  |  | not measured |
-| Channel I IF offset after trim | at most 10 |  | mV |  |  |  | not measured |
-| Channel Q clock cycles from reset release to done | at most 8 |  | cycles |  |  |  | not measured |
-| Channel Q IF offset after trim | at most 10 |  | mV |  |  |  | not measured |
+| Conversion gain of channel I at typical | at least 10 | 14.946 | dB | tt sample 2 | 14.946 | 15.253 | met on the schematic |
+| Conversion gain of channel I at every corner | at least 6 | 13.663 | dB | ff_hot sample 2 | 13.663 | 16.541 | met on the schematic |
+| Conversion gain of channel Q at typical | at least 10 | 14.933 | dB | tt sample 2 | 14.933 | 15.239 | met on the schematic |
+| Conversion gain of channel Q at every corner | at least 6 | 13.644 | dB | ff_hot sample 2 | 13.644 | 16.509 | met on the schematic |
+| Channel I IF at 30 MHz below the VDD tone | at least 30 | 46.555 | dB | ss_cold sample 1 | 46.555 | 59.665 | met on the schematic |
+| Channel Q IF at 30 MHz below the VDD tone | at least 30 | 52.223 | dB | ss_cold sample 2 | 52.223 | 60.406 | met on the schematic |
+| Smallest LO fundamental of the four quad ports, buffer start-up | at least 380 | 417.23 | mV | ff_hot sample 2 | 417.23 | 456.04 | met on the schematic |
+| Image rejection from gain and phase imbalance (printed) | no limit | 47.653 | dB | tt sample 1 | 43.755 | 49.795 | measured on the schematic (stretch) |
+| I/Q phase error at the IF (printed) | no limit | 0.46577 | deg | tt sample 1 | 0.3494 | 0.71366 | measured on the schematic (stretch) |
+| I/Q gain imbalance (printed) | no limit | 0.013947 | dB | tt sample 1 | 0.013139 | 0.031695 | measured on the schematic (stretch) |
+| Supply power of the pair with its LO buffer (printed) | no limit | 14.743 | mW | tt sample 1 | 14.338 | 14.743 | measured on the schematic (stretch) |
+| Channel I clock cycles from reset release to done | at most 8 | 6 | cycles | tt sample 1 | 6 | 6 | met on the schematic |
+| Channel I IF offset after trim | at most 10 | 2.5379 | mV | tt sample 2 | 0.070121 | 2.5379 | met on the schematic |
+| Channel Q clock cycles from reset release to done | at most 8 | 6 | cycles | tt sample 1 | 6 | 6 | met on the schematic |
+| Channel Q IF offset after trim | at most 10 | 1.0731 | mV | ss_cold sample 2 | 0.89668 | 1.0731 | met on the schematic |
 | Smallest LO fundamental of the four quad ports | at least 400 | 422.02 | mV | ff_hot sample 2 | 422.02 | 462.33 | met on the schematic |
 | Largest LO fundamental of the four quad ports | at most 500 | 465 | mV | ss_cold sample 1 | 422.98 | 465 | met on the schematic |
 | Quadrature error of the four quad port phases | at most 2 | 0.49132 | deg | tt sample 2 | 0.239 | 0.49132 | met on the schematic |
 | VDD tone at 30 MHz over its tone on the quad drive amplitude (printed) | no limit | 21.838 | dB | tt sample 1 | 19.312 | 23.822 | measured on the schematic (stretch) |
 | LO start to every quad drive within 2 % (printed) | no limit | 2.4949 | ns | tt sample 1 | 0.68716 | 8.2516 | measured on the schematic (stretch) |
 | LO path supply power from VDD (printed) | no limit | 3.9875 | mW | tt sample 1 | 3.2925 | 4.4933 | measured on the schematic (stretch) |
+| Image rejection from the I/Q gain and phase at the IF | at least 30 | 43.755 | dB | ss_cold sample 1 | 43.755 | 49.795 | met on the schematic |
+| Distance of Q's lead over I at the IF from 90 degrees | at most 3 | 0.71366 | deg | ss_cold sample 1 | 0.3494 | 0.71366 | met on the schematic |
+| Larger deviation of either channel's quad current from the single channel's | at most 5 | 1.4503 | % | ss_cold sample 2 | 0.30121 | 1.4503 | met on the schematic |
+| Supply power of the pair with its LO path at typical | at most 32 | 14.743 | mW | tt sample 1 | 14.338 | 14.743 | met on the schematic |
+| Nearer distance of either loop's output from triode | at least 30 | 57.168 | mV | ff_hot sample 2 | 57.168 | 233 | met on the schematic |
+| Quad gate bias of channel I (printed) | no limit | 0.25593 | V | tt sample 1 | 0.19498 | 0.32354 | measured on the schematic (stretch) |
+| Quad gate bias of channel Q (printed) | no limit | 0.25543 | V | tt sample 1 | 0.194 | 0.32186 | measured on the schematic (stretch) |
+| Quad current of channel I (printed) | no limit | 1.0946 | mA | tt sample 1 | 1.091 | 1.1227 | measured on the schematic (stretch) |
+| Quad current of channel Q (printed) | no limit | 1.0905 | mA | tt sample 1 | 1.0866 | 1.1206 | measured on the schematic (stretch) |
+| Quad current of the single channel on the same seed (printed) | no limit | 1.0886 | mA | tt sample 1 | 1.0754 | 1.1193 | measured on the schematic (stretch) |
 
 <!-- results end -->
 
@@ -283,6 +293,19 @@ runs/mismatch_cal.csv is cal over mismatch seeds 1 to 20 at tt and ss_cold
 on the same design (commit 48c4fa1, with uncommitted edits to the docs
 only): all 40 samples took 6 cycles, with offsets before trim from -2.3 to
 4.1 mV and a worst residual of 3.33 mV (tt).
+
+The pair's records run its benches with both channels' cores extracted.
+runs/iq_mismatch.csv is iq at tt over seeds 1 to 20 (commit 1bcbdd2): the
+image rejection is 41.7 to 49.3 dB, the phase error 0.38 to 0.92 degrees
+and the gain imbalance at most 0.089 dB. runs/crossings_iq_iq_cal.csv
+(commit d3e2bff, with uncommitted edits to doc/datasheet.py only) passes
+all eight bench and crossing pairs: image rejection 44.1 dB or more, phase
+error 0.68 degrees or less, the LO drive 399 to 466 mV, the loop margin
+75.3 mV or more, and six cycles with at most 2.83 mV of residual in both
+channels. runs/iq_psr_offset.csv (commit 379e9bb, with uncommitted edits to
+the documents and signoff/pending only) plants 38 mV in channel I, which
+then rejects the supply tone by 43.4 dB at tt, 40.2 dB at ss_cold and
+46.7 dB at ff_hot.
 
 The crossing corners are added in a configuration written under build/, so
 CI never runs them. The tank bench likewise lives in a configuration under
