@@ -23,12 +23,6 @@ PLANT = [".param plant_offset=38m r_if=690",
 CODE_SOURCE = re.compile(r"^\s*V(sign[iq]|half[iq]|m[iq][0-4])\s", re.IGNORECASE)
 
 
-def pair_pins(channel, code, half):
-    levels = {f"sign{channel}": code > 0, f"half{channel}": half}
-    levels.update({f"m{channel}{k}": (abs(code) >> k) & 1 for k in range(5)})
-    return [f"Vpin_{pin} {pin} 0 {{{'vdd' if on else 0}}}" for pin, on in levels.items()]
-
-
 def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     main_bench.write_spiceinit(work)
@@ -53,7 +47,7 @@ def main():
     if len(held) != 14:
         raise MeasureError(f"iq_run.sp: {len(held)} code pin sources to replace, not 14")
     for channel, (code, sign, half) in codes.items():
-        run += pair_pins(channel, code, half)
+        run += main_bench.code_pins(code, half, channel)
     main_bench.simulate(work, "measured", "loifmixer_iq planted offset, measured run", run)
 
     path = work / "iq.dat"

@@ -65,9 +65,11 @@ def simulate(work, name, title, deck_lines, header=None):
         raise MeasureError(f"ngspice failed in {name}, see {work / name}.log")
 
 
-def code_pins(code, half):
-    levels = {"sign": code > 0, "half": half}
-    levels.update({f"m{k}": (abs(code) >> k) & 1 for k in range(5)})
+def code_pins(code, half, channel=""):
+    """DC sources for the trim code, on the single channel's pins or on the
+    pins of the pair's channel i or q."""
+    levels = {f"sign{channel}": code > 0, f"half{channel}": half}
+    levels.update({f"m{channel}{k}": (abs(code) >> k) & 1 for k in range(5)})
     return [f"Vpin_{pin} {pin} 0 {{{'vdd' if on else 0}}}" for pin, on in levels.items()]
 
 

@@ -233,12 +233,11 @@ def iq_figures(path, reference_path):
     figures = {}
 
     # gains, balance and image rejection
-    rf = amplitude(t, table["v(rf_p)"] - table["v(rf_n)"], F_RF, *WINDOW)
-    if rf <= 0:
-        raise MeasureError(f"{path}: no RF tone at the pins")
+    for channel in ("i", "q"):
+        figures[f"cg_{channel}_db"] = mixer.conversion_gain_db(
+            t, table[f"v(if{channel}_p)"], table[f"v(if{channel}_n)"], table["v(rf_p)"],
+            table["v(rf_n)"], F_IF, F_RF, *WINDOW)
     in_phase, quadrature = if_phasor(table, "i"), if_phasor(table, "q")
-    figures["cg_i_db"] = 20 * np.log10(abs(in_phase) / rf)
-    figures["cg_q_db"] = 20 * np.log10(abs(quadrature) / rf)
     error = iq.phase_error_deg(in_phase, quadrature)
     ratio = iq.gain_ratio(in_phase, quadrature)
     figures["phase_error_deg"] = abs(error)

@@ -28,7 +28,7 @@ def test_every_code_source_of_the_pair_run_is_replaced(psr):
 
 
 def test_pins_name_their_channel(psr):
-    pins = psr.pair_pins("q", -5, True)
+    pins = psr.main_bench.code_pins(-5, True, "q")
     assert "Vpin_signq signq 0 {0}" in pins
     assert "Vpin_halfq halfq 0 {vdd}" in pins
     assert "Vpin_mq0 mq0 0 {vdd}" in pins and "Vpin_mq1 mq1 0 {0}" in pins
@@ -38,6 +38,12 @@ def test_pins_name_their_channel(psr):
 
 @pytest.mark.parametrize("code, sign", [(21, "{vdd}"), (-21, "{0}")])
 def test_sign_pin_follows_the_code(psr, code, sign):
-    pins = psr.pair_pins("i", code, True)
+    pins = psr.main_bench.code_pins(code, True, "i")
     assert f"Vpin_signi signi 0 {sign}" in pins
     assert "Vpin_mi4 mi4 0 {vdd}" in pins and "Vpin_mi3 mi3 0 {0}" in pins
+
+
+def test_single_channel_pins_keep_their_names(psr):
+    pins = psr.main_bench.code_pins(-5, True)
+    assert pins == ["Vpin_sign sign 0 {0}", "Vpin_half half 0 {vdd}", "Vpin_m0 m0 0 {vdd}",
+                    "Vpin_m1 m1 0 {0}", "Vpin_m2 m2 0 {vdd}", "Vpin_m3 m3 0 {0}", "Vpin_m4 m4 0 {0}"]
