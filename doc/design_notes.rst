@@ -1055,6 +1055,17 @@ that, and the estimate from runs alone is the 297 above. On 2 cores that
 estimate needs about 149 minutes, past the 120-minute limit of CI, and the
 bound of 365.6 core-minutes about 183 minutes.
 
+3.14 Two sweeps started together broke the pair's library build
+---------------------------------------------------------------
+
+``make iq-psr-offset`` and ``make crossings`` were started within a second
+of each other, and both ran the cosim prerequisite while the pair's library
+was new. Its rule empties build/cosim/iq before vlnggen runs, so one build
+removed the other's objects and the planted-offset sweep stopped after 9 s
+with no run made. The sweep was restarted once the library existed. Sweeps
+that run side by side must start after one ``make cosim``, as .ci/run does
+with ``make all``.
+
 4. Drawn core
 =============
 
